@@ -11,7 +11,9 @@ Xcin6 inm row cap_cmim w=11.5u l=11.5u
 Xcin7 inm row cap_cmim w=11.5u l=11.5u
 Xcin8 inm row cap_cmim w=11.5u l=11.5u
 Xcin9 inm row cap_cmim w=11.5u l=11.5u
-Xcf inm out cap_cmim w=11.5u l=11.5u
+* Cf is 189 fF, 5.6 % under the Cin unit, because the loop gain left at
+* 1 MHz takes 0.4 to 0.6 dB from Cin/Cf. The gain then sits near 20 dB.
+Xcf inm out cap_cmim w=11.17u l=11.17u
 Xwire inm vss cparasitic c=20f ; Cin array to ota
 
 * RESET PATH
