@@ -122,8 +122,9 @@ def amplitude(time, out, inj, start, stop, frequency=1e6):
         raise WaveformError("no injector rising edge inside the window")
     edge = rises[0]
     periods = int(math.floor((stop - edge) / period + EDGE_TOLERANCE))
-    if periods < 1:
-        raise WaveformError("fewer than one whole injector period inside the window")
+    if periods < 2:
+        raise WaveformError("fewer than two whole injector periods inside the window, "
+                            "too few to separate the slope from the signal")
     end = edge + periods * period
     if end > time[-1]:
         raise WaveformError(f"last period ends at {end:.9g} s, after the data, table truncated")
@@ -137,12 +138,23 @@ def amplitude(time, out, inj, start, stop, frequency=1e6):
             f"injector edges do not repeat at {frequency:.6g} Hz: "
             f"{rises_in} rising and {falls_in} falling edges in {periods} periods")
 
-    # midpoint grid over whole periods, so a DC level sums to zero
+    # midpoint grid over whole periods
     count = periods * POINTS_PER_PERIOD
     grid = edge + (np.arange(count) + 0.5) * (period / POINTS_PER_PERIOD)
     samples = np.interp(grid, time, out)
     phase = 2.0 * np.pi * frequency * (grid - edge)
-    return 2.0 * float(np.sum(samples * np.sin(phase))) / count
+    centred = grid - 0.5 * (edge + end)
+
+    # The fit holds an offset, a slope and the whole periodic part (every
+    # harmonic of the injector), not the 1 MHz terms alone. Over three periods a
+    # square's odd harmonics would otherwise leak through the slope and read
+    # 1.7 % low. The least-squares slope is then the regression of the period
+    # means on time, and the 1 MHz terms are the demodulation of the rest.
+    means = samples.reshape(periods, POINTS_PER_PERIOD).mean(axis=1)
+    centres = centred.reshape(periods, POINTS_PER_PERIOD).mean(axis=1)
+    slope = float(np.sum(centres * (means - means.mean())) / np.sum(centres * centres))
+    detrended = samples - slope * centred
+    return 2.0 * float(np.sum(detrended * np.sin(phase))) / count
 
 
 # COMMAND LINE

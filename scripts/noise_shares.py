@@ -103,17 +103,25 @@ def devices(subcircuits, top, model="sg13_lv_nmos"):
 
 
 def detectors(found, row):
-    # Found by connections and size, never by instance name, so the extracted core with its renumbered devices works too.
-    """Devices with drain and gate on the row and the detector's size, grouped by their source net."""
+    # Found by connections and length, never by instance name or terminal order, because
+    # the extracted core is renumbered and Magic writes some fingers source first.
+    """Devices with the gate and one channel terminal on the row at the detector's length,
+    grouped by the other channel terminal: {net: [(path, width)]}."""
     groups = {}
     for path, nets, parameters in found:
-        width, length = number(parameters.get("w", "")), number(parameters.get("l", ""))
-        fingers = number(parameters.get("ng", "1")) or 1
-        if nets.get("d") != row or nets.get("g") != row or width is None or length is None:
+        channel = [nets.get("d"), nets.get("s")]
+        if nets.get("g") != row or channel.count(row) != 1:
             continue
-        if abs(length - DETECTOR_L) > 1e-9 or not (abs(width - DETECTOR_W) < 1e-8 or abs(width * 3 / fingers - DETECTOR_W) < 1e-8):
+        length = number(parameters.get("l", ""))
+        if length is None:
+            raise NoiseError(f"{path} has its gate on the row and no readable l")
+        if abs(length - DETECTOR_L) > 1e-9:
             continue
-        groups.setdefault(nets["s"], []).append(path)
+        width, multiplier = number(parameters.get("w", "")), number(parameters.get("m", "1"))
+        if width is None or multiplier is None:
+            raise NoiseError(f"{path} has its gate on the row and no readable w or m")
+        other = channel[1] if channel[0] == row else channel[0]
+        groups.setdefault(other, []).append((path, width * multiplier))
     return groups
 
 
@@ -149,19 +157,27 @@ def remove_detector(shares, groups, gain):
     if gain <= 0 or math.isnan(gain):
         raise NoiseError(f"the row-to-output gain {gain} is not usable")
     if not groups:
-        raise NoiseError("no device with drain and gate on the row and the detector's size was found")
+        raise NoiseError("no device with drain and gate on the row, or source and gate, at the detector's length was found")
     per_group = {}
-    for source, paths in groups.items():
-        names = [f"onoise_n.{path}.nsg13_lv_nmos" for path in paths]
+    for net, members in groups.items():
+        names = [f"onoise_n.{path}.nsg13_lv_nmos" for path, _ in members]
         if missing := [name for name in names if name not in shares]:
             raise NoiseError(f"no noise share for {missing[0]}")
-        per_group[source] = math.sqrt(sum(shares[name] ** 2 for name in names))
+        per_group[net] = math.sqrt(sum(shares[name] ** 2 for name in names))
     selected = max(per_group, key=per_group.get)
+
+    # widths of the selected group
+    paths = [path for path, _ in groups[selected]]
+    width = sum(width for _, width in groups[selected])
+    if abs(width - DETECTOR_W) > 0.01 * DETECTOR_W:
+        raise NoiseError(f"the devices on {selected} with the largest share ({', '.join(paths)}) "
+                         f"add up to {width * 1e6:.4g} um, not the detector's {DETECTOR_W * 1e6:.4g} um")
+
     total = shares["onoise_spectrum"]
     detector = per_group[selected]
     if detector > total:
         raise NoiseError(f"the detector's share {detector:g} exceeds the total {total:g}")
-    return math.sqrt(total ** 2 - detector ** 2) / gain, total / gain, groups[selected]
+    return math.sqrt(total ** 2 - detector ** 2) / gain, total / gain, paths, selected
 
 
 def main(argv=None):
@@ -184,11 +200,11 @@ def main(argv=None):
         gain = number(gain_file.read_text().split()[-1]) if gain_file.read_text().split() else None
         if gain is None:
             raise NoiseError(f"{gain_file} holds no number")
-        readout, whole, detector = remove_detector(shares, groups, gain)
+        readout, whole, detector, foot = remove_detector(shares, groups, gain)
     except NoiseError as error:
         print(f"error: {error}")
         return 1
-    print(f"detector removed: {', '.join(detector)}")
+    print(f"detector removed: {', '.join(detector)} (on {foot})")
     print("share at the row, nV/rtHz:")
     totals = device_totals(shares)
     for name, value in sorted(totals.items(), key=lambda item: -item[1])[:args.top or None]:

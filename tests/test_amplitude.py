@@ -67,6 +67,37 @@ def test_command_line_prints_millivolts():
     assert float(value) == pytest.approx(2.5, rel=0.01)
 
 
+# POST-RESET RAMP
+# A plain demodulation over whole periods reads a slope s as -2 s / omega,
+# -31.8 uV at 0.1 mV/us, which is -3.2 % of the 1 mV sine below.
+RAMP = 100.0
+
+
+def test_sine_on_ramp_recovered():
+    assert measure("sine_on_ramp.txt") == pytest.approx(1e-3, rel=0.005)
+
+
+def test_ramp_alone_reads_zero():
+    assert abs(measure("ramp_only.txt")) < 1e-6
+
+
+@pytest.mark.parametrize("slope", [RAMP, -RAMP])
+def test_square_on_ramp_gives_its_fundamental(slope):
+    table = amplitude.read_table(CASES / "square_in_phase.txt")
+    out = table["v(out)"] + slope * table["time"]
+    value = amplitude.amplitude(table["time"], out, table["v(inj)"], *WINDOW)
+    assert value == pytest.approx(4 / math.pi * 2e-3, rel=0.005)
+
+
+@pytest.mark.parametrize("slope", [RAMP, -RAMP])
+def test_falling_and_rising_ramps_both_removed(slope):
+    time = np.linspace(0.0, 6e-6, 6001)
+    inj = np.where(((time - 0.5e-6) % 1e-6 < 0.5e-6) & (time >= 0.5e-6), 1.2, 0.0)
+    out = 0.6 + slope * time + 0.5e-3 * np.sin(2 * np.pi * 1e6 * (time - 0.5e-6))
+    value = amplitude.amplitude(time, out, inj, *WINDOW)
+    assert value == pytest.approx(0.5e-3, rel=0.005)
+
+
 # BAD INPUT
 def test_truncated_table_fails():
     with pytest.raises(amplitude.WaveformError, match="truncated"):
@@ -137,6 +168,11 @@ def test_injector_that_stops_fails():
     inj = np.where(table["time"] > 2.8e-6, 0.0, table["v(inj)"])
     with pytest.raises(amplitude.WaveformError, match="do not repeat"):
         amplitude.amplitude(table["time"], table["v(out)"], inj, *WINDOW)
+
+
+def test_one_period_is_too_few_for_the_slope():
+    with pytest.raises(amplitude.WaveformError, match="two whole injector periods"):
+        measure("sine_2p5mv.txt", (1.5e-6, 3.2e-6))
 
 
 def test_window_before_the_data_fails():

@@ -11,7 +11,11 @@ CASES = Path(__file__).resolve().parent / "cases" / "noise"
 
 
 def run_case(tmp_path, capsys, deck, shares, gain="10"):
-    shutil.copy(CASES / deck, tmp_path / "run.sp")
+    return run_deck(tmp_path, capsys, (CASES / deck).read_text(), shares, gain)
+
+
+def run_deck(tmp_path, capsys, deck, shares, gain="10"):
+    (tmp_path / "run.sp").write_text(deck)
     if shares is not None:
         (tmp_path / "noise_shares.txt").write_text(shares)
     if gain is not None:
@@ -22,16 +26,28 @@ def run_case(tmp_path, capsys, deck, shares, gain="10"):
     return code, {name: float(value) for name, value in values.items()}, printed
 
 
-def test_selected_detector_removed_from_hierarchy(tmp_path, capsys):
+def test_decoy_with_the_largest_share_fails_the_width_check(tmp_path, capsys):
+    # The decoy has its gate and drain on the row at the detector's length and the largest share,
+    # so it is taken as the selected detector, and its 2 um stop the run.
     code, values, printed = run_case(tmp_path, capsys, "hierarchy.sp", (CASES / "hierarchy_shares.txt").read_text())
+    assert code == 1 and "input_nv" not in values
+    assert "error:" in printed and "xdut.xdecoy" in printed and "2 um" in printed
+
+
+def quiet_decoy():
+    return (CASES / "hierarchy_shares.txt").read_text().replace("xdecoy.nsg13_lv_nmos = 9.0e-08", "xdecoy.nsg13_lv_nmos = 2.0e-08")
+
+
+def test_selected_detector_removed_from_hierarchy(tmp_path, capsys):
+    code, values, printed = run_case(tmp_path, capsys, "hierarchy.sp", quiet_decoy())
     assert code == 0
     assert values["input_nv"] == pytest.approx(8.0, rel=1e-3)
     assert values["total_nv"] == pytest.approx(10.0, rel=1e-3)
-    assert "xdut.xpix1.xdet" in printed
+    assert "detector removed: xdut.xpix1.xdet (on xdut.xpix1.source)" in printed
 
 
 def test_gain_divides_once(tmp_path, capsys):
-    code, values, _ = run_case(tmp_path, capsys, "hierarchy.sp", (CASES / "hierarchy_shares.txt").read_text(), gain="20")
+    code, values, _ = run_case(tmp_path, capsys, "hierarchy.sp", quiet_decoy(), gain="20")
     assert code == 0
     assert values["input_nv"] == pytest.approx(4.0, rel=1e-3)
 
@@ -76,3 +92,90 @@ def test_no_detector_fails(tmp_path, capsys):
     (tmp_path / "noise_gain.txt").write_text("10\n")
     assert noise_shares.main(["--dir", str(tmp_path)]) == 1
     assert "no device with drain and gate on the row" in capsys.readouterr().out
+
+
+# MAGIC'S TERMINAL ORDER
+# Pixel 1 is selected. Its fingers x0 and x9 are source first and x4 drain first, x7 is a
+# 3 um decoy at L = 0.5 um with the largest share. Removing x0, x4 and x9 leaves sqrt(144 - 45).
+MAGIC_NV = 9.9499
+
+
+def magic_case(tmp_path, capsys, deck=None, shares=None):
+    deck = deck if deck is not None else (CASES / "magic.sp").read_text()
+    shares = shares if shares is not None else (CASES / "magic_shares.txt").read_text()
+    return run_deck(tmp_path, capsys, deck, shares)
+
+
+def set_shares(text, values):
+    lines = []
+    for line in text.splitlines():
+        name = line.split(" = ")[0]
+        lines.append(f"{name} = {values[name]}" if name in values else line)
+    return "\n".join(lines) + "\n"
+
+
+def share(device):
+    return f"onoise_n.xcore.{device}.nsg13_lv_nmos"
+
+
+def reorder(deck, order):
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[2] == "row" and words[5] == "sg13_lv_nmos" and (words[1] == "row") != (words[3] == "row"):
+            foot = words[3] if words[1] == "row" else words[1]
+            words[1], words[3] = ("row", foot) if order == "drain first" else (foot, "row")
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def test_magic_order_removes_every_finger(tmp_path, capsys):
+    code, values, printed = magic_case(tmp_path, capsys)
+    assert code == 0, printed
+    assert values["input_nv"] == pytest.approx(MAGIC_NV, rel=1e-3)
+    assert values["total_nv"] == pytest.approx(12.0, rel=1e-3)
+    assert "detector removed: xcore.x0, xcore.x4, xcore.x9 (on xcore.a_210_n96#)" in printed
+
+
+@pytest.mark.parametrize("order", ["drain first", "source first"])
+def test_terminal_order_does_not_matter(tmp_path, capsys, order):
+    deck = reorder((CASES / "magic.sp").read_text(), order)
+    assert deck != (CASES / "magic.sp").read_text()
+    code, values, printed = magic_case(tmp_path, capsys, deck=deck)
+    assert code == 0, printed
+    assert values["input_nv"] == pytest.approx(MAGIC_NV, rel=1e-3)
+    assert "detector removed: xcore.x0, xcore.x4, xcore.x9 (on" in printed
+
+
+@pytest.mark.parametrize("first, second, foot", [
+    ("x2", "x8", "xcore.a_40_n96#"),    # w=2u ng=2 beside a 1 um finger
+    ("x5", "x10", "xcore.a_380_n96#"),  # 1 um beside w=1u m=2
+])
+def test_other_pixel_selected(tmp_path, capsys, first, second, foot):
+    changed = {share(name): "1.0e-12" for name in ("x0", "x4", "x9")}
+    changed.update({share(first): "6.0e-08", share(second): "3.0e-08"})
+    shares = set_shares((CASES / "magic_shares.txt").read_text(), changed)
+    code, values, printed = magic_case(tmp_path, capsys, shares=shares)
+    assert code == 0, printed
+    assert values["input_nv"] == pytest.approx(MAGIC_NV, rel=1e-3)
+    assert f"detector removed: xcore.{first}, xcore.{second} (on {foot})" in printed
+
+
+@pytest.mark.parametrize("old, new, width", [
+    pytest.param("X9 a_210_n96# row row vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u m=1\n", "", "2 um", id="finger missing"),
+    pytest.param("w=1e-06 l=1.3e-07\nX5", "w=2e-06 l=1.3e-07\nX5", "4 um", id="finger too wide"),
+    pytest.param("w=1u l=0.13u m=1", "w=1u l=0.13u m=2", "4 um", id="finger doubled by m"),
+])
+def test_selected_group_of_the_wrong_width_fails(tmp_path, capsys, old, new, width):
+    deck = (CASES / "magic.sp").read_text()
+    assert old in deck
+    code, values, printed = magic_case(tmp_path, capsys, deck=deck.replace(old, new))
+    assert code == 1 and "input_nv" not in values
+    assert "error:" in printed and width in printed
+
+
+def test_unreadable_finger_width_fails(tmp_path, capsys):
+    deck = (CASES / "magic.sp").read_text().replace("w=1e-06 l=1.3e-07\nX5", "w={wf} l=1.3e-07\nX5")
+    code, values, printed = magic_case(tmp_path, capsys, deck=deck)
+    assert code == 1 and "input_nv" not in values
+    assert "error:" in printed and "xcore.x4" in printed

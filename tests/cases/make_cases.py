@@ -11,6 +11,7 @@ END = 6e-6
 VDD = 1.2
 VCM = 0.6
 EDGE = 0.2e-9
+RAMP = 100.0  # V/s, the relaxation after a reset release
 
 HERE = Path(__file__).resolve().parent
 
@@ -66,6 +67,11 @@ def main():
 
     write("square_in_phase.txt", time, {"v(out)": square(time, 2e-3), "v(inj)": inj})
     write("square_inverted.txt", time, {"v(out)": square(time, -2e-3), "v(inj)": inj})
+
+    # small sine on the post-reset ramp, and the ramp alone
+    ramp = VCM - 0.3e-3 + RAMP * time
+    write("sine_on_ramp.txt", time, {"v(out)": ramp + 1e-3 * np.sin(phase), "v(inj)": inj})
+    write("ramp_only.txt", time, {"v(out)": ramp, "v(inj)": inj})
 
     cut = time <= 3.2e-6
     write("truncated.txt", time[cut], {"v(out)": sine[cut], "v(inj)": inj[cut]})
