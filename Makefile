@@ -3,7 +3,7 @@ VDD ?= 1.08
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all rtl typ corners mc test unit rtl-test signoff layout model-check scan-sim datasheet clean
+.PHONY: all rtl typ corners mc powerup crossings bus test unit rtl-test signoff layout model-check scan-sim datasheet clean
 
 all: typ
 
@@ -15,14 +15,28 @@ build/rtl/scan_ctrl.vvp: rtl/scan_ctrl.sv
 rtl: build/rtl/scan_ctrl.vvp
 
 # SIMULATION
-typ: rtl
+typ: rtl build/layout/core.gds
 	signoff sim $(CONFIG) scan --corner tt -j $(JOBS) --out build/typ
 
-corners: rtl
+corners: rtl build/layout/core.gds
 	signoff sim $(CONFIG) noise gain settling stability power scan -j $(JOBS) --out build/corners
 
-mc:
+mc: build/layout/core.gds
 	signoff sim $(CONFIG) mismatch --corner ss_cold --at vdd=$(VDD) -j $(JOBS) --out build/mc
+
+powerup: build/layout/core.gds
+	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
+
+# Crossed corners of benches/crossings.toml, outside CI
+CROSSINGS := ff_lowv_hot,ss_highv_cold,sf_lowv_cold,sf_lowv_hot,sf_highv_cold,sf_highv_hot,fs_lowv_cold,fs_lowv_hot,fs_highv_cold,fs_highv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+
+crossings: build/layout/core.gds
+	signoff sim benches/crossings.toml noise gain settling stability --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/corners
+
+# Bus resistance against the schematic core, the same 10 samples, outside CI
+bus:
+	signoff sim benches/bus.toml mismatch --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/with
+	signoff sim $(CONFIG) mismatch --schematic --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/without
 
 # TESTS
 unit:
@@ -33,13 +47,21 @@ rtl-test:
 	iverilog -g2012 -o build/rtl/scan_ctrl_tb.vvp rtl/scan_ctrl.sv tests/rtl/scan_ctrl_tb.sv
 	vvp -n build/rtl/scan_ctrl_tb.vvp
 
-signoff: rtl
+signoff: rtl build/layout/core.gds
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: unit rtl-test signoff
 
+# LAYOUT
+build/layout/core.gds: layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+layout: build/layout/core.gds
+	signoff run signoff/core.toml
+
 # LATER PARTS
-layout model-check scan-sim datasheet:
+model-check scan-sim datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -13,18 +13,16 @@ vrst rst_in 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vinj inj_in 0 0
 
 .control
-save out row xdut.vcm xdut.xcore.xpixel3.foot @n.xdut.xcore.xpixel3.xdetector.nsg13_lv_nmos[ids]
+save out row xdut.vcm
 op
 let offset_mv = 1000*(v(out) - v(xdut.vcm))
 print offset_mv
 if abs(offset_mv) > 50
   echo "ERROR: out is $&offset_mv mV from vcm at the operating point"
 end
-* Selected switch and detector at this corner
-let switch_vds_mv = 1000*v(xdut.xcore.xpixel3.foot)
-let row_ua = 1e6*@n.xdut.xcore.xpixel3.xdetector.nsg13_lv_nmos[ids]
+* The row bench of the drawn core prints each switch's V_DS.
 let row_v = v(row)
-print switch_vds_mv row_ua row_v
+print row_v
 
 ac lin 1 10k 10k
 let rj_kohm = abs(v(row))/1000

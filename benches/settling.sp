@@ -10,7 +10,9 @@ isink row 0 dc 0
 ithz row 0 dc 0 ac 1
 
 * TEST MODE EDGES
-vrst rst_in 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+* Reset is also held for the search's operating points. With it open, inm hangs on the
+* gigaohm DC element, and at reltol 1e-6 some of those points fell back to transient ones.
+vrst rst_in 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vinj inj_in 0 dc 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0)
 
 * The 1 % band is about 52 uV, below the default tolerances.

@@ -15,7 +15,4 @@ Xpixel5 row sel5 vss pixel
 Xpixel6 row sel6 vss pixel
 Xpixel7 row sel7 vss pixel
 
-* ROW BUS WIRE
-Xwire row vss cparasitic c=250f ; 1.36 mm of Metal3 at 0.18 fF/um
-
 .ends core

@@ -1,0 +1,270 @@
+import os
+
+import pya
+
+OUTPUT = "build/layout/core.gds"
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+PITCH = 170.0  # antenna pitch along the row
+FIRST_PIXEL = 90.0
+PIXELS = 8
+LENGTH = FIRST_PIXEL + (PIXELS - 1) * PITCH + 30.0
+ROW_BUS = (6.0, 16.0)
+VSS_BUS = (40.0, 52.0)
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def vias(cell, layer, x1, y1, x2, y2, size=0.19, space=0.29):
+    # Arrays larger than 3 by 3 need the wider cut space (V1.b1), so it is used throughout.
+    columns = max(1, int((x2 - x1 + space) // (size + space)))
+    rows = max(1, int((y2 - y1 + space) // (size + space)))
+    x0 = (x1 + x2 - columns * size - (columns - 1) * space) / 2
+    y0 = (y1 + y2 - rows * size - (rows - 1) * space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = round((x0 + i * (size + space)) * 200) / 200
+            y = round((y0 + j * (size + space)) * 200) / 200
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def label(cell, text, x, y, layers):
+    pin, note = layers
+    cell.shapes(layout.layer(*note)).insert(pya.DText(text, x, y))
+    cell.shapes(layout.layer(*pin)).insert(pya.DText(text, x, y))
+
+
+def place(cell, device, x, y, rotation=0):
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(rotation, False, x, y)))
+
+
+class Mos:
+    # Strip and gate offsets below are those of the kit's nmos and pmos PCells.
+
+    def __init__(self, cell, kind, width, length, fingers, x, y):
+        self.device = layout.create_cell(kind, "SG13_dev", {
+            "w": f"{width}u", "l": f"{length}u", "ng": str(fingers)})
+        place(cell, self.device, x, y)
+        self.cell = cell
+        self.length = length
+        self.fingers = fingers
+        self.pitch = length + 0.38
+        self.x = x
+        self.bottom = y
+        self.top = y + round(width / fingers, 3)
+        self.right = x + 0.68 + fingers * length + (fingers - 1) * 0.38
+        active = self.device.dbbox_per_layer(layout.layer(*ACTIV))
+        assert abs(active.right + x - self.right) < 1e-6, "unexpected PCell geometry"
+
+    def strip(self, k):
+        left = self.x + 0.07 + k * self.pitch
+        return left, left + 0.16
+
+    def gate(self, k):
+        left = self.x + 0.34 + k * self.pitch
+        return left, left + self.length
+
+    def gate_bar(self, side, left=None, right=None):
+        first = sum(self.gate(0)) / 2
+        last = sum(self.gate(self.fingers - 1)) / 2
+        left = min(self.gate(0)[0], first - 0.15) if left is None else left
+        right = max(self.gate(self.fingers - 1)[1], last + 0.15) if right is None else right
+        if side == "top":
+            y1 = self.top + 0.18
+            y2 = y1 + 0.34
+        else:
+            y2 = self.bottom - 0.18
+            y1 = y2 - 0.34
+        box(self.cell, GATPOLY, left, y1, right, y2)
+        for k in range(self.fingers):
+            middle = sum(self.gate(k)) / 2
+            box(self.cell, CONT, middle - 0.08, y1 + 0.09, middle + 0.08, y1 + 0.25)
+        box(self.cell, METAL1, first - 0.13, y1 + 0.04, last + 0.13, y1 + 0.30)
+        return first - 0.13, y1 + 0.04, last + 0.13, y1 + 0.30
+
+    def strip_vias(self, strips, y):
+        for k in strips:
+            left, right = self.strip(k)
+            box(self.cell, METAL1, left - 0.025, y - 0.145, right + 0.025, y + 0.145)
+            box(self.cell, VIA1, left - 0.015, y - 0.095, right + 0.015, y + 0.095)
+
+    def extend(self, strips, y1, y2):
+        for k in strips:
+            left, right = self.strip(k)
+            box(self.cell, METAL1, left, y1, right, y2)
+
+
+def tap_ring(cell, kind, x1, y1, x2, y2, gap):
+    # Ties are 1 um wide, because the ntap1 PCell draws nBuLay under them (NBL.a). The
+    # corners are left open by gap, so that no contacts crowd there, and Metal1 closes the ring.
+    side = y2 - y1 - 2.0 - 2 * gap
+    for x, y, width, height in ((x1, y1, x2 - x1, 1.0), (x1, y2 - 1.0, x2 - x1, 1.0),
+                                (x1, y1 + 1.0 + gap, 1.0, side), (x2 - 1.0, y1 + 1.0 + gap, 1.0, side)):
+        tie = layout.create_cell(kind, "SG13_dev", {"w": f"{width:.3f}u", "l": f"{height:.3f}u"})
+        place(cell, tie, x, y)
+    box(cell, METAL1, x1 + 0.08, y1 + 0.5, x1 + 0.92, y2 - 0.5)
+    box(cell, METAL1, x2 - 0.92, y1 + 0.5, x2 - 0.08, y2 - 0.5)
+
+
+# PIXEL
+pixel = layout.create_cell("pixel")
+
+# Detector gate and drain on the row bar below it, source strips up to the foot bar.
+detector = Mos(pixel, "nmos", 3, 0.13, 3, 4.0, 27.0)
+detector.gate_bar("bottom", left=3.80, right=6.03)
+box(pixel, METAL1, 3.85, 26.52, 5.98, 26.78)  # row
+detector.extend([1, 3], 26.52, detector.bottom)
+detector.extend([0, 2], detector.top, 28.48)
+
+# Dummy stripes give the outer fingers poly on both sides, 0.41 um away against 0.38 um
+# between fingers. They hang from the gate bar, so they sit on the row and nothing floats.
+box(pixel, GATPOLY, 3.80, 26.48, 3.93, 28.18)
+box(pixel, GATPOLY, 5.90, 26.48, 6.03, 28.18)
+
+switch = Mos(pixel, "nmos", 10, 0.13, 8, 7.0, 26.75)
+switch.gate_bar("bottom")
+switch.extend([1, 3, 5, 7], switch.top, 28.48)
+switch.strip_vias([0, 2, 4, 6, 8], 27.275)
+box(pixel, METAL1, 4.07, 28.22, 10.80, 28.48)  # foot
+
+# Row drop from the detector
+box(pixel, VIA1, 4.10, 26.555, 4.29, 26.745)
+box(pixel, VIA1, 4.55, 26.555, 4.74, 26.745)
+box(pixel, METAL2, 3.95, ROW_BUS[0], 4.95, 26.80)
+vias(pixel, VIA2, 3.95, ROW_BUS[0] + 0.5, 4.95, ROW_BUS[1] - 0.5)
+
+# Select line down to the bottom edge
+box(pixel, VIA1, 7.50, 26.305, 7.69, 26.495)
+box(pixel, METAL2, 7.35, 0.0, 7.85, 26.55)
+
+# Switch source up to the vss bus
+box(pixel, METAL2, 7.0, 27.10, 11.40, 27.45)
+box(pixel, METAL2, 10.40, 27.10, 11.40, 51.5)
+vias(pixel, VIA1, 10.50, 37.15, 11.30, 37.85)
+vias(pixel, VIA2, 10.40, 40.5, 11.40, 51.5)
+
+# RF short, top plate to the row
+mim = layout.create_cell("cmim", "SG13_dev", {"w": "11.5u", "l": "11.5u"})
+place(pixel, mim, 15.0, 22.5)
+stack = (18.5, ROW_BUS[0] + 1.0, 23.0, ROW_BUS[1] - 1.0)
+box(pixel, TOPMETAL1, stack[0], stack[1], stack[2], 22.70)
+vias(pixel, TOPVIA1, stack[0] + 0.5, stack[1] + 1.0, stack[2] - 0.5, stack[3] - 1.0, size=0.42, space=0.42)
+box(pixel, METAL5, *stack)
+vias(pixel, VIA4, *stack)
+box(pixel, METAL4, *stack)
+vias(pixel, VIA3, *stack)
+
+# Bottom plate up to the vss bus
+box(pixel, METAL5, 17.0, 34.0, 24.5, 51.5)
+vias(pixel, VIA4, 17.0, 41.0, 24.5, 51.0)
+box(pixel, METAL4, 17.0, 41.0, 24.5, 51.0)
+vias(pixel, VIA3, 17.0, 41.0, 24.5, 51.0)
+
+tap_ring(pixel, "ptap1", 1.0, 19.0, 29.0, 38.0, 0.5)
+
+
+# MIRROR OUTPUT LEG
+mirror = layout.create_cell("mirror")
+
+cascode = Mos(mirror, "pmos", 60.9, 0.5, 29, 6.0, 21.5)
+source = Mos(mirror, "pmos", 95.7, 2, 29, 6.0, 26.5)
+odd = range(1, 30, 2)
+even = range(0, 30, 2)
+
+# Gates out to the left edge on Metal2
+vbc_bar = cascode.gate_bar("bottom")
+box(mirror, VIA1, vbc_bar[0] + 0.06, 21.055, vbc_bar[0] + 0.25, 21.245)
+box(mirror, METAL2, 0.0, 20.90, vbc_bar[0] + 0.40, 21.40)
+vbp_bar = source.gate_bar("top")
+box(mirror, VIA1, vbp_bar[0] + 0.06, 30.055, vbp_bar[0] + 0.25, 30.245)
+box(mirror, METAL2, 0.0, 29.90, vbp_bar[0] + 0.40, 30.40)
+
+# Cascode drain down to the row bus
+cascode.strip_vias(odd, 22.075)
+box(mirror, METAL2, 6.0, 21.85, cascode.right, 22.30)
+for x in (10.0, 18.0, 26.0):
+    box(mirror, METAL2, x, ROW_BUS[0], x + 1.0, 22.30)
+    vias(mirror, VIA2, x, ROW_BUS[0] + 0.5, x + 1.0, ROW_BUS[1] - 0.5)
+
+# Cascode source to mirror drain
+cascode.strip_vias(even, 23.025)
+source.strip_vias(odd, 27.25)
+box(mirror, METAL2, 6.0, 22.80, cascode.right, 27.50)
+box(mirror, METAL2, 6.0, 27.00, source.right, 27.50)
+
+# Mirror source to the degeneration resistor
+source.strip_vias(even, 29.05)
+box(mirror, METAL2, 6.0, 28.80, 76.60, 29.30)
+box(mirror, METAL2, 76.0, 28.80, 76.60, 35.50)
+
+# The rppd body is vss in the schematic, so it lies on the substrate outside the well.
+resistor = layout.create_cell("rppd", "SG13_dev", {"w": "1.45u", "l": "69.7u"})
+place(mirror, resistor, 76.0, 34.2, rotation=1)
+box(mirror, VIA1, 76.185, 34.80, 76.375, 34.99)
+box(mirror, VIA1, 5.925, 34.80, 6.115, 34.99)
+
+# Well and ties
+box(mirror, NWELL, 3.4, 18.2, 77.9, 32.9)
+tap_ring(mirror, "ntap1", 4.0, 18.8, 77.3, 32.3, 2.0)
+box(mirror, VIA1, 4.40, 31.70, 4.59, 31.89)
+box(mirror, METAL2, 0.0, 31.50, 6.30, 32.10)  # vdd
+box(mirror, METAL2, 5.60, 31.50, 6.30, 35.50)
+substrate_tie = layout.create_cell("ptap1", "SG13_dev", {"w": "71u", "l": "1u"})
+place(mirror, substrate_tie, 5.0, 37.0)
+for x in (10.0, 40.0, 70.0):
+    vias(mirror, VIA1, x + 0.1, 37.15, x + 0.9, 37.85)
+    box(mirror, METAL2, x, 37.0, x + 1.0, 51.5)
+    vias(mirror, VIA2, x, 40.5, x + 1.0, 51.5)
+
+
+# CORE
+core = layout.create_cell("core")
+place(core, mirror, 0.0, 0.0)
+box(core, METAL3, 0.0, ROW_BUS[0], LENGTH, ROW_BUS[1])
+box(core, METAL3, 0.0, VSS_BUS[0], LENGTH, VSS_BUS[1])
+
+for index in range(PIXELS):
+    x = FIRST_PIXEL + index * PITCH
+    place(core, pixel, x, 0.0)
+    box(core, METAL2_PIN, x + 7.35, 0.0, x + 7.85, 0.5)
+    label(core, f"sel{index}", x + 7.6, 0.25, (METAL2_PIN, METAL2_TEXT))
+
+    # The foot is named as the extraction names it, so a bench can probe it on a faulty layout too.
+    core.shapes(layout.layer(*METAL1_TEXT)).insert(pya.DText(f"xpixel{index}_foot", x + 6.5, 28.35))
+
+# Ports on the left edge
+for name, y1, y2 in (("row", *ROW_BUS), ("vss", *VSS_BUS)):
+    box(core, METAL3_PIN, 0.0, y1, 1.0, y2)
+    label(core, name, 0.5, (y1 + y2) / 2, (METAL3_PIN, METAL3_TEXT))
+for name, y1, y2 in (("vbc", 20.90, 21.40), ("vbp", 29.90, 30.40), ("vdd", 31.50, 32.10)):
+    box(core, METAL2_PIN, 0.0, y1, 0.5, y2)
+    label(core, name, 0.25, (y1 + y2) / 2, (METAL2_PIN, METAL2_TEXT))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
