@@ -77,3 +77,53 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - None possible with the specified detector. The stretch row is printed as unmet.
      - ``noise_total``, printed by ``noise``.
+
+Review of the slice before the core was drawn
+---------------------------------------------
+
+The landed slice was reviewed against the plan for the drawn core, by reading the circuits, benches and scripts and by single bench runs at one corner. Each finding below was mended before the core was drawn in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Extracted core at tt: Magic writes each detector finger as its own transistor, some source first, so only one finger of three was removed and ``input_nv`` read 14.68 nV/rtHz against 6.06 on the schematic.
+     - high
+     - The detector is taken as the devices whose gate and either channel terminal are on the row, grouped by the other terminal. The run fails unless the removed widths add up to 3 um.
+     - ``noise`` on the extracted core at every corner; ``tests/test_noise_shares.py`` with a case in Magic's terminal order.
+   * - 15
+     - Extracted core: ``gain`` probed the detector's drain current by instance name, so the run was void at every corner and the planted reset fault counted as caught only because the run was void.
+     - high
+     - ``gain`` measures through nets (row voltage, R_j from the row impedance, the switch's V_DS on the pixel's foot net).
+     - ``gain`` on the extracted core at every corner; the ``reset_gate_swap`` fault, caught by the ``gain_db`` figure.
+   * - 16
+     - Power-up from a supply ramp at tt: vcm is still 156 mV low at 150 us, and a test slot released at 152 us reads -3.15 mV against the 1.4 to 4.1 mV window.
+     - medium
+     - The true power-up time is stated in the README. A fast-start switch would need a start signal on the slice's ports, which the plan does not have.
+     - ``powerup`` at every corner (``make powerup``).
+   * - 17
+     - ss_hot: the loop gain left at 1 MHz takes 0.4 to 0.6 dB from Cin/Cf = 10, and the gain read 19.38 dB against the 19 dB limit.
+     - medium
+     - Cf is 5.6 % below the Cin unit, so Cin/Cf is 10.6 and the gain is centred on 20 dB.
+     - ``gain`` at every corner and at the crossings (``make crossings``).
+   * - 18
+     - Test or imaging read after a reset release: the output relaxes at about 0.1 mV/us, which a demodulation over whole periods reads as lost amplitude (-6 % on a small imaging signal).
+     - medium
+     - ``scripts/amplitude.py`` fits the 1 MHz terms together with an offset and a slope by least squares.
+     - ``tests/test_amplitude.py``: a known sine on a ramp of 0.1 mV/us within 0.5 %.
+   * - 19
+     - ``benches/stability.sp`` repeats the slice's wiring, so a later change to the slice would leave the stability row judging another circuit.
+     - low
+     - A test compares the deck's instance lines and wire loads with the slice's.
+     - ``tests/test_stability_deck.py``.
+   * - 20
+     - The plan put the mirror's rppd in the PMOS nwell, where its body terminal would be vdd, not vss as in the schematic.
+     - low
+     - The rppd is drawn on the substrate beside the nwell.
+     - LVS of the core (``signoff run signoff/core.toml``).

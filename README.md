@@ -15,24 +15,57 @@ ostler-readout is the baseband readout slice of a handheld terahertz skin-hydrat
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, simulated by `signoff sim signoff/readout.toml BENCH` (the corner runs of `make corners`, and `make mc VDD=1.08` for the 30 mismatch samples). No layout is drawn yet, so none of them is from an extracted layout.
+The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout/core.py` and signed off on its own by `signoff/core.toml`. Every slice bench simulates its extracted netlist (Magic, capacitance only), with the other blocks as transistor schematics with estimated wire loads. The extracted column comes from `make corners` and `make mc VDD=1.08`. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`), where the core has no row wire load, and for the mismatch rows from the 10 samples without bus resistance of `make bus`.
 
-| Row | Limit | Worst figure | At | Range over the corners |
+| Row | Limit | Extracted core, worst (at) | Extracted, over the corners | Schematic, worst (at) |
 |---|---|---|---|---|
-| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.87 nV/rtHz | ff_hot | 5.58 to 6.87 |
-| gain, row to output at 1 MHz | 19 to 21 dB | 19.38 dB | ss_hot | 19.38 to 19.63 |
-| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 154 ns | ss_hot | 115 to 154 |
-| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 67.6 deg | ff_cold | 67.6 to 80.7 |
-| pixel_spread, 30 samples | at most 5 % | 0.318 % | ss_cold | 0.138 to 0.318 over the samples |
-| pixel_worst, 30 samples | at most 20 % | 0.562 % | ss_cold | 0.192 to 0.562 over the samples |
-| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.037 to 4.111 kOhm | ss_cold | |
-| power in imaging mode | at most 1.0 mW | 0.880 mW | tt | |
-| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 | every corner | 2.40 to 2.72 mV per pixel |
-| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.3 nV/rtHz, unmet | ss_hot | 16.3 to 19.3 |
+| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.85 nV/rtHz (ff_hot) | 5.57 to 6.85 | 6.86 (ff_hot) |
+| gain, row to output at 1 MHz | 19 to 21 dB | 19.85 dB (ss_hot) | 19.85 to 20.11 | 19.85 (ss_hot) |
+| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 157.6 ns (ss_hot) | 118.4 to 157.6 | 152.5 (ss_hot) |
+| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 68.3 deg (ff_cold) | 68.3 to 81.1 | 69.6 (ff_hot) |
+| pixel_spread, 30 samples | at most 5 % | 0.486 % (ss_cold, 1.08 V) | 0.082 to 0.486 over the samples | 0.312 % (10 samples) |
+| pixel_worst, 30 samples | at most 20 % | 0.928 % (ss_cold, 1.08 V) | 0.152 to 0.928 over the samples | 0.544 % (10 samples) |
+| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.046 to 4.132 kOhm (ss_cold, 1.08 V) | | 4.037 to 4.111 kOhm (10 samples) |
+| power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) |
+| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.55 to 2.87 mV per pixel | 8, 2.56 to 2.87 mV |
+| rj on the core alone, every pixel (`signoff/core.toml`) | 2.8 to 5.2 kOhm | 4.45 kOhm (ff_hot) | 4.06 to 4.45 | |
+| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.25 nV/rtHz, unmet (ss_hot) | 16.25 to 19.25 | 19.27 (ss_hot) |
 
-After power-up the slice needs about 150 us before a scan reads correctly. Until the controller's reset selects pixel 0 the row is open, and the filtered mirror gate line (vbp) then recovers with a time constant near 30 us. The scan bench requests its scan at 150 us and stops with an error unless vbp and vcm have settled (`make typ` and `make corners`, every corner).
+At tt the extracted core reads noise_in of 6.053 nV/rtHz against 6.056 on the schematic, so the detector's three fingers are removed on the extracted netlist as on the schematic. The extraction adds 326 fF of wiring to the row, which costs 5 to 6 ns of settling and up to 1.4 degrees of phase margin. Magic writes every finger as its own transistor, so each finger of the extracted core gets its own mismatch draw, and the samples are not the schematic's samples.
 
-The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model, mostly flicker noise, so the stretch row cannot be met with the specified detector. The model comparison, the controller's own benches and flow, and the drawn core are not built yet and stand in `signoff/pending`.
+The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal3, 10 and 12 um wide, at 13.2 and 11.1 Ohm from the pins to the farthest pixel at the process's highest sheet resistance. With those resistances written into the schematic core (`make bus`), each pixel's test-mode amplitude rises by 0.04 % (pixel 0) to 0.59 % (pixel 7), and the spread over the same 10 samples moves from 0.145 to 0.312 % to 0.208 to 0.362 %.
+
+## Power-up
+
+From a 10 us ramp of the supply and the 10 uA reference, with reset held, vcm takes 0.35 ms (ff_hot) to 1.15 ms (ss_cold) to come within 0.1 mV of its final value, 0.72 ms at tt, and vbp 0.14 to 0.33 ms (`make powerup` on the extracted core). vcm's filter (6 MOhm rhigh and 13.8 pF) sets this. A test scan must therefore start at least 1.2 ms after power-up. The scan bench itself starts from an operating point with every select low, as before the controller's reset selects pixel 0, and requests its scan at 150 us, after vbp has recovered from the open row. It stops with an error unless vbp and vcm have settled.
+
+The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model, mostly flicker noise, so the stretch row cannot be met with the specified detector. The model comparison and the controller's own benches and flow are not built yet and stand in `signoff/pending`.
+
+## Crossed corners
+
+The five locked corners pair slow transistors with the low supply and fast ones with the high supply, and take the passives with them. `benches/crossings.toml` adds the 14 crossings that the specification's ranges allow: fast transistors at 1.08 V, slow ones at 1.32 V, both skewed processes at every pairing of supply and temperature end (with typical passives), and the resistor and capacitor corners crossed against the transistors. It includes the sign-off configuration, so the cells, benches and rows are those of CI. `make crossings` runs the gain, stability, noise and settling benches there, outside CI, which covers every block: bias and core through the gain bench's operating point and R_j, the OTA and feedback network through stability, gain and noise, and the injector through settling.
+
+Every figure below is from `make crossings` on the extracted core, with the settling bench rerun at every crossing after its search was mended (see the design notes).
+
+| Crossing | gain dB | Phase margin deg (amplifying, reset) | settling ns | noise_in nV/rtHz | R_j kOhm | out - vcm mV |
+|---|---|---|---|---|---|---|
+| ff_lowv_hot | 19.90 | 83.9, 71.3 | 134.4 | 7.11 | 4.48 | 19.0 |
+| ss_highv_cold | 20.14 | 79.8, 75.7 | 139.6 | 5.29 | 4.03 | 4.0 |
+| sf_lowv_cold | 20.01 | 81.9, 75.8 | 130.8 | 5.73 | 4.12 | 6.1 |
+| sf_lowv_hot | 19.90 | 85.4, 76.4 | 142.3 | 6.86 | 4.46 | 8.9 |
+| sf_highv_cold | 20.14 | 76.9, 71.7 | 127.6 | 5.47 | 4.08 | 4.0 |
+| sf_highv_hot | 20.06 | 80.5, 72.8 | 137.4 | 6.55 | 4.42 | 5.8 |
+| fs_lowv_cold | 20.00 | 83.3, 77.0 | 134.0 | 5.78 | 4.16 | 10.8 |
+| fs_lowv_hot | 19.87 | 86.8, 77.2 | 148.5 | 6.93 | 4.49 | 18.3 |
+| fs_highv_cold | 20.12 | 78.6, 73.1 | 130.4 | 5.53 | 4.13 | 7.1 |
+| fs_highv_hot | 20.04 | 82.0, 73.8 | 142.6 | 6.61 | 4.46 | 10.0 |
+| ss_bcs_cold | 19.98 | 82.7, 73.6 | 121.5 | 5.97 | 4.06 | 2.4 |
+| ss_bcs_hot | 19.84 | 86.1, 72.6 | 132.9 | 7.16 | 4.41 | 4.3 |
+| ff_wcs_cold | 20.15 | 77.7, 73.8 | 140.2 | 5.32 | 4.12 | 8.6 |
+| ff_wcs_hot | 20.08 | 81.2, 75.4 | 153.2 | 6.38 | 4.46 | 9.3 |
+| Limit | 19 to 21 | at least 55 | at most 250 | at most 8 | | within 50 |
+
+No block stopped working and no row was missed at a crossing. Before Cf was trimmed the gain fell to 19.37 dB at ss_bcs_hot on the schematic, and it now keeps at least 0.84 dB to each limit. The settling bench's search missed 5.2 kOhm at ff_lowv_hot on the extracted core until its operating points were taken with reset held. The closest approaches are noise_in of 7.16 nV/rtHz at ss_bcs_hot, where the lower rppd values raise the row mirror's share, and 71.3 degrees in the reset loop at ff_lowv_hot. At the 1.08 V hot crossings out sits 18 to 19 mV from vcm, because the input pair's gate leakage adds up at the low supply. The scan bench was run once at ff_lowv_hot and ss_bcs_hot (`signoff sim benches/crossings.toml scan --corner ff_lowv_hot,ss_bcs_hot`), on the extracted core and on the schematic, and read 8 of 8 pixels each time (2.74 to 2.83 mV). The stretch row stays unmet at every crossing (16.1 to 19.5 nV/rtHz).
 
 ## Set-up
 
@@ -43,7 +76,7 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest (`.ci/run` installs the Python packages), and `signoff`, the sign-off command. `make test` ends with `signoff run signoff/readout.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest (`.ci/run` installs the Python packages), and `signoff`, the sign-off command. `make test` ends with `signoff run signoff/readout.toml` and `signoff run signoff/core.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Make targets
 
@@ -52,31 +85,38 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 | `make typ` | the scan bench at tt: prints each pixel's 1 MHz amplitude and `pixels_ok` |
 | `make corners` | noise, gain, settling, stability, power and scan at the five corners |
 | `make mc VDD=1.08` | the 30-sample mismatch bench at ss_cold and the given supply |
-| `make test` | `pytest`, the Icarus self-check of the controller, then `signoff run` |
-| `make layout`, `make model-check`, `make scan-sim`, `make datasheet` | not built yet; each stops with a message |
+| `make layout` | draws the core into `build/layout/core.gds`, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the `row` bench at the five corners) |
+| `make powerup` | the power-up bench from a supply ramp at the five corners |
+| `make crossings` | noise, gain, settling and stability at the 14 crossed corners of `benches/crossings.toml`, outside CI |
+| `make bus` | the mismatch bench at ss_cold with the buses' series resistance written into the schematic core, against the same 10 samples without it |
+| `make test` | `pytest`, the Icarus self-check of the controller, then `signoff run` on both configurations |
+| `make model-check`, `make scan-sim`, `make datasheet` | not built yet; each stops with a message |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, core, pixel, injector, ota, feedback, and the slice readout |
+| `layout/core.py` | the klayout.db script that draws the core with the kit's PCells |
 | `rtl/scan_ctrl.sv` | the test-scan controller |
-| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures, and the controller's d_cosim wrapper |
+| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures, the controller's d_cosim wrapper, and the configurations of the crossed corners and the bus study |
 | `scripts/` | the 1 MHz amplitude extractor and the measurements that the benches run after ngspice |
 | `tests/` | unit tests with their cases, the controller's self-checking testbench, and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the slice and the drawn core, their locked limits and the pending list |
 | `doc/` | design notes and the design review |
 
 ## Benches
 
 | Bench | What it measures |
 |---|---|
-| noise | .noise at 1 MHz with the terahertz bench model on the row; the selected detector is found by its connections and size and its share removed; each device's share is listed |
-| gain | the operating point (switch V_DS, row current, R_j), the gain at 1 MHz, and a 1 ms imaging dwell that must hold out within 50 mV of vcm |
+| noise | .noise at 1 MHz with the terahertz bench model on the row; the selected detector is found as the devices with the gate and one channel terminal on the row, grouped by the other, and its share removed; the removed widths must add up to 3 um; each device's share is listed |
+| gain | the operating point (row voltage, R_j), the gain at 1 MHz, and a 1 ms imaging dwell that must hold out within 50 mV of vcm |
 | settling | a DC sink found by search brings R_j to 5.2 kOhm, then both injector edges; the rising edge is rerun ten times tighter |
 | stability | Tian's probe between the OTA and the feedback network, with rst low and high |
 | mismatch | one row per sample, all eight pixels in test mode, amplitudes by the extractor |
 | power | supply power over 5 us of imaging mode |
 | scan | the whole slice with the controller in d_cosim and kit buffers on its outputs, scanning all eight pixels |
+| powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp; the time after which vcm and vbp stay within 0.1 mV of their final values |
+| row (core) | the core with the bias block as schematic, each pixel selected in turn through kit buffers; each pixel's R_j and its switch's V_DS |
 
 Every deck that linearises the slice stops with an error unless out is within 50 mV of vcm at its operating point. The scan and mismatch decks stop with an error unless vcm has settled before they measure.
