@@ -34,7 +34,7 @@ crossings: build/layout/core.gds
 	signoff sim benches/crossings.toml noise gain settling stability --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/corners
 
 # Bus resistance against the schematic core, the same 10 samples, outside CI
-bus:
+bus: build/layout/core.gds
 	signoff sim benches/bus.toml mismatch --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/with
 	signoff sim $(CONFIG) mismatch --schematic --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/without
 

@@ -8,7 +8,8 @@ Xmirror_cascode row vbc mirror_mid vdd sg13_lv_pmos w=60.9u l=0.5u ng=29 as=17.7
 * BUS RESISTANCE
 * The drawn buses on Metal3 at the process specification's highest sheet
 * resistance, 103 mOhm/sq: row 10 um wide, vss 12 um wide. The first
-* pixel taps the buses 94 um from the pins, the others 170 um apart.
+* pixel taps the row bus 94 um and the vss bus 101 um from the pins, and
+* the others follow at 170 um.
 rrow0 row row0 0.97
 rrow1 row0 row1 1.75
 rrow2 row1 row2 1.75
@@ -17,7 +18,7 @@ rrow4 row3 row4 1.75
 rrow5 row4 row5 1.75
 rrow6 row5 row6 1.75
 rrow7 row6 row7 1.75
-rvss0 vss vss0 0.81
+rvss0 vss vss0 0.87
 rvss1 vss0 vss1 1.46
 rvss2 vss1 vss2 1.46
 rvss3 vss2 vss3 1.46

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ss_cold at 1.08 V: a column switch between the row and the detector sits about 0.1 V below threshold, so R_on is kOhms and R_j nears 10 kOhm.
      - high
      - The switch sits in the detector's source leg with V_GS = VDD and no body effect.
-     - ``gain`` prints the switch's V_DS, the row current and R_j at every corner; rows ``rj_low``, ``rj_high``, ``settling``, ``scan_corners``.
+     - ``row`` (``signoff/core.toml``) prints each pixel's switch V_DS and R_j at every corner on the extracted core; ``gain`` prints R_j; rows ``rj_low``, ``rj_high``, ``settling``, ``scan_corners``.
    * - 2
      - Reset held with a plain switch of 0.5 to 20 kOhm: the reset path with Cf and Cin + Cp forms a lag-lead pair at the crossover, 31 to 49 degrees of margin.
      - high
@@ -100,7 +100,7 @@ The landed slice was reviewed against the plan for the drawn core, by reading th
    * - 15
      - Extracted core: ``gain`` probed the detector's drain current by instance name, so the run was void at every corner and the planted reset fault counted as caught only because the run was void.
      - high
-     - ``gain`` measures through nets (row voltage, R_j from the row impedance, the switch's V_DS on the pixel's foot net).
+     - ``gain`` measures through nets (row voltage, R_j from the row impedance). The switch's V_DS is printed by the core's own ``row`` bench, where the core is the top instance.
      - ``gain`` on the extracted core at every corner; the ``reset_gate_swap`` fault, caught by the ``gain_db`` figure.
    * - 16
      - Power-up from a supply ramp at tt: vcm is still 156 mV low at 150 us, and a test slot released at 152 us reads -3.15 mV against the 1.4 to 4.1 mV window.

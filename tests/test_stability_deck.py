@@ -1,7 +1,11 @@
+import sys
 from collections import Counter
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import noise_shares  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "circuits" / "readout.spice"
@@ -15,23 +19,7 @@ class DeckError(ValueError):
 
 # PARSING
 def cards(path):
-    joined = []
-    for line in Path(path).read_text().splitlines():
-        line = line.split(";")[0].rstrip().lower()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
-    kept, control = [], False
-    for line in joined:
-        word = line.split()[0]
-        if word == ".control":
-            control = True
-        elif word == ".endc":
-            control = False
-        elif not control:
-            kept.append(line)
-    return kept
+    return [line.lower() for line in noise_shares.cards(Path(path).read_text())]
 
 
 def element(line):

@@ -33,13 +33,13 @@ The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout
 
 At tt the extracted core reads noise_in of 6.053 nV/rtHz against 6.056 on the schematic, so the detector's three fingers are removed on the extracted netlist as on the schematic. The extraction adds 326 fF of wiring to the row, which costs 5 to 6 ns of settling and up to 1.4 degrees of phase margin. Magic writes every finger as its own transistor, so each finger of the extracted core gets its own mismatch draw, and the samples are not the schematic's samples.
 
-The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal3, 10 and 12 um wide, at 13.2 and 11.1 Ohm from the pins to the farthest pixel at the process's highest sheet resistance. With those resistances written into the schematic core (`make bus`), each pixel's test-mode amplitude rises by 0.04 % (pixel 0) to 0.59 % (pixel 7), and the spread over the same 10 samples moves from 0.145 to 0.312 % to 0.208 to 0.362 %.
+The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal3, 10 and 12 um wide, at 13.2 and 11.1 Ohm from the pins to the farthest pixel at the process's highest sheet resistance. These are hand figures from the kit's sheet resistance (design notes). With those resistances written into the schematic core (`make bus`, ss_cold at 1.08 V), each pixel's test-mode amplitude rises by 0.04 % (pixel 0) to 0.59 % (pixel 7), and the spread over the same 10 samples moves from 0.145 to 0.312 % to 0.208 to 0.362 %.
 
 ## Power-up
 
 From a 10 us ramp of the supply and the 10 uA reference, with reset held, vcm takes 0.35 ms (ff_hot) to 1.15 ms (ss_cold) to come within 0.1 mV of its final value, 0.72 ms at tt, and vbp 0.14 to 0.33 ms (`make powerup` on the extracted core). vcm's filter (6 MOhm rhigh and 13.8 pF) sets this. A test scan must therefore start at least 1.2 ms after power-up. The scan bench itself starts from an operating point with every select low, as before the controller's reset selects pixel 0, and requests its scan at 150 us, after vbp has recovered from the open row. It stops with an error unless vbp and vcm have settled.
 
-The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model, mostly flicker noise, so the stretch row cannot be met with the specified detector. The model comparison and the controller's own benches and flow are not built yet and stand in `signoff/pending`.
+The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its three fingers' shares in the noise bench of `make corners`), mostly flicker noise, so the stretch row cannot be met with the specified detector. The model comparison and the controller's own benches and flow are not built yet and stand in `signoff/pending`.
 
 ## Crossed corners
 
@@ -65,7 +65,7 @@ Every figure below is from `make crossings` on the extracted core, with the sett
 | ff_wcs_hot | 20.08 | 81.2, 75.4 | 153.2 | 6.38 | 4.46 | 9.3 |
 | Limit | 19 to 21 | at least 55 | at most 250 | at most 8 | | within 50 |
 
-No block stopped working and no row was missed at a crossing. Before Cf was trimmed the gain fell to 19.37 dB at ss_bcs_hot on the schematic, and it now keeps at least 0.84 dB to each limit. The settling bench's search missed 5.2 kOhm at ff_lowv_hot on the extracted core until its operating points were taken with reset held. The closest approaches are noise_in of 7.16 nV/rtHz at ss_bcs_hot, where the lower rppd values raise the row mirror's share, and 71.3 degrees in the reset loop at ff_lowv_hot. At the 1.08 V hot crossings out sits 18 to 19 mV from vcm, because the input pair's gate leakage adds up at the low supply. The scan bench was run once at ff_lowv_hot and ss_bcs_hot (`signoff sim benches/crossings.toml scan --corner ff_lowv_hot,ss_bcs_hot`), on the extracted core and on the schematic, and read 8 of 8 pixels each time (2.74 to 2.83 mV). The stretch row stays unmet at every crossing (16.1 to 19.5 nV/rtHz).
+No block stopped working and no row was missed at a crossing. Before Cf was trimmed the gain fell to 19.37 dB at ss_bcs_hot on the schematic (`signoff sim benches/crossings.toml gain --schematic`), and it now keeps at least 0.84 dB to each limit. The settling bench's search missed 5.2 kOhm at ff_lowv_hot on the extracted core until its operating points were taken with reset held. The closest approaches are noise_in of 7.16 nV/rtHz at ss_bcs_hot, where the lower rppd values raise the row mirror's share, and 71.3 degrees in the reset loop at ff_lowv_hot. At the 1.08 V hot crossings out sits 18 to 19 mV from vcm, because the input pair's gate leakage adds up at the low supply. The scan bench was run once at ff_lowv_hot and ss_bcs_hot (`signoff sim benches/crossings.toml scan --corner ff_lowv_hot,ss_bcs_hot`), on the extracted core and on the schematic, and read 8 of 8 pixels each time (2.74 to 2.83 mV). The stretch row stays unmet at every crossing (16.1 to 19.5 nV/rtHz).
 
 ## Set-up
 

@@ -30,9 +30,9 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The PMOS loads are noisy** at the V_SG that ss_cold allows (6 to 8 pA/rtHz at 200 uA). An rppd bleed across each load carries about half of each side's current, and the first stage runs at about 500 uA rather than 400 uA to hold the hot corners under 4.5 nV/rtHz.
 - **The first DC element gave 42 to 135 MOhm.** A 0.3/4 um element against a 4.5/2 um replica does not keep its W/L ratio, because of narrow- and short-channel effects. The replica is now 60 fingers of the element's own geometry (0.3/8 um), which gives 0.30 to 0.53 GOhm.
 - **The reset resistor was centred at 0.55 MOhm, not 0.4 MOhm.** rhigh's corners and its temperature coefficient (-2300 ppm/K) would take 0.4 MOhm below 0.3 MOhm at ff_hot. The path spans 0.375 to 0.75 MOhm.
-- **The gain sat 0.4 to 0.6 dB under 20 dB.** With Cin and Cf cut from the same 200 fF unit, the loop gain left at 1 MHz took 0.37 to 0.62 dB from Cin/Cf = 10, and the gain row read 19.38 dB at ss_hot against its 19 dB floor (19.37 dB at the crossing ss_bcs_hot). Cf is now an 11.17 um square of 189 fF, 5.6 % under the Cin unit, and Cin/Cf of 10.6 puts the schematic's gain at 19.85 to 20.11 dB over the five corners. The smaller Cf lowers the feedback factor by about 5 %, which added 2 to 4 ns of settling and up to 1 degree of phase margin, and left noise_in within 0.02 nV/rtHz.
-- **The input pair's gate leakage peaks at the low supply, not at ff_hot.** At 1.32 V the gate-drain tunnelling current of the inm transistor cancels most of its gate-channel leakage, because its drain sits 0.25 V above the gate. At 1.08 V the drain sits within 10 mV of the gate, and at the crossing ff_lowv_hot (fast, 1.08 V, 70 C) about 32 pA flows from inm through the DC element, against 3 pA at ff_hot. The output then sits 19 mV from vcm, inside the 50 mV that the linearising benches allow, so no change was made.
-- **The reset switch's charge is left as it is.** When reset opens, out steps by -2.6 to -3.7 mV over the five corners and then relaxes through the DC element at 0.02 to 0.12 mV/us (a scratch transient of the slice, reset released at 2 us). The step is under 1 % of the output's headroom, and the amplitude extractor fits the ramp away. A half-size dummy switch would cut the step but add capacitance at inm, which raises the noise gain.
+- **The gain sat 0.4 to 0.6 dB under 20 dB.** With Cin and Cf cut from the same 200 fF unit, the loop gain left at 1 MHz took 0.37 to 0.62 dB from Cin/Cf = 10, and the gain row read 19.38 dB at ss_hot against its 19 dB floor (`make corners` before the trim; 19.37 dB at the crossing ss_bcs_hot, `signoff sim benches/crossings.toml gain --schematic` before the trim). Cf is now an 11.17 um square of 189 fF, 5.6 % under the Cin unit, and Cin/Cf of 10.6 puts the schematic's gain at 19.85 to 20.11 dB over the five corners (`signoff sim signoff/readout.toml gain --schematic`). The smaller Cf lowers the feedback factor by about 5 %, which added 2 to 4 ns of settling and up to 1 degree of phase margin, and left noise_in within 0.02 nV/rtHz.
+- **The input pair's gate leakage peaks at the low supply, not at ff_hot.** At 1.32 V the gate-drain tunnelling current of the inm transistor cancels most of its gate-channel leakage, because its drain sits 0.25 V above the gate. At 1.08 V the drain sits within 10 mV of the gate, and at the crossing ff_lowv_hot (fast, 1.08 V, 70 C) about 32 pA flows from inm through the DC element, against 3 pA at ff_hot (scratch operating-point decks at those two corners, not kept). The output then sits 19 mV from vcm (`make crossings`), inside the 50 mV that the linearising benches allow, so no change was made.
+- **The reset switch's charge is left as it is.** When reset opens, out steps by -2.6 to -3.7 mV over the five corners and then relaxes through the DC element at 0.02 to 0.12 mV/us (a scratch transient of the slice at the five corners, reset released at 2 us, not kept). The step is under 1 % of the output's headroom, and the amplitude extractor fits the ramp away. A half-size dummy switch would cut the step but add capacitance at inm, which raises the noise gain.
 - **A first loop-gain script gave the wrong phase.** It was found against a plain voltage-injection break. The stability bench uses Tian's formula, which was checked on a two-pole loop with a known margin (37 degrees expected, 37.2 measured).
 
 ## Controller
@@ -49,14 +49,14 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **A bench parameter named `pixel` was undefined** in every source that used it, because a subcircuit has the same name. It is called `selected`.
 - **Three control-section slips voided the first runs.** The noise analysis saved nothing while the deck's `save` list was in force, and its plot is not always named `noise1`. The stability loop compared a string with `eq`, which ngspice reads as a vector name. The noise deck now returns to `save all` before `.noise` and prints from the current plot, and the stability loop counts its modes 0 and 1.
 - **The gain bench was void on the extracted core.** It printed the row current from the detector's drain current by instance name, and the extracted devices are renumbered. It now measures through nets only: the row voltage, and R_j from the row impedance. The switch's V_DS moved to the core's own `row` bench, because signoff rewrites a probe of a net inside the core (`xdut.xpixel3.foot` to `xdut.xpixel3_foot`) only where the core is the bench's top instance, and the slice benches reach it as `xdut.xcore`.
-- **A post-reset ramp was read as lost amplitude.** A demodulation over whole periods reads a slope s as an in-phase error of -2 s / omega. The extractor now fits an offset, a slope and the whole periodic part by least squares. A fit of the 1 MHz terms alone read a square 1.7 % low over three periods, because its odd harmonics leaked through the slope. The window must now hold two whole periods at least.
+- **A post-reset ramp was read as lost amplitude.** A demodulation over whole periods reads a slope s as an in-phase error of -2 s / omega. The extractor now fits an offset, a slope and the whole periodic part by least squares. A fit of the 1 MHz terms alone read the square test case (`tests/cases/square_in_phase.txt`) 1.7 % low over three periods, because its odd harmonics leaked through the slope. The window must now hold two whole periods at least.
 - **The detector's noise was only partly removed on the extracted core.** Magic writes each detector finger as its own transistor, some source first, and the script took only those with the drain on the row. It now takes the devices with the gate and one channel terminal on the row, grouped by the other terminal, and fails unless the removed widths add up to 3 um. A noisier device of another width with its gate and drain on the row now stops the run rather than being passed over.
 - **The scan's 150 us start is not a power-up time.** From a supply ramp of 10 us, vcm takes 0.35 to 1.15 ms to come within 0.1 mV of its final value and vbp 0.14 to 0.33 ms (`make powerup`, every corner, slowest at ss_cold), because the vcm filter is 6 MOhm of rhigh and 13.8 pF. A fast-start switch across the filter resistors would need a start signal on the slice's ports, so the power-up time is stated in the README instead.
 
 ## Core layout
 
-- **The row bench read 20.8 kOhm at first.** It included the supply fixture with the next stage's load on `out`, a node with no DC path in a bench without the amplifier, so the operating point failed and ngspice fell back to a transient one. The row bench now has its own supply and reference lines.
-- **Bus resistance, a hand figure.** The extraction is capacitance only, so the buses' series resistance is taken from the SG13G2 process specification (section 2.13): Metal3 is 88 mOhm/sq typical, 103 mOhm/sq at most, with 3500 ppm/K. From the row pin to the farthest pixel the row bus (10 um wide, 1284 um, 128 squares) is 11.3 Ohm typical and 13.2 Ohm at most (15.3 Ohm at 70 C), and the vss bus (12 um wide, 1290 um, 108 squares) 9.5 and 11.1 Ohm (12.8 Ohm at 70 C). Each pixel's own Metal2 tap and vias add about 1.5 Ohm, the same for every pixel. Each bus stays under 20 Ohm, 0.5 % of R_j, so the two together add under 1 % of gradient across the row. `make bus` runs the mismatch bench at ss_cold and 1.08 V on the schematic core with these resistances at their highest written in (`benches/core_bus.spice`), against the same 10 samples without them. The bus raises each pixel's amplitude by 0.04 % (pixel 0) to 0.59 % (pixel 7) in every sample, as (R_row + R_vss) / R_j predicts, and moves the spread from 0.145 to 0.312 % to 0.208 to 0.362 % and the largest deviation from 0.24 to 0.54 % to 0.36 to 0.71 %.
+- **The row bench read 20.8 kOhm at first.** It included the supply fixture with the next stage's load on `out`, a node with no DC path in a bench without the amplifier, so the operating point failed and ngspice fell back to a transient one (`signoff sim signoff/core.toml row --corner tt`, first draft of the bench). The row bench now has its own supply and reference lines.
+- **Bus resistance, a hand figure.** The extraction is capacitance only, so the buses' series resistance is taken from the SG13G2 process specification (section 2.13): Metal3 is 88 mOhm/sq typical, 103 mOhm/sq at most, with 3500 ppm/K. From the row pin to the farthest pixel the row bus (10 um wide, 1284 um, 128 squares) is 11.3 Ohm typical and 13.2 Ohm at most (15.3 Ohm at 70 C), and the vss bus (12 um wide, 1290 um, 108 squares) 9.5 and 11.1 Ohm (12.8 Ohm at 70 C). Each pixel's own Metal2 tap and vias add about 1.5 Ohm, the same for every pixel. Each bus stays under 20 Ohm, 0.5 % of R_j, so the two together add under 1 % of gradient across the row. `make bus` runs the mismatch bench at ss_cold and 1.08 V on the schematic core with these resistances at their highest written in (`benches/core_bus.spice`), against the same 10 samples without them. The bus raises each pixel's amplitude by 0.04 % (pixel 0) to 0.59 % (pixel 7) in every sample, as (R_row + R_vss) / R_j predicts, and moves the spread from 0.145 to 0.312 % to 0.208 to 0.362 % and the largest deviation from 0.24 to 0.54 % to 0.36 to 0.71 %. A first draft of the study netlist put the vss tap 94 um from the pin, as the row's is, where the drawn tap is 101 um away. Corrected, the figures are the same to the digits given.
 - **Magic leaves the rppd's body terminal as a net of its own** with about 15 fF to vss, where the schematic ties it to vss. signoff ties that net off through 1e15 Ohm, and LVS matches, so the mirror's resistor simulates with a floating body on the extracted core.
 
-- **The settling search missed 5.2 kOhm at one crossing on the extracted core.** At ff_lowv_hot two of the search's .ac operating points failed gmin and source stepping at reltol 1e-6 and fell back to transient ones, so the bisection ended at 5.32 kOhm and the bench stopped with its error. With reset open, inm hangs on the gigaohm DC element. The search's operating points are now taken with reset held, as the transient's own first point is, and none falls back at that crossing or at tt. R_j and settle_ns at tt moved by under 0.1 % (`make crossings`).
+- **The settling search missed 5.2 kOhm at one crossing on the extracted core.** At ff_lowv_hot two of the search's .ac operating points failed gmin and source stepping at reltol 1e-6 and fell back to transient ones, so the bisection ended at 5.32 kOhm and the bench stopped with its error. With reset open, inm hangs on the gigaohm DC element. The search's operating points are now taken with reset held, as the transient's own first point is, and none falls back at that crossing or at tt. At the five locked corners settle_ns is the same to the printed digit before and after the change (`make corners`, then `signoff sim benches/crossings.toml settling` at all 19 corners).
