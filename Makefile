@@ -3,7 +3,7 @@ VDD ?= 1.08
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all rtl typ corners mc powerup crossings bus test unit rtl-test signoff layout model-check scan-sim datasheet clean
+.PHONY: all rtl typ corners mc powerup crossings bus test unit rtl-test logic flow signoff layout model-check scan-sim datasheet clean
 
 all: typ
 
@@ -38,14 +38,25 @@ bus: build/layout/core.gds
 	signoff sim benches/bus.toml mismatch --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/with
 	signoff sim $(CONFIG) mismatch --schematic --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/without
 
+# PYTHON PACKAGES
+build/python.stamp:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest numpy matplotlib
+	touch $@
+
 # TESTS
-unit:
+unit: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-rtl-test:
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/scan_ctrl_tb.vvp rtl/scan_ctrl.sv tests/rtl/scan_ctrl_tb.sv
-	vvp -n build/rtl/scan_ctrl_tb.vvp
+# The controller's testbench around the slice model, and the reset test
+logic:
+	$(PYTHON) scripts/logic_check.py --work build/logic --require-pass
+
+rtl-test: logic
+
+# The controller through the stock OpenROAD flow, with its slacks and violations
+flow:
+	$(PYTHON) scripts/flow_figures.py
 
 signoff: rtl build/layout/core.gds
 	signoff run $(CONFIG)
@@ -60,8 +71,19 @@ build/layout/core.gds: layout/core.py
 layout: build/layout/core.gds
 	signoff run signoff/core.toml
 
+# MODEL
+model-check: build/layout/core.gds
+	signoff sim $(CONFIG) model_check --corner tt --out build/model-check
+
+build/model/scan_sim.vvp: rtl/scan_ctrl.sv model/readout_model.sv model/lockin.sv model/scan_sim.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+scan-sim: build/model/scan_sim.vvp
+	vvp -n $<
+
 # LATER PARTS
-model-check scan-sim datasheet:
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -1,4 +1,4 @@
-// Self-checking testbench for the scan controller.
+// Self-checking testbench for the scan controller driving the slice model.
 `timescale 1ns/1ps
 
 module scan_ctrl_tb;
@@ -14,10 +14,32 @@ module scan_ctrl_tb;
     int passed = 0;
     int failed = 0;
 
+    // Pixel amplitude window of the test scan, V
+    localparam real AMPLITUDE_MIN = 1.4e-3;
+    localparam real AMPLITUDE_MAX = 4.1e-3;
+
     scan_ctrl dut (
         .clk(clk), .rst_n(rst_n), .scan(scan), .addr(addr),
         .sel(sel), .amp_rst(amp_rst), .inj(inj), .pixel(pixel),
         .measure(measure), .busy(busy)
+    );
+
+    // SLICE MODEL AND AMPLITUDE READER
+    real iref = 10e-6;
+    real vdd = 1.2;
+    real vss = 0.0;
+    real row, out, amplitude;
+    logic amplitude_valid;
+    logic reading = 1'b0;  // windows of the scans that judge amplitudes
+
+    readout_model slice (
+        .iref(iref), .row(row), .sel(sel), .amp_rst(amp_rst), .inj(inj),
+        .out(out), .vdd(vdd), .vss(vss)
+    );
+
+    lockin meter (
+        .signal(out), .inj(inj), .enable(measure && reading),
+        .amplitude(amplitude), .valid(amplitude_valid)
     );
 
     always #125 clk = ~clk;  // 4 MHz
@@ -70,10 +92,39 @@ module scan_ctrl_tb;
                        $sformatf("%s, reset released", what));
     endtask
 
+    // RESET
+    // rst_n falls 30 ns after a falling clock edge, away from both edges, and
+    // rises on a falling edge.
+    task automatic check_reset(input string what);
+        #30 rst_n = 1'b0;
+        #1;
+        expect_outputs(8'b0000_0001, 1'b1, 1'b0, 3'd0, 1'b0, 1'b0, {what, ", asserted"});
+        next_cycle();
+        rst_n = 1'b1;
+        for (int clock = 0; clock < 8; clock++) begin
+            next_cycle();
+            expect_outputs(8'b0000_0001, 1'b1, 1'b0, 3'd0, 1'b0, 1'b0,
+                           $sformatf("%s, clock %0d after release", what, clock));
+        end
+        next_cycle();
+        expect_outputs(8'b0000_0001, 1'b0, 1'b0, 3'd0, 1'b0, 1'b0, {what, ", amplifier released"});
+    endtask
+
+    // PIXEL AMPLITUDE
+    // Called early in the slot after the window, while valid still holds the last reading.
+    task automatic check_amplitude(input int p);
+        check(amplitude_valid === 1'b1, $sformatf("pixel %0d amplitude not read", p));
+        check(amplitude >= AMPLITUDE_MIN && amplitude <= AMPLITUDE_MAX,
+              $sformatf("pixel %0d amplitude %.3f mV outside %.1f to %.1f mV",
+                        p, amplitude * 1e3, AMPLITUDE_MIN * 1e3, AMPLITUDE_MAX * 1e3));
+        $display("pixel %0d amplitude %.4f mV", p, amplitude * 1e3);
+    endtask
+
     // WHOLE SCAN
     task automatic check_scan(input logic [2:0] imaging_addr);
         logic exp_inj;
 
+        reading = 1'b1;
         scan = 1'b1;
         next_cycle();
         scan = 1'b0;
@@ -83,6 +134,8 @@ module scan_ctrl_tb;
                 exp_inj = clock >= 12 && (clock - 12) % 4 < 2;
                 expect_outputs(8'b1 << p, clock < 8, exp_inj, 3'(p), clock >= 16, 1'b1,
                                $sformatf("scan pixel %0d clock %0d", p, clock));
+                if (p > 0 && clock == 1)
+                    check_amplitude(p - 1);
 
                 // request again in the middle of the scan
                 if (p == 3 && clock == 5)
@@ -97,8 +150,11 @@ module scan_ctrl_tb;
         for (int clock = 0; clock < 8; clock++) begin
             expect_outputs(8'b1 << imaging_addr, 1'b1, 1'b0, imaging_addr, 1'b0, 1'b0,
                            $sformatf("back to imaging, reset clock %0d", clock));
+            if (clock == 1)
+                check_amplitude(7);
             next_cycle();
         end
+        reading = 1'b0;
         expect_outputs(8'b1 << imaging_addr, 1'b0, 1'b0, imaging_addr, 1'b0, 1'b0,
                        "back to imaging, reset released");
     endtask
@@ -140,27 +196,31 @@ module scan_ctrl_tb;
         repeat (10) next_cycle();
         check_scan(3'd0);
 
-        // ASYNCHRONOUS RESET DURING A SCAN
-        scan = 1'b1;
-        next_cycle();
-        scan = 1'b0;
-        repeat (40) next_cycle();
-        #30 rst_n = 1'b0;
-        #1;
-        expect_outputs(8'b0000_0001, 1'b1, 1'b0, 3'd0, 1'b0, 1'b0, "reset asserted during scan");
-        next_cycle();
-        rst_n = 1'b1;
-        for (int clock = 0; clock < 8; clock++) begin
+        // RESET AT ANY STATE
+        // Every clock of the first slot, the first two clocks of every later slot,
+        // every clock of the return to imaging, then every clock of an imaging
+        // reset. Together they reach every value of step, pixel, hold and busy.
+        addr = 3'd0;
+        repeat (10) next_cycle();
+        for (int clocks = 0; clocks < 8 * 28 + 10; clocks++) begin
+            if (clocks >= 28 && clocks % 28 > 1 && clocks < 8 * 28 - 1)
+                continue;
+            scan = 1'b1;
             next_cycle();
-            expect_outputs(8'b0000_0001, 1'b1, 1'b0, 3'd0, 1'b0, 1'b0,
-                           $sformatf("after second reset, clock %0d", clock));
+            scan = 1'b0;
+            repeat (clocks) next_cycle();
+            check_reset($sformatf("reset %0d clocks into a scan", clocks));
         end
-        next_cycle();
-        expect_outputs(8'b0000_0001, 1'b0, 1'b0, 3'd0, 1'b0, 1'b0, "after second reset, released");
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "scan_ctrl testbench failed");
+        for (int clocks = 0; clocks < 10; clocks++) begin
+            addr = 3'd4;
+            repeat (clocks + 1) next_cycle();
+            addr = 3'd0;
+            check_reset($sformatf("reset %0d clocks after an address change", clocks));
+        end
+
+        $display("checks = %0d", passed + failed);
+        $display("failures = %0d", failed);
         $finish;
     end
 

@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from amplitude import WaveformError, amplitude, column, read_table  # noqa: E402
+from noise_shares import NoiseError, detectors, devices, read_netlist, read_shares, remove_detector  # noqa: E402
+
+PIXEL = 3             # the pixel that benches/drive.spice selects
+MODEL_PERIODS = 300   # the model's noise, the detector's included, then moves its gain by about 0.05 dB rms
+WINDOW = (5e-6, 9e-6)  # transistor measure window, s
+MINUTES = 10
+
+MODEL_SOURCES = ["model/readout_model.sv", "model/lockin.sv", "model/model_check_top.sv"]
+SUBSTITUTED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "ROOT", "PDK_ROOT")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class CheckError(Exception):
+    pass
+
+
+# LOG FIGURES
+def figures(text, names):
+    """The last value of each named 'name = number' line; every name must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].lower() in names:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise CheckError(f"unreadable figure in '{line.strip()}'") from None
+    if missing := [name for name in names if name not in found]:
+        raise CheckError(f"no figure {', '.join(missing)} in the log")
+    if bad := [name for name in names if not math.isfinite(found[name])]:
+        raise CheckError(f"figure {', '.join(bad)} is not a finite number")
+    return found
+
+
+# GAIN CURVE
+def read_curve(path):
+    """Frequency and magnitude from wrdata of a real vector."""
+    table = read_table_checked(path)
+    frequency = column(table, "frequency")
+    gain = column(table, "gain")
+    if frequency.size < 10 or np.any(np.diff(frequency) <= 0) or np.any(gain <= 0):
+        raise CheckError(f"{path}: not a rising sweep of positive gains")
+    return frequency, gain
+
+
+def read_table_checked(path):
+    try:
+        return read_table(path)
+    except WaveformError as error:
+        raise CheckError(str(error)) from None
+
+
+def crossing(frequency, gain, level, rising):
+    """First frequency, on a log scale, where the gain passes level upward or downward."""
+    above = gain >= level
+    steps = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    if steps.size == 0:
+        return None
+    k = steps[0]
+    x0, x1 = np.log(frequency[k]), np.log(frequency[k + 1])
+    y0, y1 = np.log(gain[k]), np.log(gain[k + 1])
+    return float(np.exp(x0 + (np.log(level) - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def band(frequency, gain):
+    """Mid-band gain and the lower and upper -3 dB frequencies of a band-pass curve.
+    The mid-band gain is read at the geometric mean of the corners found from the peak."""
+    peak = int(np.argmax(gain))
+    if peak in (0, gain.size - 1):
+        raise CheckError("the gain curve peaks at an end of the sweep, so it has no mid-band")
+    mid = float(gain[peak])
+    for _ in range(2):
+        level = mid / math.sqrt(2)
+        low = crossing(frequency[:peak + 1], gain[:peak + 1], level, rising=True)
+        high = crossing(frequency[peak:], gain[peak:], level, rising=False)
+        if low is None or high is None:
+            raise CheckError("the gain curve does not fall by 3 dB on both sides inside the sweep")
+        centre = math.sqrt(low * high)
+        mid = float(np.exp(np.interp(np.log(centre), np.log(frequency), np.log(gain))))
+    return mid, low, high
+
+
+# TRANSISTOR AMPLITUDES
+def slice_amplitudes(path, start, stop):
+    """Signed 1 MHz amplitudes of out and row against the injector, V."""
+    table = read_table_checked(path)
+    try:
+        time, inj = column(table, "time"), column(table, "v(inj)")
+        out = amplitude(time, column(table, "v(out)"), inj, start, stop)
+        row = amplitude(time, column(table, "v(row)"), inj, start, stop)
+    except WaveformError as error:
+        raise CheckError(f"{path}: {error}") from None
+    return out, row
+
+
+def gain_db(out, row):
+    """Gain from row to out in dB. The slice inverts, so the two amplitudes must differ in sign."""
+    if not (math.isfinite(out) and math.isfinite(row)) or row == 0:
+        raise CheckError(f"no gain from out {out!r} and row {row!r}")
+    ratio = out / row
+    if ratio >= 0:
+        raise CheckError(f"out ({out * 1e3:.4g} mV) and row ({row * 1e3:.4g} mV) have the same sign, "
+                         "but the amplifier inverts")
+    return 20 * math.log10(-ratio)
+
+
+# RUNS
+def environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(name)]
+    if missing:
+        raise CheckError(f"{', '.join(missing)} not set: run this through signoff")
+    return {"SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
+            "SIGNOFF_VDD": os.environ["SIGNOFF_VDD"], "ROOT": str(ROOT), "PDK_ROOT": os.environ.get("PDK_ROOT", "")}
+
+
+def write_deck(source, folder, values):
+    text = (ROOT / source).read_text()
+    for name in SUBSTITUTED:
+        text = text.replace("$" + name, values[name])
+    path = folder / Path(source).name
+    path.write_text(text)
+    return path
+
+
+def run(command, folder, log):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{command[0]} timed out after {MINUTES} minutes") from None
+    except FileNotFoundError:
+        raise CheckError(f"{command[0]} is not installed") from None
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    errors = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
+              or "simulation(s) aborted" in line]
+    if done.returncode != 0 or errors:
+        raise CheckError(f"{command[0]} failed ({errors[0] if errors else f'exit code {done.returncode}'}); "
+                         f"see {folder / log}")
+    if "Transient op finished" in text:
+        raise CheckError(f"an operating point fell back to a transient one; see {folder / log}")
+    return text
+
+
+def block_runs(folder, values):
+    deck = write_deck("model/blocks.sp", folder, values)
+    text = run(["ngspice", "-b", deck.name], folder, "blocks.log")
+    found = figures(text, ["offset_mv", "vcm", "row_v", "rj_kohm", "row_pf", "ac_gain_db", "inj_row_v"])
+    frequency, gain = read_curve(folder / "gain_curve.txt")
+    mid, low, high = band(frequency, gain)
+    try:
+        groups = detectors(devices(*read_netlist([deck])), "row")
+        noise, total, _, _ = remove_detector(read_shares(folder / "noise_shares.txt"), groups,
+                                             float((folder / "noise_gain.txt").read_text().split()[-1]))
+    except (NoiseError, ValueError, IndexError) as error:
+        raise CheckError(f"noise: {error}") from None
+    inj_na = (found["row_v"] - found["inj_row_v"]) / (found["rj_kohm"] * 1e3) * 1e9
+    return {"rj_kohm": found["rj_kohm"], "row_pf": found["row_pf"], "row_v": found["row_v"], "vcm": found["vcm"],
+            "gain_mid_db": 20 * math.log10(mid), "bw_mhz": high / 1e6, "hp_khz": low / 1e3,
+            "noise_nv": noise * 1e9, "detector_nv": math.sqrt(total ** 2 - noise ** 2) * 1e9, "inj_na": inj_na, "ac_gain_db": found["ac_gain_db"],
+            "offset_mv": found["offset_mv"]}
+
+
+def transient(folder, values):
+    deck = write_deck("model/transient.sp", folder, values)
+    text = run(["ngspice", "-b", deck.name], folder, "transient.log")
+    step = figures(text, ["reset_step_mv"])["reset_step_mv"]
+    out, row = slice_amplitudes(folder / "transient.txt", *WINDOW)
+    return {"tran_out_mv": out * 1e3, "tran_row_mv": row * 1e3, "tran_gain_db": gain_db(out, row),
+            "reset_step_mv": step}
+
+
+def model_run(folder, blocks, step_mv):
+    image = folder / "model.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / source) for source in MODEL_SOURCES)], folder,
+        "model_build.log")
+    plusargs = {"rj_kohm": blocks["rj_kohm"], "row_pf": blocks["row_pf"], "row_v": blocks["row_v"],
+                "gain_db": blocks["gain_mid_db"], "bw_mhz": blocks["bw_mhz"], "hp_khz": blocks["hp_khz"],
+                "offset_mv": blocks["offset_mv"], "noise_nv": blocks["noise_nv"], "detector_nv": blocks["detector_nv"],
+                "vcm": blocks["vcm"], "inj_na": blocks["inj_na"],
+                "reset_step_mv": step_mv, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+                "vdd": float(os.environ["SIGNOFF_VDD"])}
+    arguments = [f"+{name}={value:.9g}" for name, value in plusargs.items()]
+    arguments += [f"+pixel={PIXEL}", f"+periods={MODEL_PERIODS}", f"+seed={os.environ.get('SIGNOFF_SEED') or 1}"]
+    text = run(["vvp", "-n", str(image), *arguments], folder, "model.log")
+    found = figures(text, ["model_out_mv", "model_row_mv"])
+    out, row = found["model_out_mv"], found["model_row_mv"]
+    return {"model_out_mv": out, "model_row_mv": row, "model_gain_db": gain_db(out, row)}
+
+
+def main():
+    try:
+        values = environment()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        blocks = block_runs(folder, values)
+        slice_run = transient(folder, values)
+        model = model_run(folder, blocks, slice_run["reset_step_mv"])
+    except CheckError as error:
+        print(f"model_check: error: {error}", file=sys.stderr)
+        return 1
+
+    results = {**blocks, **slice_run, **model}
+    results["gain_error_db"] = abs(model["model_gain_db"] - slice_run["tran_gain_db"])
+    for name in ("rj_kohm", "row_pf", "gain_mid_db", "bw_mhz", "hp_khz", "noise_nv", "detector_nv", "inj_na", "vcm", "row_v",
+                 "offset_mv", "reset_step_mv", "ac_gain_db", "model_gain_db", "tran_gain_db", "gain_error_db",
+                 "model_out_mv", "tran_out_mv", "model_row_mv", "tran_row_mv"):
+        print(f"{name} = {results[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,7 +15,7 @@ ostler-readout is the baseband readout slice of a handheld terahertz skin-hydrat
 
 ## Results
 
-The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout/core.py` and signed off on its own by `signoff/core.toml`. Every slice bench simulates its extracted netlist (Magic, capacitance only), with the other blocks as transistor schematics with estimated wire loads. The extracted column comes from `make corners` and `make mc VDD=1.08`. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`), where the core has no row wire load, and for the mismatch rows from the 10 samples without bus resistance of `make bus`.
+The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout/core.py` and signed off on its own by `signoff/core.toml`. Every slice bench simulates its extracted netlist (Magic, capacitance only), with the other blocks as transistor schematics with estimated wire loads. The extracted column comes from `make corners` and `make mc VDD=1.08`, the model row from the model_check bench at the five corners, and the logic and flow rows from `make logic` and `make flow`. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`), where the core has no row wire load, and for the mismatch rows from the 10 samples without bus resistance of `make bus`.
 
 | Row | Limit | Extracted core, worst (at) | Extracted, over the corners | Schematic, worst (at) |
 |---|---|---|---|---|
@@ -29,6 +29,9 @@ The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout
 | power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) |
 | scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.55 to 2.87 mV per pixel | 8, 2.56 to 2.87 mV |
 | rj on the core alone, every pixel (`signoff/core.toml`) | 2.8 to 5.2 kOhm | 4.45 kOhm (ff_hot) | 4.06 to 4.45 | |
+| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.086 dB (ss_hot) | 0.058 to 0.086 | |
+| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 18,215 checks failed, 0 unknown output bits | | |
+| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.136 ns (hold, fast) | | |
 | noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.25 nV/rtHz, unmet (ss_hot) | 16.25 to 19.25 | 19.27 (ss_hot) |
 
 At tt the extracted core reads noise_in of 6.053 nV/rtHz against 6.056 on the schematic, so the detector's three fingers are removed on the extracted netlist as on the schematic. The extraction adds 326 fF of wiring to the row, which costs 5 to 6 ns of settling and up to 1.4 degrees of phase margin. Magic writes every finger as its own transistor, so each finger of the extracted core gets its own mismatch draw, and the samples are not the schematic's samples.
@@ -39,7 +42,39 @@ The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal
 
 From a 10 us ramp of the supply and the 10 uA reference, with reset held, vcm takes 0.35 ms (ff_hot) to 1.15 ms (ss_cold) to come within 0.1 mV of its final value, 0.72 ms at tt, and vbp 0.14 to 0.33 ms (`make powerup` on the extracted core). vcm's filter (6 MOhm rhigh and 13.8 pF) sets this. A test scan must therefore start at least 1.2 ms after power-up. The scan bench itself starts from an operating point with every select low, as before the controller's reset selects pixel 0, and requests its scan at 150 us, after vbp has recovered from the open row. It stops with an error unless vbp and vcm have settled.
 
-The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its three fingers' shares in the noise bench of `make corners`), mostly flicker noise, so the stretch row cannot be met with the specified detector. The model comparison and the controller's own benches and flow are not built yet and stand in `signoff/pending`.
+The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its three fingers' shares in the noise bench of `make corners`), mostly flicker noise, so the stretch row cannot be met with the specified detector.
+
+## Model
+
+`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. Every parameter can be given as a plusarg (`+rj_kohm=4.27`), and the defaults are the tt figures of the model_check bench on the extracted core.
+
+The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain and bandwidth, `.noise` for the input noise with the detector removed and for the detector's own share), runs the model in Icarus with them, and compares its 1 MHz gain from row to out with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Figures from the model_check bench on the extracted core at each corner (`signoff sim signoff/readout.toml model_check`):
+
+| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz | Model gain at 1 MHz dB | Transistor gain at 1 MHz dB | gain_error_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.267 | 3.90 | 20.05 | 15.8 | 6.05 | 19.983 | 19.911 | 0.072 |
+| ss_cold | 4.061 | 4.24 | 20.02 | 14.5 | 5.57 | 19.932 | 19.867 | 0.065 |
+| ss_hot | 4.410 | 4.21 | 19.89 | 10.8 | 6.72 | 19.742 | 19.656 | 0.086 |
+| ff_cold | 4.116 | 3.56 | 20.12 | 21.6 | 5.73 | 20.083 | 20.025 | 0.058 |
+| ff_hot | 4.453 | 3.58 | 20.04 | 17.0 | 6.85 | 19.982 | 19.906 | 0.076 |
+
+The specification allows 0.5 dB. The transistors read 0.06 to 0.09 dB below the model at every corner, because the amplifier has more phase lag at 1 MHz than a first-order roll-off. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
+
+## Controller
+
+`tests/rtl/scan_ctrl_tb.sv` drives the controller with the slice model on its outputs and reads each pixel's 1 MHz amplitude from the model's output with `model/lockin.sv`, a SystemVerilog copy of the extractor's fit. It checks the outputs at every clock through imaging address changes, two whole test scans with a scan request in the middle of one, and a reset at every clock of the first slot, the first two clocks of every later slot and every clock of the return to imaging and of an imaging reset. `tests/rtl/scan_ctrl_reset_tb.sv` starts the controller with unknown registers and unknown inputs, asserts rst_n, and counts the output bits that are unknown at any falling clock edge from then on, through a whole scan. `make logic` runs both (18,215 checks, no failure, no unknown output).
+
+`flow/run.sh` takes `rtl/scan_ctrl.sv` through the stock OpenROAD flow for ihp-sg13g2 (Yosys with read_slang, repair at the slow and fast Liberty corners at once), and `scripts/flow_figures.py` reads the routed design. Each Liberty corner is timed in its own OpenROAD session with the flow's parasitics and a 5 % derate. Figures from `make flow`:
+
+| Figure | Value |
+|---|---|
+| Route DRC, antenna violations, unrouted nets | 0, 0, 0 |
+| Setup and hold slack, slow corner (1.08 V, 125 C) | 198.00 ns, 0.389 ns |
+| Setup and hold slack, fast corner (1.32 V, -40 C) | 199.05 ns, 0.136 ns |
+| Standard-cell area, die | 2820 um2, 16,283 um2 |
+| Power at 4 MHz, typical Liberty, 0.1 input toggles per clock | 13.5 uW |
+
+The flow takes about 100 s on two cores. Its `make lvs` fails as installed and is not run.
 
 ## Crossed corners
 
@@ -76,7 +111,7 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest (`.ci/run` installs the Python packages), and `signoff`, the sign-off command. `make test` ends with `signoff run signoff/readout.toml` and `signoff run signoff/core.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run signoff/readout.toml` and `signoff run signoff/core.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Make targets
 
@@ -89,8 +124,12 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 | `make powerup` | the power-up bench from a supply ramp at the five corners |
 | `make crossings` | noise, gain, settling and stability at the 14 crossed corners of `benches/crossings.toml`, outside CI |
 | `make bus` | the mismatch bench at ss_cold with the buses' series resistance written into the schematic core, against the same 10 samples without it |
-| `make test` | `pytest`, the Icarus self-check of the controller, then `signoff run` on both configurations |
-| `make model-check`, `make scan-sim`, `make datasheet` | not built yet; each stops with a message |
+| `make model-check` | the model_check bench at tt: block runs, the model in Icarus and the transistor transient |
+| `make scan-sim` | the whole test scan on the model with the controller in Icarus, each pixel's amplitude and `pixels_ok` |
+| `make logic` | the controller's testbench around the model and the reset test |
+| `make flow` | the controller through the stock OpenROAD flow, its violations, slacks, area and power |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last runs |
+| `make test` | `pytest`, the controller's testbench and reset test, then `signoff run` on both configurations |
 
 ## Files
 
@@ -99,11 +138,13 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, core, pixel, injector, ota, feedback, and the slice readout |
 | `layout/core.py` | the klayout.db script that draws the core with the kit's PCells |
 | `rtl/scan_ctrl.sv` | the test-scan controller |
+| `model/` | the real-number model of the slice, the lock-in amplitude reader, the model's test-mode and scan tops, and model_check's ngspice decks |
+| `flow/` | the controller's stock OpenROAD flow: script, configuration, SDC and the two timing and layout sessions |
 | `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures, the controller's d_cosim wrapper, and the configurations of the crossed corners and the bus study |
 | `scripts/` | the 1 MHz amplitude extractor and the measurements that the benches run after ngspice |
-| `tests/` | unit tests with their cases, the controller's self-checking testbench, and the planted faults |
+| `tests/` | unit tests with their cases, the SystemVerilog testbenches of the controller, model and lock-in reader, and the planted faults |
 | `signoff/` | the sign-off configurations of the slice and the drawn core, their locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | the datasheet and its plots, design notes and the design review |
 
 ## Benches
 
@@ -118,5 +159,8 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 | scan | the whole slice with the controller in d_cosim and kit buffers on its outputs, scanning all eight pixels |
 | powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp; the time after which vcm and vbp stay within 0.1 mV of their final values |
 | row (core) | the core with the bias block as schematic, each pixel selected in turn through kit buffers; each pixel's R_j and its switch's V_DS |
+| model_check | block runs of the slice for the model's parameters, the model in Icarus, and a transistor transient in test mode; `gain_error_db` between the model's and the transistors' 1 MHz gain |
+| logic | the controller's testbench around the model and the reset test in Icarus; failures, checks and unknown outputs after reset |
+| flow | the stock OpenROAD flow on the controller; route violations and the setup and hold slacks at the slow and fast corners |
 
 Every deck that linearises the slice stops with an error unless out is within 50 mV of vcm at its operating point. The scan and mismatch decks stop with an error unless vcm has settled before they measure.

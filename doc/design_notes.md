@@ -60,3 +60,20 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **Magic leaves the rppd's body terminal as a net of its own** with about 15 fF to vss, where the schematic ties it to vss. signoff ties that net off through 1e15 Ohm, and LVS matches, so the mirror's resistor simulates with a floating body on the extracted core.
 
 - **The settling search missed 5.2 kOhm at one crossing on the extracted core.** At ff_lowv_hot two of the search's .ac operating points failed gmin and source stepping at reltol 1e-6 and fell back to transient ones, so the bisection ended at 5.32 kOhm and the bench stopped with its error. With reset open, inm hangs on the gigaohm DC element. The search's operating points are now taken with reset held, as the transient's own first point is, and none falls back at that crossing or at tt. At the five locked corners settle_ns is the same to the printed digit before and after the change (`make corners`, then `signoff sim benches/crossings.toml settling` at all 19 corners).
+
+## Model
+
+- **The first model_check run read a negative row capacitance.** The terahertz bench source sinks current from the row, so the row admittance is -1/v(row), not 1/v(row). The block deck now takes that sign.
+- **The first model scan read 0 of 8 pixels.** The controller moves to the next pixel on the same clock edge that ends the measure window, so the scan top read each amplitude against the next pixel's number. The pixel number is now latched when the window opens.
+- **The transistors read 0.06 to 0.09 dB below the model at every corner** (`make model-check` and the model_check bench at the other four corners). Both gains are in-phase amplitudes from the same least-squares fit, so phase counts as well as magnitude, and the amplifier has more phase lag at 1 MHz than the model's first-order roll-off. The transistor transient is converged: at tt a five times finer step and reltol 1e-5 moved its gain by 0.0006 dB. The difference is left in the model, because it is a sixth of the specification's 0.5 dB.
+- **The reset switch's step depends on the simulator's tolerance.** It read -3.47 mV at the bench's settings and -2.45 mV at tight ones. It feeds only the model's relaxation after a reset release, which the amplitude fit removes with the slope.
+- **Icarus 13 refused three constructs in the lock-in reader:** `edge` as a name (a reserved word in SystemVerilog), `$bitstoreal` in a real localparam, and `inout` function arguments. The code was written round them.
+
+## Controller testbench and flow
+
+- **The reset sweep tripped the lock-in reader.** A reset inside a measure window ends the window after less than two periods, and the reader reports an error, as it must. The testbench now gates the reader's window with a flag that only the whole-scan checks set, so a reset sweep is judged on the controller's outputs alone.
+- **A reset at every clock of a scan took 4 minutes in Icarus** with the model stepping at 1 ns. The sweep now resets at every clock of the first slot, the first two clocks of every later slot and every clock of the return to imaging, which reaches every value of the step, pixel, hold and busy registers, in 33 s.
+- **Synthesis first ran with a 0 ps target.** The platform's configuration finds the clock period by matching `set clk_period` or `-period` in the SDC, and the first SDC named its variable otherwise, so Yosys got `abc -D 0`. The variable is now `clk_period`.
+- **The first routed controller had 70 hold buffers** (844 um2) with 0.2 ns of clock uncertainty on hold as well as setup. With 0.05 ns on hold the flow adds 33 (240 um2), and the cell area fell from 3424 to 2820 um2.
+- **The detailed router leaves its DRC report empty when it ends clean.** An empty report therefore counts as zero violations only when the router log's last count also says zero. In the first run that count went from 9 to 0 over the router's iterations.
+- **The flow's own final report is not the slack that the rows read.** It times both Liberty corners in one session and gave a fast-corner hold slack of 0.08 ns. The flow bench times each corner in its own OpenROAD session on the routed design with its parasitics and the 5 % derate, as sign-off does.
