@@ -82,10 +82,22 @@ build/model/scan_sim.vvp: rtl/scan_ctrl.sv model/readout_model.sv model/lockin.s
 scan-sim: build/model/scan_sim.vvp
 	vvp -n $<
 
-# LATER PARTS
-datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# DATASHEET
+# Each run that the datasheet reads is made only when its folder is missing.
+build/signoff/readout/spec/values.csv: | rtl build/layout/core.gds
+	signoff run $(CONFIG)
+
+build/signoff/core/report.json: | build/layout/core.gds
+	signoff run signoff/core.toml
+
+build/schematic/spec/values.csv: | rtl
+	signoff sim $(CONFIG) noise gain settling stability power scan --schematic -j $(JOBS) --out build/schematic
+
+build/powerup/spec/values.csv: | build/layout/core.gds
+	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
+
+datasheet: build/python.stamp build/signoff/readout/spec/values.csv build/signoff/core/report.json build/schematic/spec/values.csv build/powerup/spec/values.csv | build/layout/core.gds
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -38,4 +38,13 @@ meas tran dwell_mv max abs_offset from=10u to=1m
 if dwell_mv > 50
   echo "ERROR: out moved $&dwell_mv mV from vcm during the dwell"
 end
+
+* RESPONSE
+* Written for the datasheet's plots and never printed.
+ac dec 20 1k 1g
+let gain_curve = db(abs(v(out)/v(row)))
+let phase_curve = 180/pi*cph(v(out)/v(row))
+set wr_vecnames
+set wr_singlescale
+wrdata gain_sweep.txt gain_curve phase_curve
 .endc

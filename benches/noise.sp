@@ -33,4 +33,16 @@ echo "$&row_gain" >> noise_gain.txt
 save all
 noise v(out) ithz lin 1 1meg 1meg 1
 print all > noise_shares.txt
+
+* SPECTRA
+* Written for the datasheet's plots and never printed. The device shares of a swept
+* .noise are kept only with a summary point count, and land in the plot before the summary.
+ac dec 10 1k 100meg
+let gain_curve = abs(v(out)/v(row))
+set wr_vecnames
+wrdata noise_gain_sweep.txt gain_curve
+noise v(out) ithz dec 10 1k 100meg 1
+setplot previous
+set filetype = ascii
+write noise_sweep.raw all
 .endc

@@ -104,4 +104,10 @@ print tight_ns moved_ns
 if moved_ns > 2
   echo "ERROR: settle_ns moved by $&moved_ns ns with tolerances ten times tighter"
 end
+
+* EDGE
+* The tight rising edge, written for the datasheet's plots and never printed.
+set wr_vecnames
+set wr_singlescale
+wrdata settling_edge.txt v(out) v(row)
 .endc

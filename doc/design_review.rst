@@ -127,3 +127,43 @@ The landed slice was reviewed against the plan for the drawn core, by reading th
      - low
      - The rppd is drawn on the substrate beside the nwell.
      - LVS of the core (``signoff run signoff/core.toml``).
+
+Review of the model, the controller's testbench and the flow
+------------------------------------------------------------
+
+The model, model_check, the controller's testbench and reset test, and the flow bench were reviewed by reading them and by running each once at tt (``make model-check``, ``make scan-sim``, ``make logic``, ``make flow``). The controller and the analog blocks did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Imaging record on the model: the model's noise was the amplifier's input noise alone, with the detector removed, so its output noise at tt was 6.05 nV/rtHz at the input against 17.5 on the transistors, and any SNR or NEP read from it was three times too good.
+     - medium
+     - The model adds the selected detector's share from the same ``.noise`` run (16.4 nV/rtHz at tt), white at its 1 MHz value, while a pixel is selected.
+     - ``tests/rtl/readout_model_tb.sv`` (the detector's share alone gives the expected rms); model_check prints ``detector_nv`` at every corner.
+   * - 22
+     - model_check at tt with the detector's noise in the model: over 40 periods the model's 1 MHz output read 2.766 to 2.789 mV for seeds 1 to 3, 0.07 dB apart, so the row would judge the seed as well as the model.
+     - medium
+     - The model runs 300 periods: 2.737 to 2.749 mV for the same seeds, 0.04 dB apart, in 24 s of Icarus.
+     - ``model_check`` at every corner.
+   * - 23
+     - A reset inside a measure window in the controller's testbench: the lock-in reader sees less than two periods and reports an error, which counted as a failure of a correct controller.
+     - low
+     - The reader's window is gated by a flag that only the whole-scan checks set. The reset sweep is judged on the controller's outputs.
+     - ``logic`` (0 failures on the clean controller; the ``injector_phase_bit`` fault is caught by the amplitude and output checks).
+   * - 24
+     - Flow timing: the flow's own report times both Liberty corners in one session and gave 0.08 ns of fast-corner hold slack, not the slack of either corner alone.
+     - medium
+     - The flow bench times each corner in its own OpenROAD session on the routed design with its parasitics and the 5 % derate.
+     - ``flow`` (``setup_slack_slow_ns`` to ``hold_slack_fast_ns``).
+   * - 25
+     - The reset test runs on the RTL, so an X that only the synthesised netlist would show (a register that synthesis leaves without its reset) is not seen.
+     - low
+     - None. Every register of ``rtl/scan_ctrl.sv`` is in the asynchronous reset branch, and the RTL test fails on a register left out of it (tried by removing ``measure`` from the branch).
+     - ``logic`` (``reset_unknowns``).

@@ -67,9 +67,22 @@ module readout_model_tb;
         #2000;
     endtask
 
+    // Over 100 us, one sample a nanosecond
+    task automatic measure_rms(output real rms);
+        real sum = 0.0;
+        real sum_squares = 0.0;
+        real mean;
+        repeat (100000) begin
+            #1;
+            sum += out;
+            sum_squares += out * out;
+        end
+        mean = sum / 100000.0;
+        rms = $sqrt(sum_squares / 100000.0 - mean * mean);
+    endtask
+
     initial begin
-        real expected_row, sum, sum_squares, mean, rms, expected_rms;
-        int  count;
+        real expected_row, rms, expected_rms;
 
         // RESET
         #2000;
@@ -108,34 +121,14 @@ module readout_model_tb;
         model.bw_mhz = 10.0;
         amp_rst = 1'b0;
         #1000;
-        sum = 0.0;
-        sum_squares = 0.0;
-        count = 0;
-        repeat (100000) begin
-            #1;
-            sum += out;
-            sum_squares += out * out;
-            count++;
-        end
-        mean = sum / count;
-        rms = $sqrt(sum_squares / count - mean * mean);
         expected_rms = 10.0 * 100.0e-9 * $sqrt(PI / 2.0 * 10.0e6);
+        measure_rms(rms);
         check(near(rms, expected_rms, 0.05 * expected_rms), $sformatf("noise %g V rms, %g V expected", rms, expected_rms));
 
         // The detector's share, with the amplifier's own at zero, gives the same.
         model.noise_nv = 0.0;
         model.detector_nv = 100.0;
-        sum = 0.0;
-        sum_squares = 0.0;
-        count = 0;
-        repeat (100000) begin
-            #1;
-            sum += out;
-            sum_squares += out * out;
-            count++;
-        end
-        mean = sum / count;
-        rms = $sqrt(sum_squares / count - mean * mean);
+        measure_rms(rms);
         check(near(rms, expected_rms, 0.05 * expected_rms),
               $sformatf("detector noise %g V rms, %g V expected", rms, expected_rms));
         model.detector_nv = 0.0;

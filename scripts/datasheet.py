@@ -1,0 +1,920 @@
+#!/usr/bin/env python3
+
+import argparse
+import csv
+import hashlib
+import json
+import math
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from noise_shares import NoiseError, read_shares  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ETA = 1.0              # RF power-transfer efficiency of the bench model
+IDEALITY = 1.3         # n of the responsivity 1/(2 n VT)
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+SAMPLE = re.compile(r"^(?P<corner>.+?)[ _]sample[ _](?P<index>\d+)$")   # "ss_cold sample 3" in values.csv, with _ in folders
+NOT_RUN = "not run"
+MISSING = "missing"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def warn(message):
+    print(f"datasheet: {message}", file=sys.stderr)
+
+
+# IMAGING-MODE ARITHMETIC
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def positive(name, value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DatasheetError(f"{name} of {value!r} is not a positive number")
+    return float(value)
+
+
+def current_responsivity(temp_c, eta=ETA, ideality=IDEALITY):
+    """Detector current per watt of detected power, A/W (the bench model eta/(2 n VT))."""
+    return positive("eta", eta) / (2.0 * positive("n", ideality) * thermal_voltage(temp_c))
+
+
+def voltage_responsivity(transimpedance, temp_c, eta=ETA, ideality=IDEALITY):
+    """Peak of the 1 MHz fundamental at out per watt of detected power, V/W, for a
+    source square-modulated between 0 and Pin, whose fundamental is 2/pi of the step."""
+    transimpedance = positive("transimpedance", transimpedance)
+    return 2.0 / math.pi * current_responsivity(temp_c, eta, ideality) * transimpedance
+
+
+def noise_equivalent_power(input_density, row_gain, transimpedance, temp_c, eta=ETA, ideality=IDEALITY):
+    """Detected power, W/rtHz, whose 1 MHz fundamental at out (rms) equals the output
+    noise density; input_density is referred to the row, row_gain is out over row."""
+    output_density = positive("input noise", input_density) * positive("row gain", row_gain)
+    rms_responsivity = voltage_responsivity(transimpedance, temp_c, eta, ideality) / math.sqrt(2.0)
+    return output_density / rms_responsivity
+
+
+# READERS
+
+def read_values(path, allow_empty=False):
+    """Rows of a signoff values.csv as (row, where, value, unit, netlist) tuples."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from None
+    records = list(csv.reader(lines))
+    if not records or [name.strip() for name in records[0]] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for number, fields in enumerate(records[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = (entry.strip() for entry in fields)
+        if not re.fullmatch(r"[A-Za-z_]\w*", row) or not where or not netlist:
+            raise DatasheetError(f"{path}:{number}: unreadable row name, place or netlist")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value '{text}' is not finite")
+        values.append((row, where, value, unit, netlist))
+    if not values and not allow_empty:
+        raise DatasheetError(f"{path}: header but no rows")
+    return values
+
+
+def read_figures(folder):
+    """Every 'name = number' of a run's logs, {name: [values in printed order]}. A deck
+    leaves run.log and its script post.log, and a command bench leaves command.log."""
+    folder = Path(folder)
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder}: no run.log or command.log")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures.setdefault(match[1], []).append(float(match[2]))
+    return figures
+
+
+def read_status(path):
+    """{row description: status} from a signoff table.md."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no table")
+    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "Row" not in names or "Status" not in names:
+        raise DatasheetError(f"{path}: no Row or Status column")
+    status = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == len(names):
+            status[cells[names.index("Row")]] = cells[names.index("Status")]
+    return status
+
+
+def read_limits(config):
+    """The [[spec]] rows and corners of a configuration and the files it includes."""
+    rows, corners = [], []
+    seen = set()
+
+    def read(path):
+        path = (ROOT / path).resolve()
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: cannot read ({error})") from None
+        if "include" in data:
+            for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
+                read(included)
+        rows.extend(data.get("spec", []))
+        corners.extend(data.get("corner", []))
+
+    read(config)
+    return rows, corners
+
+
+# RUN FOLDERS
+
+@dataclass
+class Source:
+    tag: str
+    folder: Path
+    config: str
+    target: str = ""
+    made_in: str = ""
+    needs_values: bool = True
+    values: list = field(default_factory=list)
+    status: dict = field(default_factory=dict)
+    report: dict = field(default_factory=dict)
+    absent: set = field(default_factory=set)
+
+    @property
+    def present(self):
+        return (self.folder / "spec").is_dir()
+
+    @property
+    def netlist(self):
+        if (self.folder / "netlists" / "core.spice").is_file():
+            return "extracted core"
+        return "schematic"
+
+    @property
+    def benches(self):
+        if not self.present:
+            return []
+        return sorted(path.name for path in (self.folder / "spec").iterdir() if path.is_dir())
+
+    def corners(self, bench):
+        folder = self.folder / "spec" / bench
+        return sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+
+    def run_folder(self, bench, where):
+        return self.folder / "spec" / bench / where
+
+    def contains(self, bench):
+        return (self.folder / "spec" / bench).is_dir()
+
+    def has(self, bench):
+        found = self.contains(bench)
+        if not found and self.present and bench not in self.absent:
+            self.absent.add(bench)
+            warn(f"{relative(self.folder)} has no {bench} bench: its figures are printed as '{NOT_RUN}'")
+        return found
+
+    def ran(self, bench, where):
+        if not self.has(bench):
+            return False
+        return where in self.corners(bench) or any(SAMPLE.match(name) and SAMPLE.match(name)["corner"] == where
+                                                   for name in self.corners(bench))
+
+    def command(self):
+        if (self.folder / "report.json").is_file():
+            words = ["signoff", "run", self.config]
+        else:
+            words = ["signoff", "sim", self.config] + self.benches
+            corners = {corner for bench in self.benches for corner in self.corners(bench)}
+            if len(corners) == 1:
+                words += ["--corner", corners.pop()]
+            if self.netlist == "schematic":
+                words.append("--schematic")
+        made = self.target and self.folder.resolve() == (ROOT / self.made_in).resolve()
+        if not made:
+            words += ["--out", relative(self.folder)]
+        text = f"`{' '.join(words)}`"
+        return f"{text} (`make {self.target}`)" if made else text
+
+    def load(self):
+        if not self.present:
+            warn(f"{relative(self.folder)} is absent: its figures are printed as '{NOT_RUN}'")
+            return self
+        values_path = self.folder / "spec" / "values.csv"
+        if self.needs_values or values_path.is_file():
+            self.values = read_values(values_path, allow_empty=not self.needs_values)
+        self.status = read_status(self.folder / "spec" / "table.md")
+        report = self.folder / "report.json"
+        if report.is_file():
+            try:
+                self.report = json.loads(report.read_text())
+            except json.JSONDecodeError as error:
+                raise DatasheetError(f"{report}: unreadable ({error})") from None
+        return self
+
+    def value(self, row, where):
+        found = [value for name, place, value, _, _ in self.values if name == row and place == where]
+        return found
+
+    def figure(self, bench, where, name):
+        """A printed figure's last value, or None where the bench or figure is absent."""
+        folder = self.run_folder(bench, where)
+        if not folder.is_dir():
+            return None
+        try:
+            figures = read_figures(folder)
+        except DatasheetError as error:
+            warn(str(error))
+            return None
+        if name not in figures:
+            warn(f"{folder}: no figure {name}")
+            return None
+        return figures[name][-1]
+
+
+def holder(bench, extracted, added):
+    """The run that gives a bench's figures: the sign-off run, else the first added run that has it."""
+    if extracted.contains(bench):
+        return extracted
+    return next((source for source in added if source.contains(bench)), extracted)
+
+
+# FORMATTING
+
+def number(value, digits=4):
+    if value is None:
+        return MISSING
+    if isinstance(value, str):
+        return value
+    if value == 0:
+        return "0"
+    magnitude = math.floor(math.log10(abs(value)))
+    decimals = max(0, digits - 1 - magnitude)
+    return f"{value:,.{decimals}f}" if abs(value) >= 1e4 else f"{value:.{decimals}f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row and "max" in row:
+        parts.append(f"{row['min']:g} to {row['max']:g}")
+    elif "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    elif "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " ".join(parts)
+    if row.get("unit"):
+        text += f" {row['unit']}"
+    return text
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def verdict(source, row):
+    """signoff's own status of a row, in the datasheet's words."""
+    if not source.present or not source.has(row["figure"].split(".")[0]):
+        return NOT_RUN
+    status = source.status.get(row.get("about", ""), "")
+    if not status:
+        return "no status"
+    if status.startswith("met"):
+        return "pass"
+    if "stretch" in status:
+        return "unmet, stretch row"
+    if "pending" in status or "not measured" in status:
+        return "open, not measured"
+    if "missed" in status or "fail" in status:
+        return "FAIL"
+    return status
+
+
+def cell(source, row, where):
+    bench = row["figure"].split(".")[0]
+    if not source.present or not source.has(bench) or not source.ran(bench, where):
+        return NOT_RUN
+    found = source.value(row["name"], where)
+    if not found:
+        warn(f"{source.folder}: no value of {row['name']} at {where}")
+        return MISSING
+    if not row.get("unit") and all(value.is_integer() for value in found):
+        found = [int(value) for value in found]
+        return str(found[0]) if len(set(found)) == 1 else f"{min(found)} to {max(found)}"
+    if len(found) == 1:
+        return number(found[0])
+    return f"{number(min(found))} to {number(max(found))}"
+
+
+# SECTIONS
+
+DIAGRAM = """```
+ iref (10 uA) --> bias --vbp, vbc-----------------------+
+                   | vcm, OTA and injector bias         |
+                   v                                    v
+ inj --> injector --100 nA, 1 MHz--> row <-- mirror output leg (core)
+                                      | <-- 8 x [detector, 200 fF RF short, column switch] (core)
+                                      v
+                    Cin -- OTA -- out    Cf, reset path and DC element across Cf
+ clk --> scan_ctrl --> sel[7:0], amp_rst, inj    (through kit buffers)
+```"""
+
+SLICE_PORTS = [
+    ("vdd", "supply", "power", "input", "1.08 to 1.32 V"),
+    ("vss", "ground", "ground", "input", "0 V"),
+    ("iref", "reference current, drawn from the pin to vss by the imager's bias chip", "signal", "input", "10 uA, about 10 MOhm source resistance"),
+    ("row", "row bus, brought out for the antenna feed and probing", "signal", "inout", "0.42 to 0.57 V DC with a pixel selected"),
+    ("sel0 to sel7", "column selects, one high at a time", "signal", "input", "CMOS, 0 and vdd"),
+    ("rst", "amplifier reset, high to reset", "signal", "input", "CMOS, 0 and vdd"),
+    ("inj", "test injector enable, the 1 MHz square", "signal", "input", "CMOS, 0 and vdd"),
+    ("out", "amplifier output, inverting, at vcm after reset", "signal", "output", "0.61 to 0.74 V DC, 1 pF load"),
+]
+
+CONTROLLER_PORTS = [
+    ("clk", "tester clock", "signal", "input", "4 MHz, CMOS"),
+    ("rst_n", "asynchronous reset, low to reset, which selects pixel 0 with reset held", "signal", "input", "CMOS"),
+    ("scan", "starts a test scan of pixels 0 to 7, ignored while busy", "signal", "input", "CMOS"),
+    ("addr[2:0]", "pixel address in imaging mode", "signal", "input", "CMOS"),
+    ("sel[7:0]", "column selects, through kit buffers to sel0 to sel7", "signal", "output", "CMOS"),
+    ("amp_rst", "amplifier reset, to rst", "signal", "output", "CMOS"),
+    ("inj", "injector enable, to inj", "signal", "output", "CMOS"),
+    ("pixel[2:0]", "pixel under test", "signal", "output", "CMOS"),
+    ("measure", "high over the last three injector periods of each slot", "signal", "output", "CMOS"),
+    ("busy", "high during a scan", "signal", "output", "CMOS"),
+]
+
+
+def corner_text(corner):
+    text = f"{corner['process']}, {number(corner['vdd'], 3)} V, {corner['temp']} C"
+    if corner.get("res"):
+        text += f", passives {corner['res']}"
+    return text
+
+
+def design_section():
+    return f"""# ostler-readout datasheet
+
+This file is generated by `scripts/datasheet.py` (`make datasheet`) from the sign-off runs listed under Runs, with its plots from `scripts/plots.py`. Edit the generator, not this file.
+
+ostler-readout is the baseband readout slice of a handheld terahertz skin-hydration imager, in IHP SG13G2 at 1.2 V. One row bus carries eight passive pixels. Each pixel is a forward-biased, diode-connected sg13_lv_nmos detector (3 um, minimum length) with a 200 fF cap_cmim RF short and an NMOS column switch in its source leg. The row current of about 14.5 uA sets the selected detector's dynamic resistance R_j near 4 kOhm, so the detector drives the row bus with no in-pixel amplifier. A capacitive-feedback amplifier with a gain of ten reads the row. A switched 100 nA, 1 MHz current injector lets a production tester check every pixel without a terahertz source, and a test-scan controller steps through the pixels in that mode.
+
+{DIAGRAM}
+
+In imaging mode the controller selects the pixel on `addr` and holds the amplifier in reset for 8 clocks after every change of select. The terahertz signal, square-modulated at 1 MHz, then appears at out with a gain of ten over the row. In test mode a `scan` request steps through pixels 0 to 7. Each slot selects the pixel, holds reset for 8 clocks, waits 4 clocks and gates the injector for 16 clocks (four 1 MHz periods), with `measure` high over the last three.
+"""
+
+
+def ports_section():
+    header = ["Name", "Description", "Type", "Direction", "Levels"]
+    return f"""## Ports
+
+The slice (`readout`):
+
+{table(header, SLICE_PORTS)}
+
+The test-scan controller (`scan_ctrl`), whose outputs reach the slice through kit buffers:
+
+{table(header, CONTROLLER_PORTS)}
+"""
+
+
+def conditions_section(corners):
+    lines = [
+        ("Supply vdd", "1.08", "1.2", "1.32", "V"),
+        ("Ambient temperature", "0", "27", "70", "C"),
+        ("Reference current into iref", "", "10", "", "uA"),
+        ("Clock clk", "", "4", "", "MHz"),
+        ("Injector square (clk / 4)", "", "1", "", "MHz"),
+        ("Load on out (the next on-chip stage)", "", "1", "", "pF"),
+        ("Row current", "", "14.5", "", "uA"),
+    ]
+    corner_lines = [(corner["name"], corner_text(corner)) for corner in corners]
+    return f"""## Operating conditions
+
+{table(["Condition", "Min", "Typ", "Max", "Unit"], lines)}
+
+The corners are:
+
+{table(["Corner", "Process, supply, temperature, passives"], corner_lines)}
+"""
+
+
+def runs_section(sources):
+    lines = []
+    for source in sources:
+        if source.present:
+            lines.append((source.tag, source.command(), f"`{relative(source.folder)}`", source.netlist))
+        else:
+            lines.append((source.tag, NOT_RUN, f"`{relative(source.folder)}`", ""))
+    return f"""## Runs
+
+Every figure names the run that made it by the tag below. In the extracted-core runs the core (row bus, pixels and mirror output leg) is the Magic extraction of the drawn layout (capacitance only), and the other blocks are transistor schematics with estimated wire loads. In the schematic runs every block is a transistor schematic.
+
+{table(["Tag", "Command", "Folder", "Netlist"], lines)}
+"""
+
+
+def results_section(rows, corners, schematic, extracted, added):
+    names = [corner["name"] for corner in corners]
+    model_source = holder("model_check", extracted, added)
+    shown = [row for row in rows if not row.get("samples") and row["figure"].split(".")[0] not in ("logic", "flow")]
+    lines = []
+    for row in shown:
+        bench = row["figure"].split(".")[0]
+        for index, where in enumerate(row.get("corners") or names):
+            judged = extracted
+            if bench == "model_check":
+                transistor = ("n/a", "n/a")
+                model = cell(model_source, row, where)
+                judged = model_source
+            else:
+                transistor = (cell(schematic, row, where), cell(extracted, row, where))
+                model = model_cell(model_source, where, "model_gain_db") if row["name"] == "gain" else "n/a"
+            first = index == 0
+            lines.append((
+                row["name"] + (" (stretch)" if row.get("stretch") else "") if first else "",
+                limit_text(row) if first else "",
+                where, *transistor, model,
+                f"{verdict(judged, row)} ({judged.tag})" if first else "",
+            ))
+    about = "\n".join(f"- `{row['name']}`: {row['about']} (`{row['figure']}`)." for row in shown)
+    header = ["Row", "Limit", "Corner", f"Schematic ({schematic.tag})", f"Extracted core ({extracted.tag})",
+              f"Model ({model_source.tag})", "Result"]
+    return f"""## Results
+
+Schematic figures are from run {schematic.tag}, extracted-core figures from run {extracted.tag}, and model figures from the `model_check` bench of run {model_source.tag}. The result is signoff's own verdict on the row in the run named beside it, over every corner of that run. A stretch row gates nothing. The mismatch rows follow in their own section, and the controller's rows in theirs.
+
+{table(header, lines)}
+
+{about}
+"""
+
+
+MODEL_FIGURES = [
+    ("R_j taken from the block runs", "rj_kohm", "kOhm"),
+    ("Row capacitance", "row_pf", "pF"),
+    ("Mid-band gain", "gain_mid_db", "dB"),
+    ("Bandwidth", "bw_mhz", "MHz"),
+    ("Input noise density, detector removed", "noise_nv", "nV/rtHz"),
+    ("Selected detector's noise, at the input", "detector_nv", "nV/rtHz"),
+    ("Gain at 1 MHz, model", "model_gain_db", "dB"),
+    ("Gain at 1 MHz, transistor transient", "tran_gain_db", "dB"),
+    ("Gain error", "gain_error_db", "dB"),
+    ("Output amplitude, model", "model_out_mv", "mV"),
+    ("Output amplitude, transistor transient", "tran_out_mv", "mV"),
+]
+
+
+def model_section(corners, extracted, added):
+    names = [corner["name"] for corner in corners]
+    extracted = holder("model_check", extracted, added)
+    if not extracted.has("model_check"):
+        return f"""### Model
+
+The `model_check` bench of the real-number model was not run in run {extracted.tag}, so the datasheet has no model figures.
+"""
+    lines = []
+    for label, name, unit in MODEL_FIGURES:
+        lines.append((label, unit, *(number(extracted.figure("model_check", where, name)) if extracted.ran("model_check", where)
+                                     else NOT_RUN for where in names)))
+    return f"""### Model
+
+The `model_check` bench of run {extracted.tag} takes the model's parameters from block runs at each corner and compares the model's 1 MHz gain with a transistor transient of the whole slice.
+
+{table(["Figure", "Unit"] + names, lines)}
+"""
+
+
+OPERATING_FIGURES = [
+    ("R_j of the selected detector, kOhm", "gain", "rj_kohm"),
+    ("Row voltage, V", "gain", "row_v"),
+    ("Output offset from vcm at the operating point, mV", "gain", "offset_mv"),
+    ("Largest output offset from vcm in a 1 ms imaging dwell, mV", "gain", "dwell_mv"),
+    ("Phase margin of the amplifying loop, deg", "stability", "margin_amplifying_deg"),
+    ("Phase margin of the reset loop, deg", "stability", "margin_reset_deg"),
+    ("Test-mode output step at R_j = 5.2 kOhm, mV", "settling", "step_mv"),
+    ("Supply power in imaging mode, mW", "power", "power_mw"),
+]
+
+
+def operating_section(corners, schematic, extracted):
+    names = [corner["name"] for corner in corners]
+    lines = []
+    for label, bench, name in OPERATING_FIGURES:
+        for source in (schematic, extracted):
+            values = []
+            for where in names:
+                if bench == "power" and where != "tt":
+                    values.append("n/a")
+                elif not source.ran(bench, where):
+                    values.append(NOT_RUN)
+                else:
+                    values.append(number(source.figure(bench, where, name)))
+            lines.append((label if source is schematic else "", f"{source.tag}, {source.netlist}", *values))
+    return f"""### Operating point and loops
+
+The same benches print these figures at each corner (runs {schematic.tag} and {extracted.tag}). The gain bench takes R_j from the row's impedance at 10 kHz. Every linearising bench stops unless out is within 50 mV of vcm.
+
+{table(["Figure", "Run"] + names, lines)}
+"""
+
+
+def model_cell(model, where, name):
+    if not model.has("model_check") or not model.ran("model_check", where):
+        return NOT_RUN
+    return number(model.figure("model_check", where, name))
+
+
+def samples_of(source, row):
+    """{corner: [values of every sample]} for a mismatch row."""
+    found = {}
+    for name, where, value, _, _ in source.values:
+        match = SAMPLE.match(where)
+        if name == row["name"] and match:
+            found.setdefault(match["corner"], []).append(value)
+    return found
+
+
+def mismatch_section(rows, extracted, schematic):
+    lines = []
+    for row in rows:
+        if not row.get("samples"):
+            continue
+        bench = row["figure"].split(".")[0]
+        for index, corner in enumerate(row.get("corners", [])):
+            label = (row["name"], limit_text(row)) if index == 0 else ("", "")
+            nominal = "n/a"
+            if row["name"] in ("rj_low", "rj_high"):
+                nominal = number(extracted.figure("gain", corner, "rj_kohm")) if extracted.has("gain") else NOT_RUN
+            if not extracted.present or not extracted.has(bench):
+                lines.append((*label, corner, nominal, NOT_RUN, "", "", "", "", NOT_RUN))
+                continue
+            values = samples_of(extracted, row).get(corner, [])
+            if len(values) != row["samples"]:
+                warn(f"{extracted.folder}: {len(values)} samples of {row['name']} at {corner}, not {row['samples']}")
+            if not values:
+                lines.append((*label, corner, nominal, "0", MISSING, "", "", "", verdict(extracted, row)))
+                continue
+            lines.append((*label, corner, nominal, str(len(values)), number(statistics.fmean(values)),
+                          number(statistics.stdev(values)) if len(values) > 1 else "n/a",
+                          number(min(values)), number(max(values)), f"{verdict(extracted, row)} ({extracted.tag})"))
+    header = ["Row", "Limit", "Corner", "Nominal", "Samples", "Mean", "Sigma", "Least", "Greatest", "Result"]
+    note = "" if schematic.has("mismatch") else f" Run {schematic.tag} did not include the mismatch bench, so these rows have no schematic figures."
+    return f"""## Mismatch
+
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} on the extracted core, where every detector finger has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
+
+{table(header, lines)}
+"""
+
+
+def scan_section(corners, extracted):
+    if not extracted.has("scan"):
+        return f"""## Test scan
+
+The scan bench was not run in run {extracted.tag}.
+"""
+    lines = []
+    for corner in corners:
+        where = corner["name"]
+        if not extracted.ran("scan", where):
+            lines.append([where] + [NOT_RUN] + [""] * 8)
+            continue
+        amplitudes = [extracted.figure("scan", where, f"pixel{pixel}_mv") for pixel in range(8)]
+        lines.append([where] + [number(value, 3) for value in amplitudes] + [number(extracted.figure("scan", where, "pixels_ok"), 1)])
+    return f"""## Test scan
+
+The whole slice runs a test scan with the controller in the loop (run {extracted.tag}, extracted core, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
+
+{table(["Corner"] + [f"pixel {pixel}" for pixel in range(8)] + ["Read correctly"], lines)}
+"""
+
+
+def transimpedance(source, where):
+    """out over the terahertz bench current at 1 MHz, Ohm, from the noise bench's .noise."""
+    try:
+        shares = read_shares(source.run_folder("noise", where) / "noise_shares.txt")
+    except NoiseError as error:
+        raise DatasheetError(str(error)) from None
+    if shares.get("inoise_spectrum", 0) <= 0:
+        raise DatasheetError(f"{source.run_folder('noise', where)}: no inoise_spectrum")
+    return shares["onoise_spectrum"] / shares["inoise_spectrum"]
+
+
+def imaging_figures(corner, extracted):
+    """Transimpedance, responsivities and both NEPs at one corner, or None where a figure is missing."""
+    where = corner["name"]
+    input_nv = extracted.value("noise_in", where)
+    total_nv = extracted.value("noise_total", where)
+    gain = extracted.figure("noise", where, "row_gain")
+    try:
+        resistance = transimpedance(extracted, where)
+    except DatasheetError as error:
+        warn(str(error))
+        return None
+    if gain is None or len(input_nv) != 1 or len(total_nv) != 1:
+        warn(f"{relative(extracted.folder)}: noise figures at {where} are missing or repeated")
+        return None
+    temp = corner["temp"]
+    return {
+        "transimpedance": resistance,
+        "current": current_responsivity(temp),
+        "voltage": voltage_responsivity(resistance, temp),
+        "nep_readout": noise_equivalent_power(input_nv[0] * 1e-9, gain, resistance, temp),
+        "nep_total": noise_equivalent_power(total_nv[0] * 1e-9, gain, resistance, temp),
+    }
+
+
+def extreme(found, key, pick):
+    """(value, corner) of the largest or smallest figure over the corners."""
+    present = [(figures[key], where) for where, figures in found.items() if figures]
+    return pick(present) if present else (None, NOT_RUN)
+
+
+def imaging_section(corners, extracted, powerup, core):
+    found = {}
+    lines = []
+    for corner in corners:
+        where = corner["name"]
+        if not extracted.ran("noise", where):
+            found[where] = None
+            lines.append((where, NOT_RUN, "", "", "", ""))
+            continue
+        figures = found[where] = imaging_figures(corner, extracted)
+        if not figures:
+            lines.append((where, MISSING, MISSING, MISSING, MISSING, MISSING))
+            continue
+        lines.append((where, number(figures["transimpedance"] / 1e3), number(figures["current"]),
+                      number(figures["voltage"] / 1e3), number(figures["nep_readout"] * 1e12, 3),
+                      number(figures["nep_total"] * 1e12, 3)))
+
+    power_lines, powerup_times = [], {}
+    for corner in corners:
+        where = corner["name"]
+        if not powerup.ran("powerup", where):
+            power_lines.append((where, NOT_RUN, "", ""))
+            continue
+        settle = [powerup.figure("powerup", where, name) for name in ("vcm_settle_us", "vbp_settle_us", "powerup_us")]
+        if settle[2] is not None:
+            powerup_times[where] = settle[2]
+        power_lines.append((where, *(number(value, 3) for value in settle)))
+
+    typical = found.get("tt")
+    low_voltage, low_at = extreme(found, "voltage", min)
+    nep_readout, readout_at = extreme(found, "nep_readout", max)
+    nep_total, total_at = extreme(found, "nep_total", max)
+    slowest_at = max(powerup_times, key=powerup_times.get) if powerup_times else NOT_RUN
+    power = extracted.value("power", "tt") if extracted.ran("power", "tt") else []
+    area = core.report.get("figures", {}).get("core.area_um2") if core.report else None
+    summary = [
+        ("Responsivity at tt, eta = 1", number(typical["voltage"] / 1e3) if typical else NOT_RUN, "kV/W", f"{extracted.tag}, noise bench"),
+        ("Responsivity, lowest over the corners", f"{number(low_voltage / 1e3) if low_voltage else NOT_RUN} ({low_at})", "kV/W", f"{extracted.tag}, noise bench"),
+        ("NEP, detector removed, highest over the corners (estimate)", f"{number(nep_readout * 1e12, 3) if nep_readout else NOT_RUN} ({readout_at})", "pW/rtHz", f"{extracted.tag}, noise bench"),
+        ("NEP with the detector, highest over the corners (estimate)", f"{number(nep_total * 1e12, 3) if nep_total else NOT_RUN} ({total_at})", "pW/rtHz", f"{extracted.tag}, noise bench"),
+        ("Power-up time, longest over the corners", f"{number(powerup_times[slowest_at], 3)} ({slowest_at})" if powerup_times else NOT_RUN, "us", f"{powerup.tag}, powerup bench"),
+        ("Supply power in imaging mode at tt", number(power[0]) if power else NOT_RUN, "mW", f"{extracted.tag}, power bench"),
+        ("Core area", number(area) if area else NOT_RUN, "um2", f"{core.tag}, LVS"),
+    ]
+    return f"""## Imaging mode
+
+In imaging mode the terahertz signal is modelled as the bench model of the specification, a current eta Pin / (2 n VT) from the row to vss beside the selected detector, square-modulated at 1 MHz between 0 and its full value (Pin is the detected power while the source is on). The current responsivity 1/(2 n VT) is that of Kim et al., Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A. We take eta = {ETA:g} and n = {IDEALITY:g}, an assumed ideality factor that was not extracted from the kit's model, with VT = kT/q at the corner's temperature. Every figure scales with eta, so a user multiplies the responsivity, and divides the NEP, by the antenna's own coupling efficiency.
+
+- The transimpedance is out over the bench current at 1 MHz (onoise over inoise of the noise bench).
+- The responsivity is the peak of the 1 MHz fundamental at out per watt of Pin, which is 2/pi of the square's step.
+- The NEP is the Pin whose fundamental at out, in rms, equals the output noise density at 1 MHz, without the detector's own noise (`noise_in`) and with it (`noise_total`).
+
+ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from the extracted core.
+
+{table(["Figure", "Value", "Unit", "Run"], summary)}
+
+At each corner (noise bench, run {extracted.tag}):
+
+{table(["Corner", "Transimpedance kOhm", "Current responsivity A/W", "Responsivity kV/W", "NEP, detector removed, pW/rtHz", "NEP with the detector, pW/rtHz"], lines)}
+
+### Power-up
+
+From a 10 us ramp of the supply and the reference, with reset held, the bias lines take the times below to come within 0.1 mV of their final values (run {powerup.tag}, {powerup.netlist if powerup.present else NOT_RUN}). The slower of the two sets the power-up time, and a test scan or an image read before it has passed is not valid.
+
+{table(["Corner", "vcm settled, us", "vbp settled, us", "Power-up time, us"], power_lines)}
+"""
+
+
+def signed_off(gds, report):
+    """Whether the GDS is, byte for byte, the one that a sign-off run read."""
+    signed = report.get("inputs", {}).get(relative(gds)) if report else None
+    return bool(signed) and gds.is_file() and hashlib.sha256(gds.read_bytes()).hexdigest() == signed
+
+
+def drawn_size(gds, report):
+    """Width and height of the top cell in um, or None where the GDS is not the one signed off."""
+    if not signed_off(gds, report):
+        warn(f"{relative(gds)} is missing or not the GDS of the core's sign-off run, so its width and height are left out")
+        return None
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def layout_section(core, gds):
+    if not core.present or not core.report:
+        warn(f"{core.folder}: no sign-off run of the core")
+        return f"""## Layout
+
+The core's sign-off run is missing, so the datasheet has no layout figures.
+"""
+    checks = core.report.get("checks", {})
+
+    def check(name):
+        entry = checks.get(name)
+        if not entry:
+            warn(f"{core.folder}/report.json: no check {name}")
+            return MISSING
+        texts = "; ".join(item.get("text", "") for item in entry.get("items", []))
+        return f"{entry.get('status', MISSING)}, {texts}" if texts else entry.get("status", MISSING)
+
+    area = core.report.get("figures", {}).get("core.area_um2")
+    size = drawn_size(gds, core.report)
+    lines = [
+        ("Area", number(area), "um2", f"run {core.tag}, LVS figure"),
+        ("Width", number(size[0]) if size else MISSING, "um", "bounding box of the signed-off GDS"),
+        ("Height", number(size[1]) if size else MISSING, "um", "bounding box of the signed-off GDS"),
+        ("DRC, kit deck", check("drc"), "", f"run {core.tag}"),
+        ("LVS, Magic and netgen", check("lvs"), "", f"run {core.tag}"),
+        ("Wiring capacitance of the extraction", number(core.report.get("figures", {}).get("core.wiring_fF")), "fF", f"run {core.tag}"),
+    ]
+    rj = [value for name, _, value, _, _ in core.values if name == "rj"]
+    lines.append(("R_j of every pixel on the core alone, over the corners",
+                  f"{number(min(rj))} to {number(max(rj))}" if rj else MISSING, "kOhm", f"run {core.tag}, extracted core"))
+    return f"""## Layout
+
+The drawn core (row bus, eight pixels at a 170 um pitch and the mirror's output leg) is signed off on its own in run {core.tag} (verdict {core.report.get('verdict', MISSING)}). Its `row` bench selects each pixel in turn on the extracted core, with the bias block as schematic.
+
+{table(["Item", "Value", "Unit", "Source"], lines)}
+"""
+
+
+CONTROLLER_FIGURES = [
+    ("Standard-cell area", "flow", "ctrl_area_um2", "um2"),
+    ("Die area", "flow", "ctrl_die_um2", "um2"),
+    ("Power at typical", "flow", "ctrl_power_uw", "uW"),
+]
+
+
+def controller_section(rows, extracted, added):
+    sources = {bench: holder(bench, extracted, added) for bench in ("logic", "flow")}
+
+    def printed(bench, name):
+        source = sources[bench]
+        if not source.has(bench):
+            return NOT_RUN
+        places = source.corners(bench)
+        return number(source.figure(bench, places[0], name)) if places else NOT_RUN
+
+    lines = []
+    for row in rows:
+        bench, name = row["figure"].split(".")
+        if bench in sources:
+            lines.append((row["name"], row["about"], limit_text(row), printed(bench, name),
+                          f"{verdict(sources[bench], row)} ({sources[bench].tag})"))
+    for label, bench, name, unit in CONTROLLER_FIGURES:
+        value = printed(bench, name)
+        lines.append(("", label, "", f"{value} {unit}" if value not in (NOT_RUN, MISSING) else value, f"({sources[bench].tag})"))
+    return f"""## Controller
+
+The controller's figures come from the `logic` bench of run {sources['logic'].tag} (its self-checking bench around the model and the reset test in Icarus) and the `flow` bench of run {sources['flow'].tag} (the kit's stock OpenROAD flow, timed at its slow and fast corners with a 5 % derate). Neither depends on a transistor corner.
+
+{table(["Row", "Figure", "Limit", "Value", "Result"], lines)}
+"""
+
+
+def plots_section(results):
+    parts = ["## Plots\n"]
+    for name, caption, reason in results:
+        if caption:
+            parts.append(f"![{name}](plots/{name}.png)\n\n{caption}\n")
+        else:
+            parts.append(f"The {name} plot is not drawn, because its run is missing ({reason.replace(str(ROOT) + '/', '')}).\n")
+    return "\n".join(parts)
+
+
+# MAIN
+
+def build(args):
+    rows, corners = read_limits(args.config)
+    names = [row["name"] for row in rows]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{args.config}: repeated row names")
+
+    extracted = Source("E", Path(args.extracted), args.config, "signoff", "build/signoff/readout").load()
+    schematic = Source("S", Path(args.schematic), args.config, "datasheet", "build/schematic").load()
+    powerup = Source("P", Path(args.powerup), args.config, "powerup", "build/powerup", needs_values=False).load()
+    core = Source("C", Path(args.core), args.core_config, "layout", "build/signoff/core").load()
+    sources = [extracted, schematic, powerup, core]
+    reruns = []
+    for option in ("gain_run", "noise_run", "settling_run"):
+        folder = getattr(args, option)
+        if folder and all(source.folder.resolve() != Path(folder).resolve() for source in [extracted] + reruns):
+            reruns.append(Source(f"T{len(reruns) + 1}", Path(folder), args.config, needs_values=False).load())
+    added = [Source(f"T{len(reruns) + index + 1}", Path(folder), args.config).load() for index, folder in enumerate(args.add_run)]
+    sources += reruns + added
+    if not extracted.present:
+        raise DatasheetError(f"{extracted.folder}: no sign-off run of the slice, the datasheet has no figures")
+
+    captions = []
+    if not args.no_plots:
+        import plots
+        captions = plots.draw(args, sources, Path(args.plots))
+
+    text = "\n".join([
+        design_section(),
+        ports_section(),
+        conditions_section(corners),
+        runs_section(sources),
+        results_section(rows, corners, schematic, extracted, added),
+        operating_section(corners, schematic, extracted),
+        model_section(corners, extracted, added),
+        mismatch_section(rows, extracted, schematic),
+        scan_section(corners, extracted),
+        imaging_section(corners, extracted, powerup, core),
+        layout_section(core, ROOT / "build" / "layout" / "core.gds"),
+        controller_section(rows, extracted, added),
+        plots_section(captions),
+    ])
+    return re.sub(r"\n{3,}", "\n\n", text).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet from the last sign-off runs.")
+    parser.add_argument("--config", default="signoff/readout.toml")
+    parser.add_argument("--core-config", default="signoff/core.toml")
+    parser.add_argument("--extracted", default="build/signoff/readout", help="signoff run of the slice")
+    parser.add_argument("--schematic", default="build/schematic", help="signoff sim --schematic of the slice")
+    parser.add_argument("--powerup", default="build/powerup", help="signoff sim of the powerup bench")
+    parser.add_argument("--core", default="build/signoff/core", help="signoff run of the core")
+    parser.add_argument("--gain-run", help="folder with the gain bench's sweep, default the extracted run")
+    parser.add_argument("--noise-run", help="folder with the noise bench's sweep, default the extracted run")
+    parser.add_argument("--settling-run", help="folder with the settling bench's edge, default the extracted run")
+    parser.add_argument("--add-run", action="append", default=[], metavar="FOLDER",
+                        help="a further signoff folder whose benches stand in where the sign-off run has none")
+    parser.add_argument("--plots", default="doc/plots")
+    parser.add_argument("--no-plots", action="store_true")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    args = parser.parse_args(argv)
+    for name in ("extracted", "schematic", "powerup", "core", "plots", "output", "gain_run", "noise_run", "settling_run"):
+        value = getattr(args, name)
+        if value and not Path(value).is_absolute():
+            setattr(args, name, str(ROOT / value))
+    args.add_run = [str(ROOT / folder) for folder in args.add_run]
+    try:
+        text = build(args)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,6 +15,8 @@ ostler-readout is the baseband readout slice of a handheld terahertz skin-hydrat
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs at every corner with their plots, the imaging-mode responsivity and noise-equivalent power, and the controller's figures. `make datasheet` writes it again from the runs in `build/`, making those that are missing first.
+
 The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout/core.py` and signed off on its own by `signoff/core.toml`. Every slice bench simulates its extracted netlist (Magic, capacitance only), with the other blocks as transistor schematics with estimated wire loads. The extracted column comes from `make corners` and `make mc VDD=1.08`, the model row from the model_check bench at the five corners, and the logic and flow rows from `make logic` and `make flow`. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`), where the core has no row wire load, and for the mismatch rows from the 10 samples without bus resistance of `make bus`.
 
 | Row | Limit | Extracted core, worst (at) | Extracted, over the corners | Schematic, worst (at) |
@@ -29,7 +31,7 @@ The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout
 | power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) |
 | scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.55 to 2.87 mV per pixel | 8, 2.56 to 2.87 mV |
 | rj on the core alone, every pixel (`signoff/core.toml`) | 2.8 to 5.2 kOhm | 4.45 kOhm (ff_hot) | 4.06 to 4.45 | |
-| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.086 dB (ss_hot) | 0.058 to 0.086 | |
+| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.053 dB (ss_hot) | 0.023 to 0.053 | |
 | logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 18,215 checks failed, 0 unknown output bits | | |
 | route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.136 ns (hold, fast) | | |
 | noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.25 nV/rtHz, unmet (ss_hot) | 16.25 to 19.25 | 19.27 (ss_hot) |
@@ -48,17 +50,17 @@ The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its thr
 
 `model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. Every parameter can be given as a plusarg (`+rj_kohm=4.27`), and the defaults are the tt figures of the model_check bench on the extracted core.
 
-The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain and bandwidth, `.noise` for the input noise with the detector removed and for the detector's own share), runs the model in Icarus with them, and compares its 1 MHz gain from row to out with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Figures from the model_check bench on the extracted core at each corner (`signoff sim signoff/readout.toml model_check`):
+The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain and bandwidth, `.noise` for the input noise with the detector removed and for the detector's own share), runs the model in Icarus with them, and compares its 1 MHz gain from row to out with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Figures from the model_check bench on the extracted core at each corner (`make signoff`, the same figures as `signoff sim signoff/readout.toml model_check`):
 
-| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz | Model gain at 1 MHz dB | Transistor gain at 1 MHz dB | gain_error_db |
+| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz (detector's share) | Model gain at 1 MHz dB | Transistor gain at 1 MHz dB | gain_error_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.267 | 3.90 | 20.05 | 15.8 | 6.05 | 19.983 | 19.911 | 0.072 |
-| ss_cold | 4.061 | 4.24 | 20.02 | 14.5 | 5.57 | 19.932 | 19.867 | 0.065 |
-| ss_hot | 4.410 | 4.21 | 19.89 | 10.8 | 6.72 | 19.742 | 19.656 | 0.086 |
-| ff_cold | 4.116 | 3.56 | 20.12 | 21.6 | 5.73 | 20.083 | 20.025 | 0.058 |
-| ff_hot | 4.453 | 3.58 | 20.04 | 17.0 | 6.85 | 19.982 | 19.906 | 0.076 |
+| tt | 4.267 | 3.90 | 20.05 | 15.8 | 6.05 (16.37) | 19.949 | 19.911 | 0.038 |
+| ss_cold | 4.061 | 4.24 | 20.02 | 14.5 | 5.57 (16.28) | 19.900 | 19.867 | 0.033 |
+| ss_hot | 4.410 | 4.21 | 19.89 | 10.7 | 6.72 (18.04) | 19.708 | 19.656 | 0.053 |
+| ff_cold | 4.116 | 3.56 | 20.12 | 21.6 | 5.72 (15.21) | 20.048 | 20.025 | 0.023 |
+| ff_hot | 4.453 | 3.58 | 20.04 | 17.0 | 6.85 (16.94) | 19.949 | 19.906 | 0.042 |
 
-The specification allows 0.5 dB. The transistors read 0.06 to 0.09 dB below the model at every corner, because the amplifier has more phase lag at 1 MHz than a first-order roll-off. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
+The specification allows 0.5 dB. The transistors read 0.02 to 0.05 dB below the model at every corner, because the amplifier has more phase lag at 1 MHz than a first-order roll-off, and the model's noise moves its figure by about 0.05 dB rms over the 300 periods that it runs. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
 
 ## Controller
 
