@@ -167,3 +167,8 @@ The model, model_check, the controller's testbench and reset test, and the flow 
      - low
      - None. Every register of ``rtl/scan_ctrl.sv`` is in the asynchronous reset branch, and the RTL test fails on a register left out of it (tried by removing ``measure`` from the branch).
      - ``logic`` (``reset_unknowns``).
+   * - 26
+     - model_check at tt: the model's and the transistors' 1 MHz gains were ratios of in-phase amplitudes, so the row pole's and the amplifier's phase entered the figure (the model read 19.949 dB where its own parameters give 20.03 dB), and the 0.06 to 0.09 dB between model and transistors was phase, not gain.
+     - medium
+     - The extractor and the lock-in reader give the quadrature part too, and the gain is the magnitude of out over row from the 1 MHz phasors. The phase is printed beside it.
+     - ``model_check`` (``tran_gain_db`` equals ``ac_gain_db`` within 0.01 dB at tt); ``tests/test_model_check.py`` (a lagging output keeps its gain), ``tests/test_amplitude.py`` and ``tests/rtl/lockin_tb.sv`` (a sine 60 degrees late).

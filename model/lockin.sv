@@ -9,6 +9,7 @@ module lockin #(
     input  logic inj,        // the injector drive; its rising edge sets the phase
     input  logic enable,     // high over the measure window
     output real  amplitude,  // V, 1 MHz fundamental, signed against the injector
+    output real  quadrature, // V, its part a quarter period ahead of the injector
     output logic valid       // high from the end of a window until the next window starts
 );
 
@@ -29,12 +30,14 @@ module lockin #(
     real rises[$];
     real falls[$];
     real start_ns;
+    real window_quadrature;
     logic open_window;
 
     initial begin
         period_ns   = 1.0e9 / FREQUENCY_HZ;
         lead_ns     = EDGE_TOLERANCE * period_ns + 2.0 * SAMPLE_NS;
         amplitude   = 0.0;
+        quadrature  = 0.0;
         valid       = 1'b0;
         open_window = 1'b0;
     end
@@ -76,6 +79,7 @@ module lockin #(
     always @(negedge enable) begin
         if (open_window) begin
             amplitude   = measure(start_ns, $realtime);
+            quadrature  = window_quadrature;
             valid       = 1'b1;
             open_window = 1'b0;
         end
@@ -90,14 +94,16 @@ module lockin #(
     // As the project's extractor: offset, slope and the whole periodic part
     // by least squares over whole periods from the first rising edge. The
     // slope is the regression of the period means on time, and the 1 MHz
-    // terms are the demodulation of what is left.
+    // terms are the demodulation of what is left. The in-phase part is
+    // returned and the quadrature part left in window_quadrature.
     function automatic real measure(input real start, input real stop);
-        real tolerance, first_rise, finish, step, t, value, slope, sum_sin, mid;
+        real tolerance, first_rise, finish, step, t, value, slope, sum_sin, sum_cos, mid;
         real means[], centres[];
         real top, bottom, mean_of_means;
         int  periods, count, index, rises_in, falls_in;
         bit  found;
 
+        window_quadrature = $bitstoreal(FAILED);
         tolerance = EDGE_TOLERANCE * period_ns;
         if (!(stop > start))
             return fail("window has no length");
@@ -168,6 +174,7 @@ module lockin #(
         slope = top / bottom;
 
         sum_sin = 0.0;
+        sum_cos = 0.0;
         index   = 0;
         for (int i = 0; i < count; i++) begin
             t = first_rise + (i + 0.5) * step;
@@ -175,7 +182,9 @@ module lockin #(
                 index++;
             value   = interpolate(index, t) - slope * (t - mid);
             sum_sin += value * $sin(2.0 * PI * (t - first_rise) / period_ns);
+            sum_cos += value * $cos(2.0 * PI * (t - first_rise) / period_ns);
         end
+        window_quadrature = 2.0 * sum_cos / count;
         return 2.0 * sum_sin / count;
     endfunction
 

@@ -11,7 +11,7 @@ module model_check_top;
     logic amp_rst = 1'b1;
     logic inj = 1'b0;
     logic measure = 1'b0;
-    real  out_amplitude, row_amplitude;
+    real  out_amplitude, row_amplitude, out_quadrature, row_quadrature;
     logic out_valid, row_valid;
 
     // TIMING
@@ -30,12 +30,12 @@ module model_check_top;
 
     lockin out_reader (
         .signal(out), .inj(inj), .enable(measure),
-        .amplitude(out_amplitude), .valid(out_valid)
+        .amplitude(out_amplitude), .quadrature(out_quadrature), .valid(out_valid)
     );
 
     lockin row_reader (
         .signal(row), .inj(inj), .enable(measure),
-        .amplitude(row_amplitude), .valid(row_valid)
+        .amplitude(row_amplitude), .quadrature(row_quadrature), .valid(row_valid)
     );
 
     initial begin
@@ -72,6 +72,8 @@ module model_check_top;
             $fatal(1, "model_check_top: the lockin gave no amplitude");
         $display("model_out_mv = %.6f", out_amplitude * 1e3);
         $display("model_row_mv = %.6f", row_amplitude * 1e3);
+        $display("model_out_quadrature_mv = %.6f", out_quadrature * 1e3);
+        $display("model_row_quadrature_mv = %.6f", row_quadrature * 1e3);
         $finish;
     end
 

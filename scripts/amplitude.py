@@ -91,6 +91,13 @@ def crossings(time, signal, level, rising=True):
 
 # DEMODULATION
 def amplitude(time, out, inj, start, stop, frequency=1e6):
+    """Signed 1 MHz amplitude of out, in phase with the injector, V."""
+    return phasor(time, out, inj, start, stop, frequency).real
+
+
+def phasor(time, out, inj, start, stop, frequency=1e6):
+    """1 MHz part of out as a complex amplitude: in phase with the injector as
+    the real part, a quarter period ahead of it as the imaginary part, V."""
     time = check_time(time)
     out = np.asarray(out, dtype=float)
     inj = np.asarray(inj, dtype=float)
@@ -154,7 +161,8 @@ def amplitude(time, out, inj, start, stop, frequency=1e6):
     centres = centred.reshape(periods, POINTS_PER_PERIOD).mean(axis=1)
     slope = float(np.sum(centres * (means - means.mean())) / np.sum(centres * centres))
     detrended = samples - slope * centred
-    return 2.0 * float(np.sum(detrended * np.sin(phase))) / count
+    return complex(2.0 * float(np.sum(detrended * np.sin(phase))) / count,
+                   2.0 * float(np.sum(detrended * np.cos(phase))) / count)
 
 
 # COMMAND LINE

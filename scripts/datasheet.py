@@ -499,8 +499,10 @@ MODEL_FIGURES = [
     ("Gain at 1 MHz, model", "model_gain_db", "dB"),
     ("Gain at 1 MHz, transistor transient", "tran_gain_db", "dB"),
     ("Gain error", "gain_error_db", "dB"),
-    ("Output amplitude, model", "model_out_mv", "mV"),
-    ("Output amplitude, transistor transient", "tran_out_mv", "mV"),
+    ("Phase of out against the inverted row, model", "model_phase_deg", "deg"),
+    ("Phase of out against the inverted row, transistor transient", "tran_phase_deg", "deg"),
+    ("Output amplitude in phase with the injector, model", "model_out_mv", "mV"),
+    ("Output amplitude in phase with the injector, transistor transient", "tran_out_mv", "mV"),
 ]
 
 
@@ -518,7 +520,7 @@ The `model_check` bench of the real-number model was not run in run {extracted.t
                                      else NOT_RUN for where in names)))
     return f"""### Model
 
-The `model_check` bench of run {extracted.tag} takes the model's parameters from block runs at each corner and compares the model's 1 MHz gain with a transistor transient of the whole slice.
+The `model_check` bench of run {extracted.tag} takes the model's parameters from block runs at each corner and compares the model's 1 MHz gain with a transistor transient of the whole slice. Both gains are the magnitude of out over row from the 1 MHz phasors of the same fit, and the phase is printed beside them.
 
 {table(["Figure", "Unit"] + names, lines)}
 """

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import cmath
 import math
 import os
 import re
@@ -10,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from amplitude import WaveformError, amplitude, column, read_table  # noqa: E402
+from amplitude import WaveformError, column, phasor, read_table  # noqa: E402
 from noise_shares import NoiseError, detectors, devices, read_netlist, read_shares, remove_detector  # noqa: E402
 
 PIXEL = 3             # the pixel that benches/drive.spice selects
@@ -96,26 +97,28 @@ def band(frequency, gain):
 
 # TRANSISTOR AMPLITUDES
 def slice_amplitudes(path, start, stop):
-    """Signed 1 MHz amplitudes of out and row against the injector, V."""
+    """1 MHz phasors of out and row against the injector, V (see amplitude.phasor)."""
     table = read_table_checked(path)
     try:
         time, inj = column(table, "time"), column(table, "v(inj)")
-        out = amplitude(time, column(table, "v(out)"), inj, start, stop)
-        row = amplitude(time, column(table, "v(row)"), inj, start, stop)
+        out = phasor(time, column(table, "v(out)"), inj, start, stop)
+        row = phasor(time, column(table, "v(row)"), inj, start, stop)
     except WaveformError as error:
         raise CheckError(f"{path}: {error}") from None
     return out, row
 
 
-def gain_db(out, row):
-    """Gain from row to out in dB. The slice inverts, so the two amplitudes must differ in sign."""
-    if not (math.isfinite(out) and math.isfinite(row)) or row == 0:
+def gain(out, row):
+    """Gain from row to out in dB, and the phase of out against the inverted row in degrees
+    (negative is a lag), from their 1 MHz phasors. The slice inverts, so a ratio whose real
+    part is not negative fails."""
+    if not (cmath.isfinite(out) and cmath.isfinite(row)) or row == 0:
         raise CheckError(f"no gain from out {out!r} and row {row!r}")
-    ratio = out / row
-    if ratio >= 0:
-        raise CheckError(f"out ({out * 1e3:.4g} mV) and row ({row * 1e3:.4g} mV) have the same sign, "
+    ratio = -out / row
+    if ratio.real <= 0:
+        raise CheckError(f"out ({abs(out) * 1e3:.4g} mV) is not inverted against row ({abs(row) * 1e3:.4g} mV), "
                          "but the amplifier inverts")
-    return 20 * math.log10(-ratio)
+    return 20 * math.log10(abs(ratio)), math.degrees(cmath.phase(ratio))
 
 
 # RUNS
@@ -181,7 +184,9 @@ def transient(folder, values):
     text = run(["ngspice", "-b", deck.name], folder, "transient.log")
     step = figures(text, ["reset_step_mv"])["reset_step_mv"]
     out, row = slice_amplitudes(folder / "transient.txt", *WINDOW)
-    return {"tran_out_mv": out * 1e3, "tran_row_mv": row * 1e3, "tran_gain_db": gain_db(out, row),
+    gain_db, phase_deg = gain(out, row)
+    return {"tran_out_mv": out.real * 1e3, "tran_row_mv": row.real * 1e3, "tran_gain_db": gain_db,
+            "tran_phase_deg": phase_deg,
             "reset_step_mv": step}
 
 
@@ -198,9 +203,12 @@ def model_run(folder, blocks, step_mv):
     arguments = [f"+{name}={value:.9g}" for name, value in plusargs.items()]
     arguments += [f"+pixel={PIXEL}", f"+periods={MODEL_PERIODS}", f"+seed={os.environ.get('SIGNOFF_SEED') or 1}"]
     text = run(["vvp", "-n", str(image), *arguments], folder, "model.log")
-    found = figures(text, ["model_out_mv", "model_row_mv"])
-    out, row = found["model_out_mv"], found["model_row_mv"]
-    return {"model_out_mv": out, "model_row_mv": row, "model_gain_db": gain_db(out, row)}
+    found = figures(text, ["model_out_mv", "model_row_mv", "model_out_quadrature_mv", "model_row_quadrature_mv"])
+    out = complex(found["model_out_mv"], found["model_out_quadrature_mv"]) * 1e-3
+    row = complex(found["model_row_mv"], found["model_row_quadrature_mv"]) * 1e-3
+    gain_db, phase_deg = gain(out, row)
+    return {"model_out_mv": out.real * 1e3, "model_row_mv": row.real * 1e3, "model_gain_db": gain_db,
+            "model_phase_deg": phase_deg}
 
 
 def main():
@@ -218,7 +226,7 @@ def main():
     results["gain_error_db"] = abs(model["model_gain_db"] - slice_run["tran_gain_db"])
     for name in ("rj_kohm", "row_pf", "gain_mid_db", "bw_mhz", "hp_khz", "noise_nv", "detector_nv", "inj_na", "vcm", "row_v",
                  "offset_mv", "reset_step_mv", "ac_gain_db", "model_gain_db", "tran_gain_db", "gain_error_db",
-                 "model_out_mv", "tran_out_mv", "model_row_mv", "tran_row_mv"):
+                 "model_phase_deg", "tran_phase_deg", "model_out_mv", "tran_out_mv", "model_row_mv", "tran_row_mv"):
         print(f"{name} = {results[name]:.6g}")
     return 0
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import subprocess
 import sys
@@ -178,3 +179,21 @@ def test_one_period_is_too_few_for_the_slope():
 def test_window_before_the_data_fails():
     with pytest.raises(amplitude.WaveformError, match="runs past the data"):
         measure("sine_2p5mv.txt", (-1e-6, 2e-6))
+
+
+# PHASOR
+def test_phasor_of_a_late_sine():
+    table = amplitude.read_table(CASES / "sine_60deg.txt")
+    value = amplitude.phasor(table["time"], table["v(out)"], table["v(inj)"], *WINDOW)
+    assert abs(value) == pytest.approx(2.5e-3, rel=0.01)
+    assert math.degrees(cmath.phase(value)) == pytest.approx(-60.0, abs=1.0)
+    assert value.real == pytest.approx(measure("sine_60deg.txt"))
+
+
+def test_phasor_of_an_early_sine():
+    time = np.linspace(0.0, 6e-6, 6001)
+    inj = np.where((time >= 1e-6) & ((time - 1e-6) % 1e-6 < 0.5e-6), 1.2, 0.0)
+    out = 0.6 + 2e-3 * np.sin(2 * np.pi * 1e6 * (time - 1e-6) + np.pi / 6)
+    value = amplitude.phasor(time, out, inj, *WINDOW)
+    assert abs(value) == pytest.approx(2e-3, rel=0.01)
+    assert math.degrees(cmath.phase(value)) == pytest.approx(30.0, abs=1.0)

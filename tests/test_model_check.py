@@ -25,11 +25,11 @@ def write_curve(path, frequency, gain):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_slice(path, out_mv, row_mv, periods=6, points=4000):
+def write_slice(path, out_mv, row_mv, periods=6, points=4000, lag_deg=0.0):
     time = np.linspace(0.0, periods * 1e-6, points * periods + 1)
     phase = 2 * np.pi * 1e6 * (time - 1e-6)
     inj = np.where(time >= 1e-6, np.where(np.sin(phase) >= 0, 1.2, 0.0), 0.0)
-    out = 0.68 + out_mv * 1e-3 * np.sin(phase)
+    out = 0.68 + out_mv * 1e-3 * np.sin(phase - np.radians(lag_deg))
     row = 0.5 + row_mv * 1e-3 * np.sin(phase)
     rows = [" time v(out) v(row) v(inj)"] + [f" {t:.10e} {o:.10e} {r:.10e} {i:.10e}"
                                              for t, o, r, i in zip(time, out, row, inj)]
@@ -96,21 +96,32 @@ def test_missing_curve_fails(tmp_path):
 def test_slice_gain_of_a_known_table(tmp_path):
     write_slice(tmp_path / "transient.txt", out_mv=2.5, row_mv=-0.25)
     out, row = model_check.slice_amplitudes(tmp_path / "transient.txt", 2e-6, 5e-6)
-    assert out == pytest.approx(2.5e-3, rel=0.005)
-    assert row == pytest.approx(-0.25e-3, rel=0.005)
-    assert model_check.gain_db(out, row) == pytest.approx(20.0, abs=0.05)
+    assert out.real == pytest.approx(2.5e-3, rel=0.005)
+    assert row.real == pytest.approx(-0.25e-3, rel=0.005)
+    gain_db, phase_deg = model_check.gain(out, row)
+    assert gain_db == pytest.approx(20.0, abs=0.05)
+    assert phase_deg == pytest.approx(0.0, abs=0.5)
 
 
 def test_slice_with_a_halved_output_reads_six_db_less(tmp_path):
     write_slice(tmp_path / "transient.txt", out_mv=1.25, row_mv=-0.25)
-    assert model_check.gain_db(*model_check.slice_amplitudes(tmp_path / "transient.txt", 2e-6, 5e-6)) \
-        == pytest.approx(20.0 - 20 * math.log10(2), abs=0.05)
+    gain_db, _ = model_check.gain(*model_check.slice_amplitudes(tmp_path / "transient.txt", 2e-6, 5e-6))
+    assert gain_db == pytest.approx(20.0 - 20 * math.log10(2), abs=0.05)
+
+
+def test_lagging_output_keeps_its_gain_and_reads_its_lag(tmp_path):
+    write_slice(tmp_path / "transient.txt", out_mv=2.5, row_mv=-0.25, lag_deg=30)
+    out, row = model_check.slice_amplitudes(tmp_path / "transient.txt", 2e-6, 5e-6)
+    assert out.real == pytest.approx(2.5e-3 * math.cos(math.radians(30)), rel=0.005)
+    gain_db, phase_deg = model_check.gain(out, row)
+    assert gain_db == pytest.approx(20.0, abs=0.05)
+    assert phase_deg == pytest.approx(-30.0, abs=0.5)
 
 
 def test_non_inverting_slice_fails(tmp_path):
     write_slice(tmp_path / "transient.txt", out_mv=2.5, row_mv=0.25)
-    with pytest.raises(CheckError, match="same sign"):
-        model_check.gain_db(*model_check.slice_amplitudes(tmp_path / "transient.txt", 2e-6, 5e-6))
+    with pytest.raises(CheckError, match="not inverted"):
+        model_check.gain(*model_check.slice_amplitudes(tmp_path / "transient.txt", 2e-6, 5e-6))
 
 
 def test_truncated_transient_fails(tmp_path):
@@ -126,7 +137,7 @@ def test_transient_without_row_fails():
 
 def test_zero_row_amplitude_fails():
     with pytest.raises(CheckError):
-        model_check.gain_db(2.5e-3, 0.0)
+        model_check.gain(2.5e-3 + 0j, 0j)
 
 
 # COMMAND

@@ -30,7 +30,7 @@ def counts(text):
 def test_lockin_testbench_passes(tmp_path):
     done = simulate(tmp_path, ["model/lockin.sv", "tests/rtl/lockin_tb.sv"])
     assert done.returncode == 0, done.stdout + done.stderr
-    assert counts(done.stdout) == (11, 0)
+    assert counts(done.stdout) == (14, 0)
     # the short window and the window with no edge, and nothing else
     errors = [line for line in done.stdout.splitlines() if line.startswith("ERROR")]
     assert len(errors) == 2

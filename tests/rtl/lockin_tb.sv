@@ -6,12 +6,13 @@ module lockin_tb;
     localparam real PI = 3.14159265358979;
     localparam real PERIOD = 1000.0;  // ns
 
-    typedef enum {SINE, SQUARE, SQUARE_INVERTED, SINE_ON_RAMP, FLAT} shape_t;
+    typedef enum {SINE, SINE_LATE, SQUARE, SQUARE_INVERTED, SINE_ON_RAMP, FLAT} shape_t;
 
     real    signal = 0.0;
     logic   inj = 1'b0;
     logic   enable = 1'b0;
     real    amplitude;
+    real    quadrature;
     logic   valid;
 
     shape_t shape = SINE;
@@ -24,7 +25,7 @@ module lockin_tb;
 
     lockin reader (
         .signal(signal), .inj(inj), .enable(enable),
-        .amplitude(amplitude), .valid(valid)
+        .amplitude(amplitude), .quadrature(quadrature), .valid(valid)
     );
 
     // STIMULUS
@@ -36,6 +37,7 @@ module lockin_tb;
         phase = 2.0 * PI * ($realtime - edge_ns) / PERIOD;
         case (shape)
             SINE:            signal = 0.6 + size * $sin(phase);
+            SINE_LATE:       signal = 0.6 + size * $sin(phase - PI / 3.0);
             SQUARE:          signal = 0.6 + (inj ? size : -size);
             SQUARE_INVERTED: signal = 0.6 + (inj ? -size : size);
             SINE_ON_RAMP:    signal = 0.6 + size * $sin(phase) + 1.0e-4 * ($realtime - edge_ns) / 1000.0;
@@ -89,6 +91,12 @@ module lockin_tb;
         window(SINE, 2.5e-3, 3.0);
         check(valid === 1'b1, "valid after the sine window");
         check(near(amplitude, 2.5e-3, 0.01), "2.5 mV sine");
+        check(quadrature < 2.5e-5 && quadrature > -2.5e-5, "sine in phase has no quadrature part");
+
+        // SINE 60 DEGREES LATE
+        window(SINE_LATE, 2.5e-3, 3.0);
+        check(near(amplitude, 1.25e-3, 0.01), "late sine, in-phase part of half");
+        check(near(quadrature, -2.5e-3 * $sin(PI / 3.0), 0.01), "late sine, quadrature part negative");
 
         // SQUARE IN AND OUT OF PHASE
         window(SQUARE, 2.0e-3, 3.0);

@@ -31,7 +31,7 @@ The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout
 | power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) |
 | scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.55 to 2.87 mV per pixel | 8, 2.56 to 2.87 mV |
 | rj on the core alone, every pixel (`signoff/core.toml`) | 2.8 to 5.2 kOhm | 4.45 kOhm (ff_hot) | 4.06 to 4.45 | |
-| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.053 dB (ss_hot) | 0.023 to 0.053 | |
+| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.029 dB (ss_hot) | 0.026 to 0.029 | |
 | logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 18,215 checks failed, 0 unknown output bits | | |
 | route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.136 ns (hold, fast) | | |
 | noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.25 nV/rtHz, unmet (ss_hot) | 16.25 to 19.25 | 19.27 (ss_hot) |
@@ -52,15 +52,15 @@ The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its thr
 
 The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain and bandwidth, `.noise` for the input noise with the detector removed and for the detector's own share), runs the model in Icarus with them, and compares its 1 MHz gain from row to out with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Figures from the model_check bench on the extracted core at each corner (`make signoff`, the same figures as `signoff sim signoff/readout.toml model_check`):
 
-| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz (detector's share) | Model gain at 1 MHz dB | Transistor gain at 1 MHz dB | gain_error_db |
+| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz (detector's share) | Gain at 1 MHz dB, model / transistors | Phase deg, model / transistors | gain_error_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.267 | 3.90 | 20.05 | 15.8 | 6.05 (16.37) | 19.949 | 19.911 | 0.038 |
-| ss_cold | 4.061 | 4.24 | 20.02 | 14.5 | 5.57 (16.28) | 19.900 | 19.867 | 0.033 |
-| ss_hot | 4.410 | 4.21 | 19.89 | 10.7 | 6.72 (18.04) | 19.708 | 19.656 | 0.053 |
-| ff_cold | 4.116 | 3.56 | 20.12 | 21.6 | 5.72 (15.21) | 20.048 | 20.025 | 0.023 |
-| ff_hot | 4.453 | 3.58 | 20.04 | 17.0 | 6.85 (16.94) | 19.949 | 19.906 | 0.042 |
+| tt | 4.267 | 3.90 | 20.05 | 15.8 | 6.05 (16.37) | 20.012 / 20.038 | -3.2 / -5.6 | 0.026 |
+| ss_cold | 4.061 | 4.24 | 20.02 | 14.5 | 5.57 (16.28) | 19.972 / 19.999 | -3.5 / -5.8 | 0.027 |
+| ss_hot | 4.410 | 4.21 | 19.89 | 10.7 | 6.72 (18.04) | 19.825 / 19.854 | -4.9 / -7.5 | 0.029 |
+| ff_cold | 4.116 | 3.56 | 20.12 | 21.6 | 5.72 (15.21) | 20.084 / 20.111 | -2.2 / -4.4 | 0.027 |
+| ff_hot | 4.453 | 3.58 | 20.04 | 17.0 | 6.85 (16.94) | 20.003 / 20.030 | -2.9 / -5.5 | 0.027 |
 
-The specification allows 0.5 dB. The transistors read 0.02 to 0.05 dB below the model at every corner, because the amplifier has more phase lag at 1 MHz than a first-order roll-off, and the model's noise moves its figure by about 0.05 dB rms over the 300 periods that it runs. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
+The specification allows 0.5 dB. Both gains are the magnitude of out over row from the 1 MHz phasors of the same fit, and the phase is that of out against the inverted row. The transistor transient agrees with the gain bench's `.ac` figure within 0.003 dB at every corner. The model reads 0.026 to 0.029 dB low at every corner because every corner draws the same noise sequence (seed 1): without noise it reads 20.031 dB at tt (model/model_check_top.sv with the tt defaults and `+noise_nv=0 +detector_nv=0`). Its phase lags 2.2 to 2.6 degrees less than the transistors', because its roll-off is first order. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
 
 ## Controller
 

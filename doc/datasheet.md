@@ -91,11 +91,11 @@ Schematic figures are from run S, extracted-core figures from run E, and model f
 |  |  | ss_hot | 6.725 | 6.721 | n/a |  |
 |  |  | ff_cold | 5.728 | 5.725 | n/a |  |
 |  |  | ff_hot | 6.856 | 6.851 | n/a |  |
-| gain | 19 to 21 dB | tt | 20.04 | 20.04 | 19.95 | pass (E) |
-|  |  | ss_cold | 20.00 | 20.00 | 19.90 |  |
-|  |  | ss_hot | 19.85 | 19.85 | 19.71 |  |
-|  |  | ff_cold | 20.11 | 20.11 | 20.05 |  |
-|  |  | ff_hot | 20.03 | 20.03 | 19.95 |  |
+| gain | 19 to 21 dB | tt | 20.04 | 20.04 | 20.01 | pass (E) |
+|  |  | ss_cold | 20.00 | 20.00 | 19.97 |  |
+|  |  | ss_hot | 19.85 | 19.85 | 19.82 |  |
+|  |  | ff_cold | 20.11 | 20.11 | 20.08 |  |
+|  |  | ff_hot | 20.03 | 20.03 | 20.00 |  |
 | settling | at most 250 ns | tt | 129.0 | 134.7 | n/a | pass (E) |
 |  |  | ss_cold | 137.8 | 143.6 | n/a |  |
 |  |  | ss_hot | 152.5 | 157.6 | n/a |  |
@@ -107,11 +107,11 @@ Schematic figures are from run S, extracted-core figures from run E, and model f
 |  |  | ff_cold | 69.71 | 68.28 | n/a |  |
 |  |  | ff_hot | 69.63 | 68.30 | n/a |  |
 | power | at most 1 mW | tt | 0.8803 | 0.8803 | n/a | pass (E) |
-| model_gain | at most 0.5 dB | tt | n/a | n/a | 0.03807 | pass (E) |
-|  |  | ss_cold | n/a | n/a | 0.03250 |  |
-|  |  | ss_hot | n/a | n/a | 0.05264 |  |
-|  |  | ff_cold | n/a | n/a | 0.02343 |  |
-|  |  | ff_hot | n/a | n/a | 0.04213 |  |
+| model_gain | at most 0.5 dB | tt | n/a | n/a | 0.02551 | pass (E) |
+|  |  | ss_cold | n/a | n/a | 0.02697 |  |
+|  |  | ss_hot | n/a | n/a | 0.02878 |  |
+|  |  | ff_cold | n/a | n/a | 0.02672 |  |
+|  |  | ff_hot | n/a | n/a | 0.02740 |  |
 | noise_total (stretch) | at most 12 nV/rtHz | tt | 17.47 | 17.46 | n/a | unmet, stretch row (E) |
 |  |  | ss_cold | 17.22 | 17.21 | n/a |  |
 |  |  | ss_hot | 19.27 | 19.25 | n/a |  |
@@ -159,7 +159,7 @@ The same benches print these figures at each corner (runs S and E). The gain ben
 
 ### Model
 
-The `model_check` bench of run E takes the model's parameters from block runs at each corner and compares the model's 1 MHz gain with a transistor transient of the whole slice.
+The `model_check` bench of run E takes the model's parameters from block runs at each corner and compares the model's 1 MHz gain with a transistor transient of the whole slice. Both gains are the magnitude of out over row from the 1 MHz phasors of the same fit, and the phase is printed beside them.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -169,11 +169,13 @@ The `model_check` bench of run E takes the model's parameters from block runs at
 | Bandwidth | MHz | 15.78 | 14.48 | 10.75 | 21.55 | 16.97 |
 | Input noise density, detector removed | nV/rtHz | 6.053 | 5.572 | 6.721 | 5.725 | 6.851 |
 | Selected detector's noise, at the input | nV/rtHz | 16.37 | 16.28 | 18.04 | 15.21 | 16.94 |
-| Gain at 1 MHz, model | dB | 19.95 | 19.90 | 19.71 | 20.05 | 19.95 |
-| Gain at 1 MHz, transistor transient | dB | 19.91 | 19.87 | 19.66 | 20.02 | 19.91 |
-| Gain error | dB | 0.03807 | 0.03250 | 0.05264 | 0.02343 | 0.04213 |
-| Output amplitude, model | mV | 2.745 | 2.570 | 2.734 | 2.703 | 2.888 |
-| Output amplitude, transistor transient | mV | 2.723 | 2.552 | 2.704 | 2.688 | 2.862 |
+| Gain at 1 MHz, model | dB | 20.01 | 19.97 | 19.82 | 20.08 | 20.00 |
+| Gain at 1 MHz, transistor transient | dB | 20.04 | 20.00 | 19.85 | 20.11 | 20.03 |
+| Gain error | dB | 0.02551 | 0.02697 | 0.02878 | 0.02672 | 0.02740 |
+| Phase of out against the inverted row, model | deg | -3.207 | -3.512 | -4.896 | -2.190 | -2.907 |
+| Phase of out against the inverted row, transistor transient | deg | -5.625 | -5.796 | -7.479 | -4.430 | -5.511 |
+| Output amplitude in phase with the injector, model | mV | 2.745 | 2.570 | 2.734 | 2.703 | 2.888 |
+| Output amplitude in phase with the injector, transistor transient | mV | 2.723 | 2.552 | 2.704 | 2.688 | 2.862 |
 
 ## Mismatch
 

@@ -65,7 +65,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 - **The first model_check run read a negative row capacitance.** The terahertz bench source sinks current from the row, so the row admittance is -1/v(row), not 1/v(row). The block deck now takes that sign.
 - **The first model scan read 0 of 8 pixels.** The controller moves to the next pixel on the same clock edge that ends the measure window, so the scan top read each amplitude against the next pixel's number. The pixel number is now latched when the window opens.
-- **The transistors read below the model at every corner**, by 0.06 to 0.09 dB in the first model_check runs (40 periods of the model, the amplifier's noise only) and by 0.02 to 0.05 dB in `make signoff` (300 periods, the detector's noise added). Both gains are in-phase amplitudes from the same least-squares fit, so phase counts as well as magnitude, and the amplifier has more phase lag at 1 MHz than the model's first-order roll-off. The transistor transient is converged: at tt a five times finer step and reltol 1e-5 moved its gain by 0.0006 dB. The difference is left in the model, because it is a tenth of the specification's 0.5 dB.
+- **model_check first compared in-phase amplitudes, not gains.** Both sides read out and row with the extractor's fit against the injector, which gives the part in phase with it, so their ratio was the gain times cos(row phase + amplifier phase) over cos(row phase). The row pole near 10 MHz and the amplifier's lag took 0.07 dB from the model's figure at tt, and the transistors read 0.06 to 0.09 dB below the model at every corner for the same reason. The extractor (`phasor` in `scripts/amplitude.py`) and the lock-in reader now also give the quadrature part, and model_check compares the magnitude of out over row from the 1 MHz phasors, with the phase printed beside it. At tt (`make model-check`) the transistor transient now reads 20.038 dB against 20.039 dB from `.ac`, the model 20.012 dB, and the model lags by 3.2 degrees against the transistors' 5.6 degrees, because its roll-off is first order. The transistor transient is converged: at tt a five times finer step and reltol 1e-5 moved its in-phase gain by 0.0006 dB.
 - **The first model left out the detector's noise.** Its noise was the amplifier's input noise alone (6.05 nV/rtHz at tt against 17.5 on the transistors with the detector), so an SNR or NEP read from it was three times too good. The model now adds the selected detector's share from the same `.noise` run, white at its 1 MHz value. With it, 40 periods of the model moved its 1 MHz output by 0.07 dB between seeds 1 to 3, so model_check now runs 300 periods (0.04 dB between the same seeds, 24 s in Icarus).
 - **The reset switch's step depends on the simulator's tolerance.** It read -3.47 mV at the bench's settings and -2.45 mV at tight ones. It feeds only the model's relaxation after a reset release, which the amplitude fit removes with the slope.
 - **Icarus 13 refused three constructs in the lock-in reader:** `edge` as a name (a reserved word in SystemVerilog), `$bitstoreal` in a real localparam, and `inout` function arguments. The code was written round them.
