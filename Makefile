@@ -2,6 +2,9 @@ CONFIG := signoff/readout.toml
 VDD ?= 1.08
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
+DRAWN := core
+NETLISTS := $(DRAWN:%=build/merged/%.spice)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl typ corners mc powerup crossings bus test unit rtl-test logic flow signoff layout model-check scan-sim datasheet clean
 
@@ -15,26 +18,26 @@ build/rtl/scan_ctrl.vvp: rtl/scan_ctrl.sv
 rtl: build/rtl/scan_ctrl.vvp
 
 # SIMULATION
-typ: rtl build/layout/core.gds
+typ: rtl $(NETLISTS)
 	signoff sim $(CONFIG) scan --corner tt -j $(JOBS) --out build/typ
 
-corners: rtl build/layout/core.gds
+corners: rtl $(NETLISTS)
 	signoff sim $(CONFIG) noise gain settling stability power scan -j $(JOBS) --out build/corners
 
-mc: build/layout/core.gds
+mc: $(NETLISTS)
 	signoff sim $(CONFIG) mismatch --corner ss_cold --at vdd=$(VDD) -j $(JOBS) --out build/mc
 
-powerup: build/layout/core.gds
+powerup: $(NETLISTS)
 	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
 
 # Crossed corners of benches/crossings.toml, outside CI
 CROSSINGS := ff_lowv_hot,ss_highv_cold,sf_lowv_cold,sf_lowv_hot,sf_highv_cold,sf_highv_hot,fs_lowv_cold,fs_lowv_hot,fs_highv_cold,fs_highv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
-crossings: build/layout/core.gds
+crossings: $(NETLISTS)
 	signoff sim benches/crossings.toml noise gain settling stability --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/corners
 
 # Bus resistance against the schematic core, the same 10 samples, outside CI
-bus: build/layout/core.gds
+bus: $(NETLISTS)
 	signoff sim benches/bus.toml mismatch --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/with
 	signoff sim $(CONFIG) mismatch --schematic --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/without
 
@@ -58,21 +61,28 @@ rtl-test: logic
 flow:
 	$(PYTHON) scripts/flow_figures.py
 
-signoff: rtl build/layout/core.gds
+signoff: rtl $(NETLISTS)
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
 test: unit rtl-test signoff
 
 # LAYOUT
-build/layout/core.gds: layout/core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+# Each drawn block is extracted by Magic, and its parallel fingers are merged back into
+# one device for the benches.
+build/layout/%.gds: layout/%.py layout/draw.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
 
-layout: build/layout/core.gds
+build/merged/%.spice: build/layout/%.gds circuits/%.spice layout/extract.toml scripts/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+layout: $(NETLISTS)
 	signoff run signoff/core.toml
 
 # MODEL
-model-check: build/layout/core.gds
+model-check: $(NETLISTS)
 	signoff sim $(CONFIG) model_check --corner tt --out build/model-check
 
 build/model/scan_sim.vvp: rtl/scan_ctrl.sv model/readout_model.sv model/lockin.sv model/scan_sim.sv
@@ -84,19 +94,19 @@ scan-sim: build/model/scan_sim.vvp
 
 # DATASHEET
 # Each run that the datasheet reads is made only when its folder is missing.
-build/signoff/readout/spec/values.csv: | rtl build/layout/core.gds
+build/signoff/readout/spec/values.csv: | rtl $(NETLISTS)
 	signoff run $(CONFIG)
 
-build/signoff/core/report.json: | build/layout/core.gds
+build/signoff/core/report.json: | $(NETLISTS)
 	signoff run signoff/core.toml
 
 build/schematic/spec/values.csv: | rtl
 	signoff sim $(CONFIG) noise gain settling stability power scan --schematic -j $(JOBS) --out build/schematic
 
-build/powerup/spec/values.csv: | build/layout/core.gds
+build/powerup/spec/values.csv: | $(NETLISTS)
 	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
 
-datasheet: build/python.stamp build/signoff/readout/spec/values.csv build/signoff/core/report.json build/schematic/spec/values.csv build/powerup/spec/values.csv | build/layout/core.gds
+datasheet: build/python.stamp build/signoff/readout/spec/values.csv build/signoff/core/report.json build/schematic/spec/values.csv build/powerup/spec/values.csv | $(NETLISTS)
 	$(PYTHON) scripts/datasheet.py
 
 clean:

@@ -1,0 +1,168 @@
+"""Merge the parallel fingers of a Magic extraction back into one device each.
+
+Magic writes every finger of a multi-finger MOS as its own transistor, some of
+them source first. Fingers that share gate, bulk, the two channel nets (in
+either order), model, length and every other parameter become one device with
+the summed width, finger count and junction areas. Every other line, the
+capacitors among them, is kept as it is.
+"""
+
+import argparse
+import re
+import sys
+
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+SUMMED = ("w", "ad", "as", "pd", "ps", "ng")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    number = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return number * SCALE.get(suffix, 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """Terminals, model and parameters of a MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0][0] in "Xx":
+        return None
+    if not MOS_MODEL.match(fields[5]):
+        return None
+    parameters = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"bad parameter {field!r} in: {line}")
+        key, text = field.split("=", 1)
+        parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"MOS without {key}: {line}")
+    numbers = {key: value(parameters[key]) for key in SUMMED if key in parameters}
+    numbers.setdefault("ng", 1.0)
+    others = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED))
+    return {
+        "name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3],
+        "bulk": fields[4], "model": fields[5], "l": value(parameters["l"]),
+        "numbers": numbers, "others": others, "order": list(parameters),
+    }
+
+
+def key_of(device):
+    channel = tuple(sorted((device["drain"], device["source"])))
+    others = tuple(item for item in device["others"] if item[0] != "l")
+    return (device["model"], device["gate"], device["bulk"], channel, round(device["l"] * 1e12), others)
+
+
+def merge(devices):
+    first = devices[0]
+    total = {key: 0.0 for key in SUMMED}
+    present = set()
+    for device in devices:
+        numbers = dict(device["numbers"])
+        flipped = device["drain"] != first["drain"]
+        if flipped:
+            numbers = {{"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key): number
+                       for key, number in numbers.items()}
+        for key, number in numbers.items():
+            total[key] += number
+            present.add(key)
+    return first, total, present
+
+
+def micro(number, unit):
+    scaled = number / {"u": 1e-6, "p": 1e-12}[unit]
+    return f"{scaled:.6g}{unit}"
+
+
+def format_device(first, total, present):
+    units = {"w": "u", "ad": "p", "as": "p", "pd": "u", "ps": "u"}
+    fields = [first["name"], first["drain"], first["gate"], first["source"], first["bulk"], first["model"]]
+    others = dict(first["others"])
+    for key in first["order"]:
+        if key in units:
+            fields.append(f"{key}={micro(total[key], units[key])}")
+        elif key == "ng":
+            fields.append(f"ng={int(round(total['ng']))}")
+        else:
+            fields.append(f"{key}={others[key]}")
+    if "ng" not in first["order"]:
+        fields.append(f"ng={int(round(total['ng']))}")
+    return " ".join(fields)
+
+
+def merge_netlist(text):
+    lines = logical_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError("no .subckt in the netlist")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise NetlistError("no .ends in the netlist")
+
+    groups = {}
+    slots = []
+    for line in lines:
+        device = parse_mos(line)
+        if device is None:
+            slots.append(line)
+            continue
+        key = key_of(device)
+        if key not in groups:
+            groups[key] = []
+            slots.append(key)
+        groups[key].append(device)
+
+    output = []
+    for slot in slots:
+        if isinstance(slot, str):
+            output.append(slot)
+        else:
+            output.append(format_device(*merge(groups[slot])))
+    fingers = sum(len(group) for group in groups.values())
+    return "\n".join(output) + "\n", fingers, len(groups)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="Magic's extracted netlist")
+    parser.add_argument("output", help="the merged netlist")
+    args = parser.parse_args()
+    try:
+        with open(args.netlist) as handle:
+            text = handle.read()
+        merged, fingers, devices = merge_netlist(text)
+    except (OSError, NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if fingers == 0:
+        print(f"error: no MOS device in {args.netlist}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(f"* {args.output}: written by scripts/merge_fingers.py from {args.netlist}\n")
+        handle.write(merged)
+    print(f"merged {fingers} fingers into {devices} devices: {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import merge_fingers  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "merge"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            found[fields[0]] = (fields[1:6], dict(field.split("=") for field in fields[6:]))
+    return found
+
+
+def merged_case():
+    text, fingers, count = merge_fingers.merge_netlist((CASES / "fingers.spice").read_text())
+    return devices(text), text, fingers, count
+
+
+def test_fingers_in_either_terminal_order_merge():
+    found, _, fingers, count = merged_case()
+    assert fingers == 7 and count == 4
+    nodes, parameters = found["X0"]
+    assert nodes == ["a", "g", "out", "vss", "sg13_lv_nmos"]
+    assert parameters["w"] == "3u" and parameters["ng"] == "3" and parameters["l"] == "0.13u"
+    assert "X1" not in found and "X2" not in found
+
+
+def test_areas_follow_the_terminal_they_belong_to():
+    # X1 is written source first, so its as joins X0's ad and its ad joins X0's as.
+    found, *_ = merged_case()
+    _, parameters = found["X0"]
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx((0.19 + 0.21 + 0.19) * 1e-12)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx((0.34 + 0.29 + 0.19) * 1e-12)
+    assert merge_fingers.value(parameters["pd"]) == pytest.approx((1.38 + 1.42 + 1.38) * 1e-6)
+    assert merge_fingers.value(parameters["ps"]) == pytest.approx((2.68 + 2.18 + 1.38) * 1e-6)
+
+
+def test_another_length_or_net_does_not_merge():
+    found, *_ = merged_case()
+    assert found["X3"][1]["l"] == "0.5u" and found["X3"][1]["w"] == "1u"
+    assert found["X4"][0][0] == "b" and found["X4"][1]["ng"] == "1"
+
+
+def test_pmos_fingers_merge_apart_from_nmos():
+    found, *_ = merged_case()
+    nodes, parameters = found["X5"]
+    assert nodes[-1] == "sg13_lv_pmos" and parameters["w"] == "4u" and parameters["ng"] == "2"
+
+
+def test_capacitors_and_resistors_are_kept():
+    _, text, *_ = merged_case()
+    for line in ("X7 a vss cap_cmim l=11.5u w=11.5u", "X8 vdd a vss rppd l=69.7u w=1.45u b=0",
+                 "Cw0 a out 5.12454e-15", "Cw1 a vss 1.2e-16", ".subckt pair a b g out vdd vss", ".ends pair"):
+        assert line in text.splitlines()
+
+
+def test_summed_width_of_a_wide_device():
+    text = "\n".join([".subckt wide d g s b"] + [
+        f"X{k} d g s b sg13_lv_pmos ad=0.627p pd=3.68u as=0.627p ps=3.68u w=3.3u l=2u pre_layout=0"
+        for k in range(29)] + [".ends wide"])
+    found = devices(merge_fingers.merge_netlist(text)[0])
+    assert list(found) == ["X0"]
+    assert merge_fingers.value(found["X0"][1]["w"]) == pytest.approx(95.7e-6)
+    assert merge_fingers.value(found["X0"][1]["ad"]) == pytest.approx(29 * 0.627e-12)
+
+
+@pytest.mark.parametrize("case", ["garbled.spice", "no_length.spice", "no_subckt.spice", "missing.spice"])
+def test_bad_or_missing_netlist_fails(tmp_path, case):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(CASES / case),
+                             str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode == 1 and "error:" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_command_writes_the_merged_netlist(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(CASES / "fingers.spice"),
+                             str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode == 0 and "merged 7 fingers into 4 devices" in result.stdout
+    assert "X0 a g out vss sg13_lv_nmos" in (tmp_path / "out.spice").read_text()
