@@ -11,7 +11,15 @@ ithz row 0 dc 0 ac 1
 vrst rst_in 0 0
 vinj inj_in 0 0
 
+* DIE TEMPERATURE
+* Read back as a voltage for the detector's thermal voltage below.
+btemperature temperature 0 v='temper'
+rtemperature temperature 0 1meg
+
+.csparam supply={vdd}
+
 .control
+set supply = "$&supply"
 save out row xdut.vcm
 op
 let offset_mv = 1000*(v(out) - v(xdut.vcm))
@@ -45,4 +53,19 @@ noise v(out) ithz dec 10 1k 100meg 1
 setplot previous
 set filetype = ascii
 write noise_sweep.raw all
+
+* DETECTOR CURVATURE
+* The selected detector's I''/(2 I'), the current responsivity of a square-law detector,
+* and the n that it implies in eta Pin / (2 n VT). The sink moves the detector's current
+* alone, because the mirror holds the row current.
+* Reset is held, because at these tolerances inm on the gigaohm DC element does not converge.
+alter vrst dc=$supply
+option reltol=1e-6 vntol=1e-10
+dc ithz -1u 1u 1u
+let slope = (v(row)[0] - v(row)[2])/2u
+let bend = (v(row)[0] - 2*v(row)[1] + v(row)[2])/1e-12
+let curvature_apw = -bend/(2*slope*slope)
+let thermal_voltage = 8.617333e-5*(v(temperature)[1] + 273.15)
+let n_ideality = 1/(2*thermal_voltage*curvature_apw)
+print curvature_apw n_ideality
 .endc

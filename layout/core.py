@@ -55,22 +55,29 @@ box(pixel, METAL2, 10.40, 27.10, 11.40, 51.5)
 vias(pixel, VIA1, 10.50, 37.15, 11.30, 37.85)
 vias(pixel, VIA2, 10.40, 40.5, 11.40, 51.5)
 
-# RF short, top plate to the row
+# RF short
+# The MIM sits beside the switch, its top plate strapped on TopMetal1 straight down to the
+# detector's row drop and its bottom plate down onto the switch's source strap, so that the
+# terahertz current loop closes within the pixel rather than through the row and vss buses.
 mim = layout.create_cell("cmim", "SG13_dev", {"w": "11.5u", "l": "11.5u"})
-place(pixel, mim, 15.0, 22.5)
-stack = (18.5, ROW_BUS[0] + 1.0, 23.0, ROW_BUS[1] - 1.0)
-box(pixel, TOPMETAL1, stack[0], stack[1], stack[2], 22.70)
-vias(pixel, TOPVIA1, stack[0] + 0.5, stack[1] + 1.0, stack[2] - 0.5, stack[3] - 1.0, size=0.42, space=0.42)
-box(pixel, METAL5, *stack)
-vias(pixel, VIA4, *stack)
-box(pixel, METAL4, *stack)
-vias(pixel, VIA3, *stack)
+place(pixel, mim, 13.0, 20.5)
 
-# Bottom plate up to the vss bus
-box(pixel, METAL5, 17.0, 34.0, 24.5, 51.5)
-vias(pixel, VIA4, 17.0, 41.0, 24.5, 51.0)
-box(pixel, METAL4, 17.0, 41.0, 24.5, 51.0)
-vias(pixel, VIA3, 17.0, 41.0, 24.5, 51.0)
+# Top plate to the detector's row terminal
+row_stack = (3.2, 23.4, 5.7, 26.0)
+box(pixel, TOPMETAL1, row_stack[0], row_stack[1], 13.5, row_stack[3])
+vias(pixel, TOPVIA1, row_stack[0] + 0.5, row_stack[1] + 0.5, row_stack[2] - 0.5, row_stack[3] - 0.5, size=0.42, space=0.42)
+for metal, cut in ((METAL5, VIA4), (METAL4, VIA3), (METAL3, VIA2)):
+    box(pixel, metal, *row_stack)
+    vias(pixel, cut, *row_stack)
+box(pixel, METAL2, *row_stack)
+
+# Bottom plate to the switch's source strap
+box(pixel, METAL5, 10.2, 27.8, 12.6, 31.2)
+source_stack = (10.4, 28.0, 11.4, 31.0)
+for metal, cut in ((METAL4, VIA4), (METAL3, VIA3)):
+    box(pixel, metal, *source_stack)
+    vias(pixel, cut, *source_stack)
+vias(pixel, VIA2, *source_stack)
 
 tap_ring(pixel, "ptap1", 1.0, 19.0, 29.0, 38.0, 0.5)
 
@@ -85,11 +92,11 @@ even = range(0, 30, 2)
 
 # Gates out to the left edge on Metal2
 vbc_bar = cascode.gate_bar("bottom")
-box(mirror, VIA1, vbc_bar[0] + 0.06, 21.055, vbc_bar[0] + 0.25, 21.245)
-box(mirror, METAL2, 0.0, 20.90, vbc_bar[0] + 0.40, 21.40)
 vbp_bar = source.gate_bar("top")
-box(mirror, VIA1, vbp_bar[0] + 0.06, 30.055, vbp_bar[0] + 0.25, 30.245)
-box(mirror, METAL2, 0.0, 29.90, vbp_bar[0] + 0.40, 30.40)
+for bar, y in ((vbc_bar, 21.055), (vbp_bar, 30.055)):
+    box(mirror, VIA1, bar[0] + 0.06, y, bar[0] + 0.25, y + 0.19)
+    box(mirror, VIA1, bar[0] + 0.47, y, bar[0] + 0.66, y + 0.19)
+    box(mirror, METAL2, 0.0, y - 0.155, bar[0] + 0.81, y + 0.345)
 
 # Cascode drain down to the row bus
 cascode.strip_vias(odd, 22.075)
@@ -112,13 +119,15 @@ box(mirror, METAL2, 76.0, 28.80, 76.60, 35.50)
 # The rppd body is vss in the schematic, so it lies on the substrate outside the well.
 resistor = layout.create_cell("rppd", "SG13_dev", {"w": "1.45u", "l": "69.7u"})
 place(mirror, resistor, 76.0, 34.2, rotation=1)
-box(mirror, VIA1, 76.185, 34.80, 76.375, 34.99)
-box(mirror, VIA1, 5.925, 34.80, 6.115, 34.99)
+for x in (5.925, 76.185):
+    box(mirror, VIA1, x, 34.80, x + 0.19, 34.99)
+    box(mirror, VIA1, x, 35.21, x + 0.19, 35.40)
 
 # Well and ties
 box(mirror, NWELL, 3.4, 18.2, 77.9, 32.9)
 tap_ring(mirror, "ntap1", 4.0, 18.8, 77.3, 32.3, 2.0)
 box(mirror, VIA1, 4.40, 31.70, 4.59, 31.89)
+box(mirror, VIA1, 5.05, 31.70, 5.24, 31.89)
 box(mirror, METAL2, 0.0, 31.50, 6.30, 32.10)  # vdd
 box(mirror, METAL2, 5.60, 31.50, 6.30, 35.50)
 substrate_tie = layout.create_cell("ptap1", "SG13_dev", {"w": "71u", "l": "1u"})

@@ -9,6 +9,10 @@
 * TERAHERTZ BENCH MODEL
 ithz row 0 dc 0 ac 1
 
+* VCM PROBE
+* A current into the vcm line reads its transfer to out, the amplifier's noise gain.
+ivcm 0 xdut.vcm dc 0 ac 0
+
 * IMAGING MODE
 vrst rst_in 0 0
 vinj inj_in 0 0
@@ -37,6 +41,15 @@ let row_gain = abs(v(out)/v(row))
 print row_pf ac_gain_db
 echo "$&row_gain" > noise_gain.txt
 
+* NOISE GAIN
+alter ithz acmag=0
+alter ivcm acmag=1
+ac lin 1 1meg 1meg
+let noise_gain = abs(v(out)/v(xdut.vcm))
+print noise_gain
+alter ivcm acmag=0
+alter ithz acmag=1
+
 * GAIN CURVE
 ac dec 40 100 1g
 let gain = abs(v(out)/v(row))
@@ -48,6 +61,20 @@ wrdata gain_curve.txt gain
 save all
 noise v(out) ithz lin 1 1meg 1meg 1
 print all > noise_shares.txt
+
+* DETECTOR CURVATURE
+* The selected detector's I''/(2 I') from the row voltage at three sink currents around
+* its bias. The mirror holds the row current, so the sink moves the detector's current alone.
+* Reset is held, because at these tolerances inm on the gigaohm DC element does not converge.
+alter vrst dc=$SIGNOFF_VDD
+option reltol=1e-6 vntol=1e-10
+dc ithz -1u 1u 1u
+let slope = (v(row)[0] - v(row)[2])/2u
+let bend = (v(row)[0] - 2*v(row)[1] + v(row)[2])/1e-12
+let curvature_apw = -bend/(2*slope*slope)
+print curvature_apw
+option reltol=1e-3 vntol=1e-6
+alter vrst dc=0
 
 * INJECTOR
 * Its DC sink from the row's shift with the injector held on, over R_j

@@ -9,7 +9,8 @@ module model_check_top;
     real  row, out;
     logic [7:0] sel = 8'b0;
     logic amp_rst = 1'b1;
-    logic inj = 1'b0;
+    logic inj = 1'b0;          // lock-in reference, at the injector's phase
+    logic thz = 1'b0;          // +thz: the terahertz bench model drives the row in place of the injector
     logic measure = 1'b0;
     real  out_amplitude, row_amplitude, out_quadrature, row_quadrature;
     logic out_valid, row_valid;
@@ -24,7 +25,7 @@ module model_check_top;
     real  measure_ns = 5000.0;
 
     readout_model model (
-        .iref(iref), .row(row), .sel(sel), .amp_rst(amp_rst), .inj(inj),
+        .iref(iref), .row(row), .sel(sel), .amp_rst(amp_rst), .inj(inj & ~thz),
         .out(out), .vdd(vdd), .vss(vss)
     );
 
@@ -43,6 +44,7 @@ module model_check_top;
 
         void'($value$plusargs("pixel=%d", pixel));
         void'($value$plusargs("periods=%d", periods));
+        thz = $test$plusargs("thz");
         if ($value$plusargs("vdd=%f", given))
             vdd = given;
         if (pixel < 0 || pixel > 7 || periods < 2)

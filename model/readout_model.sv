@@ -31,6 +31,7 @@ module readout_model (
     real offset_mv     = 8.0855;  // out from vcm, settled with reset open
     real reset_step_mv = -3.4706; // out step when amp_rst falls
     real inj_na        = 102.7;   // injector sink at iref = 10 uA
+    real noise_gain    = 12.862;  // vcm to out at 1 MHz
     real powerup_us    = 720.0;   // vcm within 0.1 mV after vdd and iref come up, make powerup
     real temp_c        = 27.0;
     real step_ps       = 1000.0;  // fixed time step
@@ -39,9 +40,10 @@ module readout_model (
     // Terahertz bench model. eta is the RF power-transfer efficiency and n the
     // ideality factor of the responsivity 1/(2 n VT) (Kim et al., Design and
     // Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in
-    // 130-nm CMOS for Active Imaging, Section III.A).
+    // 130-nm CMOS for Active Imaging, Section III.A). n is the one that gives the
+    // kit detector's own curvature I''/(2 I') at its bias, 5.664 A/W at tt.
     real eta           = 1.0;     // all incident power reaches the junction
-    real n_ideality    = 1.3;     // assumed, not extracted from the kit
+    real n_ideality    = 3.4129;
     real thz_hz        = 1.0e6;   // square modulation, high over the first half period from t = 0
     real pin_w[8];
 
@@ -64,6 +66,7 @@ module readout_model (
     real    noise_sigma;       // V per step
     real    detector_sigma;    // V per step, with a pixel selected
     real    row_held;          // row level stored on Cin
+    real    vcm_held;          // vcm level stored on Cin at release
     real    band;              // band-limited input, V
     real    drift;             // out from vcm after release, V
     real    vcm_now;
@@ -97,6 +100,7 @@ module readout_model (
         offset_mv = plusarg("offset_mv", offset_mv);
         reset_step_mv = plusarg("reset_step_mv", reset_step_mv);
         inj_na = plusarg("inj_na", inj_na);
+        noise_gain = plusarg("noise_gain", noise_gain);
         powerup_us = plusarg("powerup_us", powerup_us);
         temp_c = plusarg("temp_c", temp_c);
         step_ps = plusarg("step_ps", step_ps);
@@ -116,7 +120,7 @@ module readout_model (
                 rj_ohm[k] = given * 1e3;
         end
 
-        if (!(rj_kohm > 0.0 && row_pf > 0.0 && bw_mhz > 0.0 && hp_khz > 0.0 && step_ps > 0.0
+        if (!(rj_kohm > 0.0 && row_pf > 0.0 && bw_mhz > 0.0 && hp_khz > 0.0 && step_ps > 0.0 && noise_gain >= 1.0
               && noise_nv >= 0.0 && detector_nv >= 0.0 && n_ideality > 0.0 && powerup_us >= 0.0))
             $fatal(1, "readout_model: a parameter is zero or negative");
         for (int k = 0; k < 8; k++)
@@ -147,6 +151,7 @@ module readout_model (
         row        = 0.0;
         out        = 0.0;
         row_held   = 0.0;
+        vcm_held   = 0.0;
         band       = 0.0;
         drift      = 0.0;
         vcm_now    = 0.0;
@@ -230,9 +235,12 @@ module readout_model (
                 // row's change since then passes with the mid-band gain, the
                 // closed-loop bandwidth and the DC element's high-pass. The reset
                 // switch's charge steps out by reset_step_mv, and out then relaxes
-                // through the DC element towards its settled offset.
+                // through the DC element towards its settled offset. A vcm still
+                // moving after release reaches out through the noise gain, high-passed
+                // by the same DC element.
                 if (amp_rst !== 1'b0) begin
                     row_held = row;
+                    vcm_held = vcm_now;
                     band     = 0.0;
                     drift    = 0.0;
                     rst_seen = 1'b1;
@@ -247,7 +255,8 @@ module readout_model (
                     band     = input_v + (band - input_v) * $exp(-dt / tau_bw);
                     row_held = row_mid + (row_held - row_mid) * $exp(-dt / tau_hp);
                     drift    = offset_mv * 1e-3 + (drift - offset_mv * 1e-3) * $exp(-dt / tau_hp);
-                    out      = vcm_now - gain * band + drift;
+                    vcm_held = vcm_now + (vcm_held - vcm_now) * $exp(-dt / tau_hp);
+                    out      = vcm_now + (noise_gain - 1.0) * (vcm_now - vcm_held) - gain * band + drift;
                 end
 
                 if (out > vdd)

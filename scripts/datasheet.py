@@ -1,43 +1,23 @@
 #!/usr/bin/env python3
 
 import argparse
-import csv
-import hashlib
-import json
 import math
 import re
 import statistics
 import sys
 import tomllib
-from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from noise_shares import NoiseError, read_shares  # noqa: E402
+from plots import NOT_RUN, SAMPLE, DatasheetError, Source, draw, relative, signed_off  # noqa: E402
+from plots import note as warn  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ETA = 1.0              # RF power-transfer efficiency of the bench model
-IDEALITY = 1.3         # n of the responsivity 1/(2 n VT)
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
-SAMPLE = re.compile(r"^(?P<corner>.+?)[ _]sample[ _](?P<index>\d+)$")   # "ss_cold sample 3" in values.csv, with _ in folders
-NOT_RUN = "not run"
 MISSING = "missing"
-
-
-class DatasheetError(Exception):
-    pass
-
-
-def relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def warn(message):
-    print(f"datasheet: {message}", file=sys.stderr)
 
 
 # IMAGING-MODE ARITHMETIC
@@ -52,92 +32,24 @@ def positive(name, value):
     return float(value)
 
 
-def current_responsivity(temp_c, eta=ETA, ideality=IDEALITY):
+def current_responsivity(temp_c, ideality, eta=ETA):
     """Detector current per watt of detected power, A/W (the bench model eta/(2 n VT))."""
     return positive("eta", eta) / (2.0 * positive("n", ideality) * thermal_voltage(temp_c))
 
 
-def voltage_responsivity(transimpedance, temp_c, eta=ETA, ideality=IDEALITY):
+def voltage_responsivity(transimpedance, temp_c, ideality, eta=ETA):
     """Peak of the 1 MHz fundamental at out per watt of detected power, V/W, for a
     source square-modulated between 0 and Pin, whose fundamental is 2/pi of the step."""
     transimpedance = positive("transimpedance", transimpedance)
-    return 2.0 / math.pi * current_responsivity(temp_c, eta, ideality) * transimpedance
+    return 2.0 / math.pi * current_responsivity(temp_c, ideality, eta) * transimpedance
 
 
-def noise_equivalent_power(input_density, row_gain, transimpedance, temp_c, eta=ETA, ideality=IDEALITY):
+def noise_equivalent_power(input_density, row_gain, transimpedance, temp_c, ideality, eta=ETA):
     """Detected power, W/rtHz, whose 1 MHz fundamental at out (rms) equals the output
     noise density; input_density is referred to the row, row_gain is out over row."""
     output_density = positive("input noise", input_density) * positive("row gain", row_gain)
-    rms_responsivity = voltage_responsivity(transimpedance, temp_c, eta, ideality) / math.sqrt(2.0)
+    rms_responsivity = voltage_responsivity(transimpedance, temp_c, ideality, eta) / math.sqrt(2.0)
     return output_density / rms_responsivity
-
-
-# READERS
-
-def read_values(path, allow_empty=False):
-    """Rows of a signoff values.csv as (row, where, value, unit, netlist) tuples."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read ({error})") from None
-    records = list(csv.reader(lines))
-    if not records or [name.strip() for name in records[0]] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    values = []
-    for number, fields in enumerate(records[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
-        row, where, text, unit, netlist = (entry.strip() for entry in fields)
-        if not re.fullmatch(r"[A-Za-z_]\w*", row) or not where or not netlist:
-            raise DatasheetError(f"{path}:{number}: unreadable row name, place or netlist")
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: value '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value '{text}' is not finite")
-        values.append((row, where, value, unit, netlist))
-    if not values and not allow_empty:
-        raise DatasheetError(f"{path}: header but no rows")
-    return values
-
-
-def read_figures(folder):
-    """Every 'name = number' of a run's logs, {name: [values in printed order]}. A deck
-    leaves run.log and its script post.log, and a command bench leaves command.log."""
-    folder = Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
-    if not logs:
-        raise DatasheetError(f"{folder}: no run.log or command.log")
-    figures = {}
-    for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures.setdefault(match[1], []).append(float(match[2]))
-    return figures
-
-
-def read_status(path):
-    """{row description: status} from a signoff table.md."""
-    path = Path(path)
-    if not path.is_file():
-        return {}
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2:
-        raise DatasheetError(f"{path}: no table")
-    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    if "Row" not in names or "Status" not in names:
-        raise DatasheetError(f"{path}: no Row or Status column")
-    status = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == len(names):
-            status[cells[names.index("Row")]] = cells[names.index("Status")]
-    return status
 
 
 def read_limits(config):
@@ -162,112 +74,6 @@ def read_limits(config):
 
     read(config)
     return rows, corners
-
-
-# RUN FOLDERS
-
-@dataclass
-class Source:
-    tag: str
-    folder: Path
-    config: str
-    target: str = ""
-    made_in: str = ""
-    needs_values: bool = True
-    values: list = field(default_factory=list)
-    status: dict = field(default_factory=dict)
-    report: dict = field(default_factory=dict)
-    absent: set = field(default_factory=set)
-
-    @property
-    def present(self):
-        return (self.folder / "spec").is_dir()
-
-    @property
-    def netlist(self):
-        if (self.folder / "netlists" / "core.spice").is_file():
-            return "extracted core"
-        return "schematic"
-
-    @property
-    def benches(self):
-        if not self.present:
-            return []
-        return sorted(path.name for path in (self.folder / "spec").iterdir() if path.is_dir())
-
-    def corners(self, bench):
-        folder = self.folder / "spec" / bench
-        return sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
-
-    def run_folder(self, bench, where):
-        return self.folder / "spec" / bench / where
-
-    def contains(self, bench):
-        return (self.folder / "spec" / bench).is_dir()
-
-    def has(self, bench):
-        found = self.contains(bench)
-        if not found and self.present and bench not in self.absent:
-            self.absent.add(bench)
-            warn(f"{relative(self.folder)} has no {bench} bench: its figures are printed as '{NOT_RUN}'")
-        return found
-
-    def ran(self, bench, where):
-        if not self.has(bench):
-            return False
-        return where in self.corners(bench) or any(SAMPLE.match(name) and SAMPLE.match(name)["corner"] == where
-                                                   for name in self.corners(bench))
-
-    def command(self):
-        if (self.folder / "report.json").is_file():
-            words = ["signoff", "run", self.config]
-        else:
-            words = ["signoff", "sim", self.config] + self.benches
-            corners = {corner for bench in self.benches for corner in self.corners(bench)}
-            if len(corners) == 1:
-                words += ["--corner", corners.pop()]
-            if self.netlist == "schematic":
-                words.append("--schematic")
-        made = self.target and self.folder.resolve() == (ROOT / self.made_in).resolve()
-        if not made:
-            words += ["--out", relative(self.folder)]
-        text = f"`{' '.join(words)}`"
-        return f"{text} (`make {self.target}`)" if made else text
-
-    def load(self):
-        if not self.present:
-            warn(f"{relative(self.folder)} is absent: its figures are printed as '{NOT_RUN}'")
-            return self
-        values_path = self.folder / "spec" / "values.csv"
-        if self.needs_values or values_path.is_file():
-            self.values = read_values(values_path, allow_empty=not self.needs_values)
-        self.status = read_status(self.folder / "spec" / "table.md")
-        report = self.folder / "report.json"
-        if report.is_file():
-            try:
-                self.report = json.loads(report.read_text())
-            except json.JSONDecodeError as error:
-                raise DatasheetError(f"{report}: unreadable ({error})") from None
-        return self
-
-    def value(self, row, where):
-        found = [value for name, place, value, _, _ in self.values if name == row and place == where]
-        return found
-
-    def figure(self, bench, where, name):
-        """A printed figure's last value, or None where the bench or figure is absent."""
-        folder = self.run_folder(bench, where)
-        if not folder.is_dir():
-            return None
-        try:
-            figures = read_figures(folder)
-        except DatasheetError as error:
-            warn(str(error))
-            return None
-        if name not in figures:
-            warn(f"{folder}: no figure {name}")
-            return None
-        return figures[name][-1]
 
 
 def holder(bench, extracted, added):
@@ -648,21 +454,28 @@ def imaging_figures(corner, extracted):
     input_nv = extracted.value("noise_in", where)
     total_nv = extracted.value("noise_total", where)
     gain = extracted.figure("noise", where, "row_gain")
+    curvature = extracted.figure("noise", where, "curvature_apw")
+    ideality = extracted.figure("noise", where, "n_ideality")
     try:
         resistance = transimpedance(extracted, where)
     except DatasheetError as error:
         warn(str(error))
         return None
-    if gain is None or len(input_nv) != 1 or len(total_nv) != 1:
+    if gain is None or curvature is None or ideality is None or len(input_nv) != 1 or len(total_nv) != 1:
         warn(f"{relative(extracted.folder)}: noise figures at {where} are missing or repeated")
         return None
     temp = corner["temp"]
+    current = current_responsivity(temp, ideality)
+    if abs(current / curvature - 1) > 1e-3:
+        warn(f"{relative(extracted.folder)}: n = {ideality:g} at {where} does not give the curvature {curvature:g} A/W")
+        return None
     return {
         "transimpedance": resistance,
-        "current": current_responsivity(temp),
-        "voltage": voltage_responsivity(resistance, temp),
-        "nep_readout": noise_equivalent_power(input_nv[0] * 1e-9, gain, resistance, temp),
-        "nep_total": noise_equivalent_power(total_nv[0] * 1e-9, gain, resistance, temp),
+        "ideality": ideality,
+        "current": current,
+        "voltage": voltage_responsivity(resistance, temp, ideality),
+        "nep_readout": noise_equivalent_power(input_nv[0] * 1e-9, gain, resistance, temp, ideality),
+        "nep_total": noise_equivalent_power(total_nv[0] * 1e-9, gain, resistance, temp, ideality),
     }
 
 
@@ -679,13 +492,13 @@ def imaging_section(corners, extracted, powerup, core):
         where = corner["name"]
         if not extracted.ran("noise", where):
             found[where] = None
-            lines.append((where, NOT_RUN, "", "", "", ""))
+            lines.append((where, NOT_RUN, "", "", "", "", ""))
             continue
         figures = found[where] = imaging_figures(corner, extracted)
         if not figures:
-            lines.append((where, MISSING, MISSING, MISSING, MISSING, MISSING))
+            lines.append((where, MISSING, MISSING, MISSING, MISSING, MISSING, MISSING))
             continue
-        lines.append((where, number(figures["transimpedance"] / 1e3), number(figures["current"]),
+        lines.append((where, number(figures["transimpedance"] / 1e3), number(figures["current"]), number(figures["ideality"], 3),
                       number(figures["voltage"] / 1e3), number(figures["nep_readout"] * 1e12, 3),
                       number(figures["nep_total"] * 1e12, 3)))
 
@@ -718,7 +531,7 @@ def imaging_section(corners, extracted, powerup, core):
     ]
     return f"""## Imaging mode
 
-In imaging mode the terahertz signal is modelled as the bench model of the specification, a current eta Pin / (2 n VT) from the row to vss beside the selected detector, square-modulated at 1 MHz between 0 and its full value (Pin is the detected power while the source is on). The current responsivity 1/(2 n VT) is that of Kim et al., Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A. We take eta = {ETA:g} and n = {IDEALITY:g}, an assumed ideality factor that was not extracted from the kit's model, with VT = kT/q at the corner's temperature. Every figure scales with eta, so a user multiplies the responsivity, and divides the NEP, by the antenna's own coupling efficiency.
+In imaging mode the terahertz signal is modelled as the bench model of the specification, a current eta Pin / (2 n VT) from the row to vss beside the selected detector, square-modulated at 1 MHz between 0 and its full value (Pin is the detected power while the source is on). The current responsivity 1/(2 n VT) is that of Kim et al., Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A. We take eta = {ETA:g}. The current responsivity is not assumed: the noise bench sweeps the sink at the row by 1 uA either side of the selected detector's bias and takes the detector's own curvature I''/(2 I') from the kit's model, which is the current responsivity of a square-law detector at that bias. The n printed beside it is the one that gives that curvature in eta Pin / (2 n VT), with VT = kT/q at the corner's temperature, and the bench model of the model_check bench uses the same n. The detector runs in moderate inversion, so n is well above a weak-inversion figure. Every figure scales with eta, so a user multiplies the responsivity, and divides the NEP, by the antenna's own coupling efficiency.
 
 - The transimpedance is out over the bench current at 1 MHz (onoise over inoise of the noise bench).
 - The responsivity is the peak of the 1 MHz fundamental at out per watt of Pin, which is 2/pi of the square's step.
@@ -730,7 +543,7 @@ ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at
 
 At each corner (noise bench, run {extracted.tag}):
 
-{table(["Corner", "Transimpedance kOhm", "Current responsivity A/W", "Responsivity kV/W", "NEP, detector removed, pW/rtHz", "NEP with the detector, pW/rtHz"], lines)}
+{table(["Corner", "Transimpedance kOhm", "Current responsivity A/W", "n", "Responsivity kV/W", "NEP, detector removed, pW/rtHz", "NEP with the detector, pW/rtHz"], lines)}
 
 ### Power-up
 
@@ -738,12 +551,6 @@ From a 10 us ramp of the supply and the reference, with reset held, the bias lin
 
 {table(["Corner", "vcm settled, us", "vbp settled, us", "Power-up time, us"], power_lines)}
 """
-
-
-def signed_off(gds, report):
-    """Whether the GDS is, byte for byte, the one that a sign-off run read."""
-    signed = report.get("inputs", {}).get(relative(gds)) if report else None
-    return bool(signed) and gds.is_file() and hashlib.sha256(gds.read_bytes()).hexdigest() == signed
 
 
 def drawn_size(gds, report):
@@ -866,8 +673,7 @@ def build(args):
 
     captions = []
     if not args.no_plots:
-        import plots
-        captions = plots.draw(args, sources, Path(args.plots))
+        captions = draw(args, sources, Path(args.plots))
 
     text = "\n".join([
         design_section(),

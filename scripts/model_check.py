@@ -17,6 +17,9 @@ from noise_shares import NoiseError, detectors, devices, read_netlist, read_shar
 PIXEL = 3             # the pixel that benches/drive.spice selects
 MODEL_PERIODS = 300   # the model's noise, the detector's included, then moves its gain by about 0.05 dB rms
 WINDOW = (5e-6, 9e-6)  # transistor measure window, s
+THZ_NA = 100.0        # terahertz bench-model current of the model's own terahertz run, nA
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 MINUTES = 10
 
 MODEL_SOURCES = ["model/readout_model.sv", "model/lockin.sv", "model/model_check_top.sv"]
@@ -163,7 +166,10 @@ def run(command, folder, log):
 def block_runs(folder, values):
     deck = write_deck("model/blocks.sp", folder, values)
     text = run(["ngspice", "-b", deck.name], folder, "blocks.log")
-    found = figures(text, ["offset_mv", "vcm", "row_v", "rj_kohm", "row_pf", "ac_gain_db", "inj_row_v"])
+    found = figures(text, ["offset_mv", "vcm", "row_v", "rj_kohm", "row_pf", "ac_gain_db", "inj_row_v", "noise_gain",
+                           "curvature_apw"])
+    if found["curvature_apw"] <= 0:
+        raise CheckError(f"the detector's curvature is {found['curvature_apw']:.4g} A/W, not positive")
     frequency, gain = read_curve(folder / "gain_curve.txt")
     mid, low, high = band(frequency, gain)
     try:
@@ -176,7 +182,32 @@ def block_runs(folder, values):
     return {"rj_kohm": found["rj_kohm"], "row_pf": found["row_pf"], "row_v": found["row_v"], "vcm": found["vcm"],
             "gain_mid_db": 20 * math.log10(mid), "bw_mhz": high / 1e6, "hp_khz": low / 1e3,
             "noise_nv": noise * 1e9, "detector_nv": math.sqrt(total ** 2 - noise ** 2) * 1e9, "inj_na": inj_na, "ac_gain_db": found["ac_gain_db"],
-            "offset_mv": found["offset_mv"]}
+            "offset_mv": found["offset_mv"], "noise_gain": found["noise_gain"],
+            "curvature_apw": found["curvature_apw"], "n_ideality": ideality(found["curvature_apw"])}
+
+
+def thermal_voltage():
+    return BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15) / CHARGE
+
+
+def ideality(curvature_apw):
+    """The n of the bench model's eta Pin / (2 n VT) that gives the detector's I''/(2 I') in A/W."""
+    return 1.0 / (2.0 * thermal_voltage() * curvature_apw)
+
+
+def output_error(model_out, transistor_out):
+    """Error of the model's 1 MHz output phasor against the transistors', both driven by the injector
+    and signed against it: magnitude in dB and phase in degrees (positive is a model lead)."""
+    if not (cmath.isfinite(model_out) and cmath.isfinite(transistor_out)) or transistor_out == 0 or model_out == 0:
+        raise CheckError(f"no output error from model {model_out!r} and transistors {transistor_out!r}")
+    ratio = model_out / transistor_out
+    return 20 * math.log10(abs(ratio)), math.degrees(cmath.phase(ratio))
+
+
+def terahertz_error(thz_out, thz_na, inj_out, inj_na):
+    """The model's output per terahertz bench-model current against its output per injector
+    current, both squares on the row at 1 MHz: magnitude in dB and phase in degrees."""
+    return output_error(thz_out / thz_na, inj_out / inj_na)
 
 
 def transient(folder, values):
@@ -186,29 +217,39 @@ def transient(folder, values):
     out, row = slice_amplitudes(folder / "transient.txt", *WINDOW)
     gain_db, phase_deg = gain(out, row)
     return {"tran_out_mv": out.real * 1e3, "tran_row_mv": row.real * 1e3, "tran_gain_db": gain_db,
-            "tran_phase_deg": phase_deg,
+            "tran_phase_deg": phase_deg, "tran_out": out,
             "reset_step_mv": step}
 
 
-def model_run(folder, blocks, step_mv):
+def model_run(folder, blocks, step_mv, extra=(), log="model.log"):
     image = folder / "model.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / source) for source in MODEL_SOURCES)], folder,
-        "model_build.log")
+    if not image.exists():
+        run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / source) for source in MODEL_SOURCES)], folder,
+            "model_build.log")
     plusargs = {"rj_kohm": blocks["rj_kohm"], "row_pf": blocks["row_pf"], "row_v": blocks["row_v"],
                 "gain_db": blocks["gain_mid_db"], "bw_mhz": blocks["bw_mhz"], "hp_khz": blocks["hp_khz"],
                 "offset_mv": blocks["offset_mv"], "noise_nv": blocks["noise_nv"], "detector_nv": blocks["detector_nv"],
-                "vcm": blocks["vcm"], "inj_na": blocks["inj_na"],
+                "vcm": blocks["vcm"], "inj_na": blocks["inj_na"], "noise_gain": blocks["noise_gain"],
+                "n_ideality": blocks["n_ideality"],
                 "reset_step_mv": step_mv, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
                 "vdd": float(os.environ["SIGNOFF_VDD"])}
     arguments = [f"+{name}={value:.9g}" for name, value in plusargs.items()]
     arguments += [f"+pixel={PIXEL}", f"+periods={MODEL_PERIODS}", f"+seed={os.environ.get('SIGNOFF_SEED') or 1}"]
-    text = run(["vvp", "-n", str(image), *arguments], folder, "model.log")
+    text = run(["vvp", "-n", str(image), *arguments, *extra], folder, log)
     found = figures(text, ["model_out_mv", "model_row_mv", "model_out_quadrature_mv", "model_row_quadrature_mv"])
     out = complex(found["model_out_mv"], found["model_out_quadrature_mv"]) * 1e-3
     row = complex(found["model_row_mv"], found["model_row_quadrature_mv"]) * 1e-3
     gain_db, phase_deg = gain(out, row)
     return {"model_out_mv": out.real * 1e3, "model_row_mv": row.real * 1e3, "model_gain_db": gain_db,
-            "model_phase_deg": phase_deg}
+            "model_phase_deg": phase_deg, "out": out}
+
+
+def terahertz_run(folder, blocks, step_mv):
+    """The model once more with the terahertz bench model on the selected pixel in place of the
+    injector, at a power that gives THZ_NA."""
+    pin_nw = THZ_NA * 1e-9 * 2 * blocks["n_ideality"] * thermal_voltage() * 1e9
+    run_figures = model_run(folder, blocks, step_mv, ("+thz", f"+pin{PIXEL}_nw={pin_nw:.9g}"), "model_thz.log")
+    return run_figures["out"]
 
 
 def main():
@@ -218,15 +259,27 @@ def main():
         blocks = block_runs(folder, values)
         slice_run = transient(folder, values)
         model = model_run(folder, blocks, slice_run["reset_step_mv"])
+        thz_out = terahertz_run(folder, blocks, slice_run["reset_step_mv"])
+        out_error_db, out_phase_error_deg = output_error(model["out"], slice_run["tran_out"])
+        thz_error_db, thz_phase_error_deg = terahertz_error(thz_out, THZ_NA, model["out"], blocks["inj_na"])
     except CheckError as error:
         print(f"model_check: error: {error}", file=sys.stderr)
         return 1
 
     results = {**blocks, **slice_run, **model}
     results["gain_error_db"] = abs(model["model_gain_db"] - slice_run["tran_gain_db"])
+    results["out_error_db"] = out_error_db
+    results["out_phase_error_deg"] = out_phase_error_deg
+    results["thz_error_db"] = thz_error_db
+    results["thz_phase_error_deg"] = thz_phase_error_deg
+    results["model_out_per_na_uv"] = abs(model["out"]) * 1e6 / blocks["inj_na"]
+    results["tran_out_per_na_uv"] = abs(slice_run["tran_out"]) * 1e6 / blocks["inj_na"]
     for name in ("rj_kohm", "row_pf", "gain_mid_db", "bw_mhz", "hp_khz", "noise_nv", "detector_nv", "inj_na", "vcm", "row_v",
-                 "offset_mv", "reset_step_mv", "ac_gain_db", "model_gain_db", "tran_gain_db", "gain_error_db",
-                 "model_phase_deg", "tran_phase_deg", "model_out_mv", "tran_out_mv", "model_row_mv", "tran_row_mv"):
+                 "offset_mv", "reset_step_mv", "noise_gain", "curvature_apw", "n_ideality", "ac_gain_db",
+                 "model_gain_db", "tran_gain_db", "gain_error_db",
+                 "model_phase_deg", "tran_phase_deg", "model_out_mv", "tran_out_mv", "model_row_mv", "tran_row_mv",
+                 "model_out_per_na_uv", "tran_out_per_na_uv", "out_error_db", "out_phase_error_deg",
+                 "thz_error_db", "thz_phase_error_deg"):
         print(f"{name} = {results[name]:.6g}")
     return 0
 

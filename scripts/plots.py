@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 
 import argparse
+import csv
+import hashlib
 import io
+import json
+import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,17 +24,213 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from amplitude import WaveformError, read_table  # noqa: E402
-from datasheet import DatasheetError, Source, read_figures, signed_off  # noqa: E402
 from noise_shares import NoiseError, detectors, devices, read_netlist, read_shares, remove_detector  # noqa: E402
 
 DPI = 80
 STRETCH = 4            # vertical scale of the whole-core view, which is 25 times wider than tall
 PIXELS = 8
 PIXEL_LINE = re.compile(r"^pixel (\d): ([-+\d.eE]+) mV, R_j ([-+\d.eE]+) kOhm$")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+SAMPLE = re.compile(r"^(?P<corner>.+?)[ _]sample[ _](?P<index>\d+)$")   # "ss_cold sample 3" in values.csv, with _ in folders
+NOT_RUN = "not run"
 
 
 class PlotError(Exception):
     pass
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def note(message):
+    print(f"datasheet: {message}", file=sys.stderr)
+
+
+# READERS
+
+def read_values(path, allow_empty=False):
+    """Rows of a signoff values.csv as (row, where, value, unit, netlist) tuples."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from None
+    records = list(csv.reader(lines))
+    if not records or [name.strip() for name in records[0]] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for number, fields in enumerate(records[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = (entry.strip() for entry in fields)
+        if not re.fullmatch(r"[A-Za-z_]\w*", row) or not where or not netlist:
+            raise DatasheetError(f"{path}:{number}: unreadable row name, place or netlist")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value '{text}' is not finite")
+        values.append((row, where, value, unit, netlist))
+    if not values and not allow_empty:
+        raise DatasheetError(f"{path}: header but no rows")
+    return values
+
+
+def read_figures(folder):
+    """Every 'name = number' of a run's logs, {name: [values in printed order]}. A deck
+    leaves run.log and its script post.log, and a command bench leaves command.log."""
+    folder = Path(folder)
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder}: no run.log or command.log")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures.setdefault(match[1], []).append(float(match[2]))
+    return figures
+
+
+def read_status(path):
+    """{row description: status} from a signoff table.md."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no table")
+    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "Row" not in names or "Status" not in names:
+        raise DatasheetError(f"{path}: no Row or Status column")
+    status = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == len(names):
+            status[cells[names.index("Row")]] = cells[names.index("Status")]
+    return status
+
+
+# RUN FOLDERS
+
+@dataclass
+class Source:
+    tag: str
+    folder: Path
+    config: str
+    target: str = ""
+    made_in: str = ""
+    needs_values: bool = True
+    values: list = field(default_factory=list)
+    status: dict = field(default_factory=dict)
+    report: dict = field(default_factory=dict)
+    absent: set = field(default_factory=set)
+
+    @property
+    def present(self):
+        return (self.folder / "spec").is_dir()
+
+    @property
+    def netlist(self):
+        if (self.folder / "netlists" / "core.spice").is_file():
+            return "extracted core"
+        return "schematic"
+
+    @property
+    def benches(self):
+        if not self.present:
+            return []
+        return sorted(path.name for path in (self.folder / "spec").iterdir() if path.is_dir())
+
+    def corners(self, bench):
+        folder = self.folder / "spec" / bench
+        return sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+
+    def run_folder(self, bench, where):
+        return self.folder / "spec" / bench / where
+
+    def contains(self, bench):
+        return (self.folder / "spec" / bench).is_dir()
+
+    def has(self, bench):
+        found = self.contains(bench)
+        if not found and self.present and bench not in self.absent:
+            self.absent.add(bench)
+            note(f"{relative(self.folder)} has no {bench} bench: its figures are printed as '{NOT_RUN}'")
+        return found
+
+    def ran(self, bench, where):
+        if not self.has(bench):
+            return False
+        return where in self.corners(bench) or any(SAMPLE.match(name) and SAMPLE.match(name)["corner"] == where
+                                                   for name in self.corners(bench))
+
+    def command(self):
+        if (self.folder / "report.json").is_file():
+            words = ["signoff", "run", self.config]
+        else:
+            words = ["signoff", "sim", self.config] + self.benches
+            corners = {corner for bench in self.benches for corner in self.corners(bench)}
+            if len(corners) == 1:
+                words += ["--corner", corners.pop()]
+            if self.netlist == "schematic":
+                words.append("--schematic")
+        made = self.target and self.folder.resolve() == (ROOT / self.made_in).resolve()
+        if not made:
+            words += ["--out", relative(self.folder)]
+        text = f"`{' '.join(words)}`"
+        return f"{text} (`make {self.target}`)" if made else text
+
+    def load(self):
+        if not self.present:
+            note(f"{relative(self.folder)} is absent: its figures are printed as '{NOT_RUN}'")
+            return self
+        values_path = self.folder / "spec" / "values.csv"
+        if self.needs_values or values_path.is_file():
+            self.values = read_values(values_path, allow_empty=not self.needs_values)
+        self.status = read_status(self.folder / "spec" / "table.md")
+        report = self.folder / "report.json"
+        if report.is_file():
+            try:
+                self.report = json.loads(report.read_text())
+            except json.JSONDecodeError as error:
+                raise DatasheetError(f"{report}: unreadable ({error})") from None
+        return self
+
+    def value(self, row, where):
+        found = [value for name, place, value, _, _ in self.values if name == row and place == where]
+        return found
+
+    def figure(self, bench, where, name):
+        """A printed figure's last value, or None where the bench or figure is absent."""
+        folder = self.run_folder(bench, where)
+        if not folder.is_dir():
+            return None
+        try:
+            figures = read_figures(folder)
+        except DatasheetError as error:
+            note(str(error))
+            return None
+        if name not in figures:
+            note(f"{folder}: no figure {name}")
+            return None
+        return figures[name][-1]
+
+
+def signed_off(gds, report):
+    """Whether the GDS is, byte for byte, the one that a sign-off run read."""
+    signed = report.get("inputs", {}).get(relative(gds)) if report else None
+    return bool(signed) and gds.is_file() and hashlib.sha256(gds.read_bytes()).hexdigest() == signed
 
 
 def warn(message):

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import datasheet  # noqa: E402
+import plots  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -45,13 +46,14 @@ def test_nep_known_answer():
 
 def test_nep_does_not_depend_on_how_the_gain_is_split():
     # The same transimpedance with the gain halved halves the output noise, and so the NEP.
-    full = datasheet.noise_equivalent_power(6e-9, 10.0, 40e3, 27)
-    assert datasheet.noise_equivalent_power(6e-9, 5.0, 40e3, 27) == pytest.approx(full / 2, rel=1e-9)
-    assert datasheet.noise_equivalent_power(12e-9, 10.0, 40e3, 27) == pytest.approx(2 * full, rel=1e-9)
+    full = datasheet.noise_equivalent_power(6e-9, 10.0, 40e3, 27, ideality=1.3)
+    assert datasheet.noise_equivalent_power(6e-9, 5.0, 40e3, 27, ideality=1.3) == pytest.approx(full / 2, rel=1e-9)
+    assert datasheet.noise_equivalent_power(12e-9, 10.0, 40e3, 27, ideality=1.3) == pytest.approx(2 * full, rel=1e-9)
 
 
-@pytest.mark.parametrize("arguments", [(6e-9, 10.0, 0.0, 27), (6e-9, 10.0, -40e3, 27), (6e-9, 0.0, 40e3, 27),
-                                       (math.nan, 10.0, 40e3, 27), (6e-9, 10.0, math.inf, 27)])
+@pytest.mark.parametrize("arguments", [(6e-9, 10.0, 0.0, 27, 1.3), (6e-9, 10.0, -40e3, 27, 1.3), (6e-9, 0.0, 40e3, 27, 1.3),
+                                       (math.nan, 10.0, 40e3, 27, 1.3), (6e-9, 10.0, math.inf, 27, 1.3),
+                                       (6e-9, 10.0, 40e3, 27, 0.0)])
 def test_nep_refuses_unusable_inputs(arguments):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.noise_equivalent_power(*arguments)
@@ -60,7 +62,7 @@ def test_nep_refuses_unusable_inputs(arguments):
 # VALUES TABLE
 
 def test_values_read():
-    values = datasheet.read_values(CASES / "values.csv")
+    values = plots.read_values(CASES / "values.csv")
     assert values[1] == ("gain", "tt", pytest.approx(20.039437038), "dB", "schematic")
     assert [where for row, where, *_ in values if row == "pixel_spread"] == ["ss_cold sample 1", "ss_cold sample 2"]
 
@@ -69,7 +71,7 @@ def test_values_read():
                                   "header_only.csv", "empty.csv", "absent.csv"])
 def test_bad_values_fail(name):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_values(CASES / name)
+        plots.read_values(CASES / name)
 
 
 # RUN FOLDERS
@@ -98,13 +100,13 @@ def test_printed_figures_keep_every_value(tmp_path):
     folder.mkdir()
     (folder / "run.log").write_text("offset_mv = 3.1\nrise_a              =  6.7e-01 from=  2.1e-06 to=  2.3e-06\n"
                                     "offset_mv = 4.3\nOSDI(debug) n.x: WARNING: V(i1,c) voltage\n")
-    figures = datasheet.read_figures(folder)
+    figures = plots.read_figures(folder)
     assert figures == {"offset_mv": [3.1, 4.3], "rise_a": [0.67]}
 
 
 def test_no_log_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_figures(tmp_path)
+        plots.read_figures(tmp_path)
 
 
 # WHOLE DATASHEET
@@ -124,7 +126,17 @@ def line_of(text, start):
 def test_imaging_figures_of_known_run(tmp_path):
     code, output = run(tmp_path, case_run(tmp_path))
     assert code == 0
-    assert line_of(output.read_text(), "| tt | 40.00 |") == ["tt", "40.00", "14.87", "378.7", "0.224", "0.672"]
+    # n = 3.4129 is the curvature 5.664 A/W at 27 C, 2.625 times the NEP that n = 1.3 would give
+    assert line_of(output.read_text(), "| tt | 40.00 |") == ["tt", "40.00", "5.664", "3.41", "144.2", "0.588", "1.76"]
+
+
+def test_imaging_figures_need_the_detector_curvature(tmp_path, capsys):
+    folder = case_run(tmp_path)
+    log = folder / "spec" / "noise" / "tt" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("curvature_apw")))
+    code, output = run(tmp_path, folder)
+    assert code == 0
+    assert line_of(output.read_text(), "| tt | missing |")[1:4] == ["missing"] * 3
 
 
 def test_absent_runs_are_printed_as_not_run(tmp_path, capsys):

@@ -147,3 +147,61 @@ def test_outside_signoff_it_fails():
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
     assert " = " not in done.stdout
+
+
+# OUTPUT AND TERAHERTZ ERRORS
+def run_model(tmp_path, *plusargs):
+    image = tmp_path / "model.vvp"
+    if not image.exists():
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(image),
+                                *(str(ROOT / source) for source in model_check.MODEL_SOURCES)],
+                               capture_output=True, text=True)
+        assert build.returncode == 0, build.stderr
+    done = subprocess.run(["vvp", "-n", str(image), "+periods=20", "+noise_nv=0", "+detector_nv=0", *plusargs],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = model_check.figures(done.stdout, ["model_out_mv", "model_out_quadrature_mv"])
+    return complex(found["model_out_mv"], found["model_out_quadrature_mv"]) * 1e-3
+
+
+def test_model_with_rj_six_percent_high_reads_half_a_db(tmp_path):
+    # R_j of 4.2673 kOhm at tt against 1.06 times that; the row capacitance takes a little of the 0.506 dB
+    nominal = run_model(tmp_path)
+    high = run_model(tmp_path, "+rj_kohm=4.523338")
+    error_db, phase_deg = model_check.output_error(high, nominal)
+    assert 0.4 < error_db < 0.51
+    assert abs(phase_deg) < 2
+    # the other way round reads the same amount low
+    assert model_check.output_error(nominal, high)[0] == pytest.approx(-error_db)
+
+
+def test_output_error_reads_a_lag_and_a_halved_output():
+    error_db, phase_deg = model_check.output_error(1e-3 * complex(math.cos(-0.1), math.sin(-0.1)), 2e-3 + 0j)
+    assert error_db == pytest.approx(-6.0206, abs=1e-3)
+    assert phase_deg == pytest.approx(-math.degrees(0.1))
+
+
+def test_output_error_needs_two_outputs():
+    with pytest.raises(CheckError):
+        model_check.output_error(1e-3 + 0j, 0j)
+    with pytest.raises(CheckError):
+        model_check.output_error(complex(math.nan, 0), 1e-3 + 0j)
+
+
+def test_terahertz_run_matches_the_injector_run(tmp_path):
+    # 12 nW at n = 2.4 and 27 C is 96.7 nA on the row, against the injector's 102.7 nA
+    injector = run_model(tmp_path, "+n_ideality=2.4")
+    terahertz = run_model(tmp_path, "+n_ideality=2.4", "+thz", "+pin3_nw=12")
+    current_na = 12e-9 / (2 * 2.4 * 1.380649e-23 * 300.15 / 1.602176634e-19) * 1e9
+    error_db, phase_deg = model_check.terahertz_error(terahertz, current_na, injector, 102.7)
+    assert abs(error_db) < 0.02 and abs(phase_deg) < 1
+    # a bench-model current taken with n 10 % off reads about 0.8 dB
+    wrong_db, _ = model_check.terahertz_error(terahertz, current_na / 1.1, injector, 102.7)
+    assert wrong_db == pytest.approx(20 * math.log10(1.1) + error_db, abs=1e-9)
+
+
+def test_ideality_from_curvature(monkeypatch):
+    # 14.9 A/W is n = 1.3 at 27 C; 5.86 A/W is about n = 3.3
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert model_check.ideality(14.9) == pytest.approx(1.298, abs=0.002)
+    assert model_check.ideality(5.86) == pytest.approx(3.30, abs=0.01)

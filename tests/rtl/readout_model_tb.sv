@@ -17,6 +17,8 @@ module readout_model_tb;
     real  out_amplitude, row_amplitude;
     logic out_valid, row_valid;
 
+    real  vcm_before, out_before, vcm_to_out;
+
     int passed = 0;
     int failed = 0;
 
@@ -145,6 +147,25 @@ module readout_model_tb;
         check(out < 0.68 - 1e-4, "vcm still settling half way through power-up");
         #10100;
         check(near(out, 0.68, 1e-4), "vcm settled after power-up");
+
+        // RELEASE WHILE VCM MOVES
+        // vcm reaches out through the noise gain. The power-up bench reads 9.85 at tt from
+        // a release at 100 us, where the OTA's own bias still settles, so the model may
+        // overstate the error of an early read but must not understate it.
+        vdd = 0.0;
+        #1000;
+        vdd = 1.2;
+        #5000;
+        amp_rst = 1'b0;
+        #100;
+        vcm_before = model.vcm_now;
+        out_before = out;
+        #1000;
+        vcm_to_out = (out - out_before) / (model.vcm_now - vcm_before);
+        check(near(vcm_to_out, model.noise_gain, 0.02 * model.noise_gain),
+              $sformatf("vcm reaches out with %g, noise gain %g", vcm_to_out, model.noise_gain));
+        check(vcm_to_out >= 9.85, "an early read is no better than the power-up bench's");
+        amp_rst = 1'b1;
 
         $display("checks = %0d", passed + failed);
         $display("failures = %0d", failed);

@@ -57,7 +57,9 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 - **The row bench read 20.8 kOhm at first.** It included the supply fixture with the next stage's load on `out`, a node with no DC path in a bench without the amplifier, so the operating point failed and ngspice fell back to a transient one (`signoff sim signoff/core.toml row --corner tt`, first draft of the bench). The row bench now has its own supply and reference lines.
 - **Bus resistance, a hand figure.** The extraction is capacitance only, so the buses' series resistance is taken from the SG13G2 process specification (section 2.13): Metal3 is 88 mOhm/sq typical, 103 mOhm/sq at most, with 3500 ppm/K. From the row pin to the farthest pixel the row bus (10 um wide, 1284 um, 128 squares) is 11.3 Ohm typical and 13.2 Ohm at most (15.3 Ohm at 70 C), and the vss bus (12 um wide, 1290 um, 108 squares) 9.5 and 11.1 Ohm (12.8 Ohm at 70 C). Each pixel's own Metal2 tap and vias add about 1.5 Ohm, the same for every pixel. Each bus stays under 20 Ohm, 0.5 % of R_j, so the two together add under 1 % of gradient across the row. `make bus` runs the mismatch bench at ss_cold and 1.08 V on the schematic core with these resistances at their highest written in (`benches/core_bus.spice`), against the same 10 samples without them. The bus raises each pixel's amplitude by 0.04 % (pixel 0) to 0.59 % (pixel 7) in every sample, as (R_row + R_vss) / R_j predicts, and moves the spread from 0.145 to 0.312 % to 0.208 to 0.362 % and the largest deviation from 0.24 to 0.54 % to 0.36 to 0.71 %. A first draft of the study netlist put the vss tap 94 um from the pin, as the row's is, where the drawn tap is 101 um away. Corrected, the figures are the same to the digits given.
-- **Magic leaves the rppd's body terminal as a net of its own** with about 15 fF to vss, where the schematic ties it to vss. signoff ties that net off through 1e15 Ohm, and LVS matches, so the mirror's resistor simulates with a floating body on the extracted core.
+- **The rppd's body was described wrongly here.** An earlier note said that Magic leaves the mirror resistor's body as a net of its own. The extracted line (`X115 vdd mirror_top vss rppd`, `signoff extract layout/extract.toml core`) ties the body to vss, as the schematic does. What floats is a small wiring net beside the resistor's left end (`net_6_3_34_2`, 17 fF, 15 fF of it to vss), which connects to no device and which signoff ties off through 1e15 Ohm. It carries no current.
+- **Single vias on the row current path.** The mirror's rppd met Metal2 through one Via1 at each end, and the nwell tie and the vbp and vbc gate bars through one each, so a single void would open the row. Each now has two cuts. DRC, LVS and the `row` bench pass again (`signoff run signoff/core.toml`, R_j 4.06 to 4.45 kOhm, unchanged).
+- **The RF short closed its loop through the buses.** Each pixel's MIM sat 10 to 20 um from its detector and reached it only through the row bus, the vss bus and the switch's source strap, a loop of about 100 um. The MIM now sits beside the switch. Its top plate is strapped on TopMetal1 (2.6 um wide, 8 um long) to a via stack on the detector's own row drop, 2 um from the detector's row bar, and its bottom plate drops through a via stack onto the switch's source strap. The loop runs from the top plate along the strap, down the stack, through the detector and the switch and up the second stack, about 9 um across and 5 um between Metal1 and TopMetal1. As a rectangular loop of thin wires, L = (mu0/pi) (a ln(2a/r) + b ln(2b/r)) with a = 9 um, b = 5 um and r = 0.5 um gives about 20 pH, against about 0.1 nH before. That is a hand estimate, because the extraction gives no inductance. At 820 GHz it is still about 100 Ohm in series with the 200 fF short, so the antenna and matching network outside this IP must absorb it. The row wiring moved from 325.6 to 325.0 fF.
 
 - **The settling search missed 5.2 kOhm at one crossing on the extracted core.** At ff_lowv_hot two of the search's .ac operating points failed gmin and source stepping at reltol 1e-6 and fell back to transient ones, so the bisection ended at 5.32 kOhm and the bench stopped with its error. With reset open, inm hangs on the gigaohm DC element. The search's operating points are now taken with reset held, as the transient's own first point is, and none falls back at that crossing or at tt. At the five locked corners settle_ns is the same to the printed digit before and after the change (`make corners`, then `signoff sim benches/crossings.toml settling` at all 19 corners).
 

@@ -5,3 +5,5 @@ The waveform tables in this folder (`sine_2p5mv.txt`, `sine_60deg.txt`, `square_
 The netlists and noise shares in `noise/` are written by hand. Their expected figures are in `tests/test_noise_shares.py`. `magic.sp` follows the terminal order of a Magic extraction, with each detector finger a device of its own and some of them source first.
 
 The route reports, slack tables and layout logs in `flow/` are excerpts written by hand in the format of the stock flow and of `flow/timing.tcl` and `flow/layout.tcl`. Their expected figures are in `tests/test_flow_figures.py`. The testbench and reset-test logs in `logic/` are written by hand in the format of `tests/rtl/scan_ctrl_tb.sv` and `tests/rtl/scan_ctrl_reset_tb.sv` under Icarus; their expected figures are in `tests/test_logic_check.py`.
+
+The netlists in `merge/` are written by hand in the form of Magic's extraction (terminal order drain, gate, source, bulk, some fingers source first, areas per finger). Their expected merged devices are in `tests/test_merge_fingers.py`.
