@@ -2,11 +2,12 @@ CONFIG := signoff/readout.toml
 VDD ?= 1.08
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
-DRAWN := core
+DRAWN := core ota feedback injector
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(DRAWN:%=build/merged/%.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl typ corners mc powerup crossings bus test unit rtl-test logic flow signoff layout model-check scan-sim datasheet clean
+.PHONY: all rtl typ corners mc powerup crossings bus injector-mc test unit rtl-test logic flow signoff layout model-check scan-sim datasheet clean
 
 all: typ
 
@@ -41,6 +42,12 @@ bus: $(NETLISTS)
 	signoff sim benches/bus.toml mismatch --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/with
 	signoff sim $(CONFIG) mismatch --schematic --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/without
 
+# One injector's spread over 30 samples at ss_cold, and its current and glitch at the five
+# corners, on the schematic, outside CI
+injector-mc:
+	signoff sim benches/injector_mc.toml current --corner ss_cold --samples 30 -j $(JOBS) --out build/injector-mc/spread
+	signoff sim benches/injector_mc.toml current glitch --samples 0 -j $(JOBS) --out build/injector-mc/corners
+
 # PYTHON PACKAGES
 build/python.stamp:
 	mkdir -p build
@@ -61,9 +68,9 @@ rtl-test: logic
 flow:
 	$(PYTHON) scripts/flow_figures.py
 
+# Every configuration runs, and the target fails afterwards if any of them failed.
 signoff: rtl $(NETLISTS)
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit rtl-test signoff
 
@@ -79,7 +86,7 @@ build/merged/%.spice: build/layout/%.gds circuits/%.spice layout/extract.toml sc
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 layout: $(NETLISTS)
-	signoff run signoff/core.toml
+	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
 # MODEL
 model-check: $(NETLISTS)
@@ -97,8 +104,8 @@ scan-sim: build/model/scan_sim.vvp
 build/signoff/readout/spec/values.csv: | rtl $(NETLISTS)
 	signoff run $(CONFIG)
 
-build/signoff/core/report.json: | $(NETLISTS)
-	signoff run signoff/core.toml
+$(DRAWN:%=build/signoff/%/report.json): build/signoff/%/report.json: | $(NETLISTS)
+	signoff run signoff/$*.toml
 
 build/schematic/spec/values.csv: | rtl
 	signoff sim $(CONFIG) noise gain settling stability power scan --schematic -j $(JOBS) --out build/schematic
@@ -106,7 +113,7 @@ build/schematic/spec/values.csv: | rtl
 build/powerup/spec/values.csv: | $(NETLISTS)
 	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
 
-datasheet: build/python.stamp build/signoff/readout/spec/values.csv build/signoff/core/report.json build/schematic/spec/values.csv build/powerup/spec/values.csv | $(NETLISTS)
+datasheet: build/python.stamp build/signoff/readout/spec/values.csv $(DRAWN:%=build/signoff/%/report.json) build/schematic/spec/values.csv build/powerup/spec/values.csv | $(NETLISTS)
 	$(PYTHON) scripts/datasheet.py
 
 clean:

@@ -16,7 +16,9 @@ vrst rst_in 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vinj inj_in 0 dc 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0)
 
 * The 1 % band is about 52 uV, below the default tolerances.
-.options reltol=1e-6 vntol=1e-9
+* The charge tolerance goes down with them, because the drawn feedback network's reset
+* path has nodes of a few femtofarads.
+.options reltol=1e-6 vntol=1e-9 chgtol=1e-18
 
 .control
 save out row

@@ -13,7 +13,6 @@ xfb row inm out rst ibias_fb vdd 0 feedback
 xota vcm inm ota_out ibias_ota vdd 0 ota
 xwvbp vbp 0 cparasitic c=30f
 xwvbc vbc 0 cparasitic c=30f
-xwinm inm 0 cparasitic c=10f
 xwvcm vcm 0 cparasitic c=20f
 
 * TIAN PROBE

@@ -11,10 +11,10 @@ Xcin6 inm row cap_cmim w=11.5u l=11.5u
 Xcin7 inm row cap_cmim w=11.5u l=11.5u
 Xcin8 inm row cap_cmim w=11.5u l=11.5u
 Xcin9 inm row cap_cmim w=11.5u l=11.5u
-* Cf is 189 fF, 5.6 % under the Cin unit, because the loop gain left at
-* 1 MHz takes 0.4 to 0.6 dB from Cin/Cf. The gain then sits near 20 dB.
-Xcf inm out cap_cmim w=11.17u l=11.17u
-Xwire inm vss cparasitic c=20f ; Cin array to ota
+* Cf is 186 fF, 7.3 % under the Cin unit, because the loop gain left at
+* 1 MHz takes 0.4 to 0.6 dB from Cin/Cf and the drawn network adds about
+* 4 fF of wiring across Cf. The extracted gain then sits near 20 dB.
+Xcf inm out cap_cmim w=11.07u l=11.07u
 
 * RESET PATH
 * The path is centred near 0.55 MOhm because the corners of rhigh and its

@@ -8,8 +8,8 @@ Xbuffer_n inj_buffered inj_inverted vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=
 
 * CASCODED 10 TO 1 SINK
 Xinput_cascode ibias ibias mirror_mid vss sg13_lv_nmos w=5u l=2u ng=5 as=1.45p ad=1.45p ps=12.9u pd=12.9u
-Xinput_diode mirror_mid mirror_mid vss vss sg13_lv_nmos w=10u l=10u ng=10 as=2.9p ad=2.9p ps=25.8u pd=25.8u
-Xsink sink_drain mirror_mid vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xinput_diode mirror_mid mirror_mid vss vss sg13_lv_nmos w=40u l=40u ng=20 as=11.6p ad=11.6p ps=91.6u pd=91.6u
+Xsink sink_drain mirror_mid vss vss sg13_lv_nmos w=4u l=40u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 Xsink_cascode tail ibias sink_drain vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; holds the sink's V_DS
 
 * STEERING PAIR

@@ -13,6 +13,5 @@ xota vcm inm out ibias_ota vdd vss ota
 * Gate lines run about 200 um from the bias block to the row mirror.
 xwvbp vbp vss cparasitic c=30f
 xwvbc vbc vss cparasitic c=30f
-xwinm inm vss cparasitic c=10f
 xwvcm vcm vss cparasitic c=20f
 .ends readout

@@ -101,7 +101,7 @@ The landed slice was reviewed against the plan for the drawn core, by reading th
      - Extracted core: ``gain`` probed the detector's drain current by instance name, so the run was void at every corner and the planted reset fault counted as caught only because the run was void.
      - high
      - ``gain`` measures through nets (row voltage, R_j from the row impedance). The switch's V_DS is printed by the core's own ``row`` bench, where the core is the top instance.
-     - ``gain`` on the extracted core at every corner; the ``reset_gate_swap`` fault, caught by the ``gain_db`` figure.
+     - ``gain`` on the extracted netlists at every corner. The ``reset_gate_swap`` fault was caught by the ``gain_db`` figure until the feedback network was drawn, when it was replaced (design notes).
    * - 16
      - Power-up from a supply ramp at tt: vcm is still 156 mV low at 150 us, and a test slot released at 152 us reads -3.15 mV against the 1.4 to 4.1 mV window.
      - medium
@@ -172,3 +172,68 @@ The model, model_check, the controller's testbench and reset test, and the flow 
      - medium
      - The extractor and the lock-in reader give the quadrature part too, and the gain is the magnitude of out over row from the 1 MHz phasors. The phase is printed beside it.
      - ``model_check`` (``tran_gain_db`` equals ``ac_gain_db`` within 0.01 dB at tt); ``tests/test_model_check.py`` (a lagging output keeps its gain), ``tests/test_amplitude.py`` and ``tests/rtl/lockin_tb.sv`` (a sine 60 degrees late).
+
+Review of the landed model, datasheet and core
+----------------------------------------------
+
+The model, model_check, the datasheet and the drawn core were reviewed after they landed, by reading them and by runs of the core's DRC, LVS and extraction, the noise and model_check benches at tt, the model with planted parameter errors and a DC sweep of the detector. Findings 29, 34 and 35 concern the 4 by 8 array and are taken up with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - model_check compared only out over row, so R_j, the row capacitance and the injector cancelled: a model with R_j 6 % high still read 0.025 dB while its output was about 0.5 dB off the transistors.
+     - high
+     - model_check also compares the model's 1 MHz output phasor, driven by the injector current that the transistors sink, with the transistor transient's (``out_error_db``, ``out_phase_error_deg``, and the output per nA of both), and runs the model once more with the terahertz bench model on the selected pixel against its own injector run (``thz_error_db``, ``thz_phase_error_deg``).
+     - ``model_check`` at every corner; ``tests/test_model_check.py`` (R_j 6 % high reads 0.4 to 0.51 dB, in both orders; the terahertz run against the injector run, and n 10 % off reads 0.83 dB).
+   * - 28
+     - The datasheet's responsivity and NEP took n = 1.3 in eta Pin / (2 n VT), where the detector's own curvature at its bias is about 5.7 A/W at tt against the 14.9 A/W that n = 1.3 gives, so both were about 2.6 times optimistic.
+     - high
+     - The noise bench and model_check sweep the sink at the row by 1 uA either side of the bias and take the detector's curvature I''/(2 I') and the n that it implies at every corner. The datasheet's current responsivity, responsivity and NEP and the model's bench-model n use them.
+     - ``noise`` prints ``curvature_apw`` and ``n_ideality`` at every corner; ``model_check`` passes n to the model; ``tests/test_datasheet.py`` (a run with a curvature of 5.664 A/W, and one without it, which prints the imaging figures as missing).
+   * - 30
+     - The model's out followed vcm with a gain of 1 after reset release, where the chip's follows it through the noise gain, so a scan read while vcm still settles passed on the model and failed on the chip.
+     - medium
+     - vcm reaches the model's out through the noise gain (``noise_gain``, 12.86 at tt from model_check's ``.ac`` of vcm to out), high-passed by the DC element's time constant. The power-up bench releases reset for 10 us at 100 us and prints ``vcm_to_out``, out's movement over vcm's with the row's drift taken off (9.85 at tt, lower because the OTA's own bias still settles then).
+     - ``tests/rtl/readout_model_tb.sv`` (reset released while vcm moves: out moves by the noise gain within 2 %, and by no less than the power-up bench's 9.85); ``powerup`` at every corner.
+   * - 31
+     - A single Via1 at each end of the mirror's rppd, at the nwell tie and on the vbp and vbc gate bars, so one void opens the row; each pixel's MIM reached its detector only through the row and vss buses, a loop of about 0.1 nH.
+     - medium
+     - Two cuts at each of those places. Each MIM sits beside its switch, its top plate strapped on TopMetal1 to a via stack on the detector's row drop and its bottom plate stacked down onto the switch's source strap, about 20 pH by hand (design notes).
+     - ``signoff/core.toml`` (DRC, LVS, ``row`` at every corner).
+   * - 
+     - ``scripts/datasheet.py`` and ``scripts/plots.py`` imported each other, so either one loaded the other half-built.
+     - low
+     - The run reading (values, figures, status, run folders, the sign-off check of a GDS) is in ``scripts/plots.py``, which no longer imports the datasheet generator.
+     - ``tests/test_datasheet.py``, which reads runs through ``plots`` and writes datasheets through ``datasheet``.
+
+Review of the plan for the amplifier path and the array
+-------------------------------------------------------
+
+The plan for the drawn amplifier path, the 4 by 8 array and the CPU budget of CI was reviewed with scratch decks on the kit's models, before any of it was drawn. Findings 34 and 35 concern the array and are taken up with it; finding 33's supply drop belongs there too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Magic writes every finger as its own transistor and a run's cost follows the number of MOS instances, so the extracted amplifier path would have doubled CI and the array would not fit.
+     - high
+     - ``scripts/merge_fingers.py`` merges parallel fingers into one device with the summed width, finger count and junction areas and keeps every capacitor; each drawn block is signed off on that netlist through its ``extracted`` key. On the core, noise, gain and settling at tt agree with the split netlist within 0.001 nV/rtHz, 0.001 dB and 0.05 ns, and one mismatch sample costs 2.1 CPU-minutes against 4.5.
+     - ``tests/test_merge_fingers.py`` (either terminal order, another length or net, summed widths and areas, missing or garbled netlists); every configuration's LVS of the merged netlist; the CPU table of the README.
+   * - 33
+     - Each row of the array has its own injector, and the 1u/10u sink gave about 3 % sigma at ss_cold, which alone takes a 32-pixel spread close to the 5 % limit.
+     - medium
+     - Sink 4u/40u and diode 40u/40u, W/L unchanged: 0.87 % over 30 samples at ss_cold (3.13 % before); the steering glitch and the settling were checked again at every corner and moved by under 0.01 fC and 1 ns on the schematic.
+     - ``make injector-mc`` (30 samples, outside CI); ``settling`` at every corner in ``signoff/readout.toml`` and ``signoff/injector.toml``.

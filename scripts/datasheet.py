@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from noise_shares import NoiseError, read_shares  # noqa: E402
-from plots import NOT_RUN, SAMPLE, DatasheetError, Source, draw, relative, signed_off  # noqa: E402
+from plots import DRAWN, NOT_RUN, SAMPLE, DatasheetError, Source, draw, relative, signed_off  # noqa: E402
 from plots import note as warn  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -253,7 +253,7 @@ def runs_section(sources):
             lines.append((source.tag, NOT_RUN, f"`{relative(source.folder)}`", ""))
     return f"""## Runs
 
-Every figure names the run that made it by the tag below. In the extracted-core runs the core (row bus, pixels and mirror output leg) is the Magic extraction of the drawn layout (capacitance only), and the other blocks are transistor schematics with estimated wire loads. In the schematic runs every block is a transistor schematic.
+Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network and the injector are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`, and the bias block is a transistor schematic with estimated wire loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
 
 {table(["Tag", "Command", "Folder", "Netlist"], lines)}
 """
@@ -283,11 +283,11 @@ def results_section(rows, corners, schematic, extracted, added):
                 f"{verdict(judged, row)} ({judged.tag})" if first else "",
             ))
     about = "\n".join(f"- `{row['name']}`: {row['about']} (`{row['figure']}`)." for row in shown)
-    header = ["Row", "Limit", "Corner", f"Schematic ({schematic.tag})", f"Extracted core ({extracted.tag})",
+    header = ["Row", "Limit", "Corner", f"Schematic ({schematic.tag})", f"Extracted ({extracted.tag})",
               f"Model ({model_source.tag})", "Result"]
     return f"""## Results
 
-Schematic figures are from run {schematic.tag}, extracted-core figures from run {extracted.tag}, and model figures from the `model_check` bench of run {model_source.tag}. The result is signoff's own verdict on the row in the run named beside it, over every corner of that run. A stretch row gates nothing. The mismatch rows follow in their own section, and the controller's rows in theirs.
+Schematic figures are from run {schematic.tag}, extracted figures from run {extracted.tag}, and model figures from the `model_check` bench of run {model_source.tag}. The result is signoff's own verdict on the row in the run named beside it, over every corner of that run. A stretch row gates nothing. The mismatch rows follow in their own section, and the controller's rows in theirs.
 
 {table(header, lines)}
 
@@ -409,7 +409,7 @@ def mismatch_section(rows, extracted, schematic):
     note = "" if schematic.has("mismatch") else f" Run {schematic.tag} did not include the mismatch bench, so these rows have no schematic figures."
     return f"""## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} on the extracted core, where every detector finger has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} ({extracted.netlist}), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
 
 {table(header, lines)}
 """
@@ -431,7 +431,7 @@ The scan bench was not run in run {extracted.tag}.
         lines.append([where] + [number(value, 3) for value in amplitudes] + [number(extracted.figure("scan", where, "pixels_ok"), 1)])
     return f"""## Test scan
 
-The whole slice runs a test scan with the controller in the loop (run {extracted.tag}, extracted core, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
+The whole slice runs a test scan with the controller in the loop (run {extracted.tag}, {extracted.netlist}, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
 
 {table(["Corner"] + [f"pixel {pixel}" for pixel in range(8)] + ["Read correctly"], lines)}
 """
@@ -537,7 +537,7 @@ In imaging mode the terahertz signal is modelled as the bench model of the speci
 - The responsivity is the peak of the 1 MHz fundamental at out per watt of Pin, which is 2/pi of the square's step.
 - The NEP is the Pin whose fundamental at out, in rms, equals the output noise density at 1 MHz, without the detector's own noise (`noise_in`) and with it (`noise_total`).
 
-ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from the extracted core.
+ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from run {extracted.tag} ({extracted.netlist}).
 
 {table(["Figure", "Value", "Unit", "Run"], summary)}
 
@@ -556,7 +556,7 @@ From a 10 us ramp of the supply and the reference, with reset held, the bias lin
 def drawn_size(gds, report):
     """Width and height of the top cell in um, or None where the GDS is not the one signed off."""
     if not signed_off(gds, report):
-        warn(f"{relative(gds)} is missing or not the GDS of the core's sign-off run, so its width and height are left out")
+        warn(f"{relative(gds)} is missing or not the GDS of its sign-off run, so its width and height are left out")
         return None
     import klayout.db
 
@@ -566,41 +566,39 @@ def drawn_size(gds, report):
     return box.width(), box.height()
 
 
-def layout_section(core, gds):
-    if not core.present or not core.report:
-        warn(f"{core.folder}: no sign-off run of the core")
-        return f"""## Layout
+ROWS_OF_BLOCKS = {"core": "rj", "ota": "phase_margin", "feedback": "gain", "injector": "settling"}
 
-The core's sign-off run is missing, so the datasheet has no layout figures.
-"""
-    checks = core.report.get("checks", {})
 
-    def check(name):
-        entry = checks.get(name)
-        if not entry:
-            warn(f"{core.folder}/report.json: no check {name}")
-            return MISSING
-        texts = "; ".join(item.get("text", "") for item in entry.get("items", []))
-        return f"{entry.get('status', MISSING)}, {texts}" if texts else entry.get("status", MISSING)
+def layout_section(blocks):
+    lines = []
+    for cell, name, source in blocks:
+        gds = ROOT / "build" / "layout" / f"{cell}.gds"
+        if not source.present or not source.report:
+            warn(f"{source.folder}: no sign-off run of the {name}")
+            lines.append((name, NOT_RUN, "", "", "", "", "", ""))
+            continue
+        checks = source.report.get("checks", {})
 
-    area = core.report.get("figures", {}).get("core.area_um2")
-    size = drawn_size(gds, core.report)
-    lines = [
-        ("Area", number(area), "um2", f"run {core.tag}, LVS figure"),
-        ("Width", number(size[0]) if size else MISSING, "um", "bounding box of the signed-off GDS"),
-        ("Height", number(size[1]) if size else MISSING, "um", "bounding box of the signed-off GDS"),
-        ("DRC, kit deck", check("drc"), "", f"run {core.tag}"),
-        ("LVS, Magic and netgen", check("lvs"), "", f"run {core.tag}"),
-        ("Wiring capacitance of the extraction", number(core.report.get("figures", {}).get("core.wiring_fF")), "fF", f"run {core.tag}"),
-    ]
-    rj = [value for name, _, value, _, _ in core.values if name == "rj"]
-    lines.append(("R_j of every pixel on the core alone, over the corners",
-                  f"{number(min(rj))} to {number(max(rj))}" if rj else MISSING, "kOhm", f"run {core.tag}, extracted core"))
+        def status(check):
+            entry = checks.get(check)
+            if not entry:
+                warn(f"{source.folder}/report.json: no check {check}")
+                return MISSING
+            return entry.get("status", MISSING)
+
+        figures = source.report.get("figures", {})
+        size = drawn_size(gds, source.report)
+        row = ROWS_OF_BLOCKS[cell]
+        found = [value for row_name, _, value, _, _ in source.values if row_name == row]
+        lines.append((name, number(figures.get(f"{cell}.area_um2")), f"{number(size[0])} by {number(size[1])}" if size else MISSING,
+                      status("drc"), status("lvs"), number(figures.get(f"{cell}.wiring_fF")),
+                      f"`{row}` {number(min(found))} to {number(max(found))}" if found else MISSING,
+                      f"{source.tag} ({source.report.get('verdict', MISSING)})"))
     return f"""## Layout
 
-The drawn core (row bus, eight pixels at a 170 um pitch and the mirror's output leg) is signed off on its own in run {core.tag} (verdict {core.report.get('verdict', MISSING)}). Its `row` bench selects each pixel in turn on the extracted core, with the bias block as schematic.
+The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network and the injector are drawn, each by its own klayout.db script, and each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
 
-{table(["Item", "Value", "Unit", "Source"], lines)}
+{table(["Block", "Area um2", "Size um", "DRC", "LVS", "Wiring fF", "Row on the block alone, over the corners", "Run (verdict)"], lines)}
 """
 
 
@@ -660,7 +658,10 @@ def build(args):
     schematic = Source("S", Path(args.schematic), args.config, "datasheet", "build/schematic").load()
     powerup = Source("P", Path(args.powerup), args.config, "powerup", "build/powerup", needs_values=False).load()
     core = Source("C", Path(args.core), args.core_config, "layout", "build/signoff/core").load()
-    sources = [extracted, schematic, powerup, core]
+    blocks = [("core", "core", core)] + [
+        (cell, name, Source(tag, Path(args.blocks) / cell, f"signoff/{cell}.toml", "layout", f"build/signoff/{cell}").load())
+        for (cell, name), tag in zip(DRAWN[1:], ("A", "F", "I"))]
+    sources = [extracted, schematic, powerup] + [source for _, _, source in blocks]
     reruns = []
     for option in ("gain_run", "noise_run", "settling_run"):
         folder = getattr(args, option)
@@ -686,7 +687,7 @@ def build(args):
         mismatch_section(rows, extracted, schematic),
         scan_section(corners, extracted),
         imaging_section(corners, extracted, powerup, core),
-        layout_section(core, ROOT / "build" / "layout" / "core.gds"),
+        layout_section(blocks),
         controller_section(rows, extracted, added),
         plots_section(captions),
     ])
@@ -701,6 +702,7 @@ def main(argv=None):
     parser.add_argument("--schematic", default="build/schematic", help="signoff sim --schematic of the slice")
     parser.add_argument("--powerup", default="build/powerup", help="signoff sim of the powerup bench")
     parser.add_argument("--core", default="build/signoff/core", help="signoff run of the core")
+    parser.add_argument("--blocks", default="build/signoff", help="folder of the sign-off runs of the other drawn blocks")
     parser.add_argument("--gain-run", help="folder with the gain bench's sweep, default the extracted run")
     parser.add_argument("--noise-run", help="folder with the noise bench's sweep, default the extracted run")
     parser.add_argument("--settling-run", help="folder with the settling bench's edge, default the extracted run")
@@ -710,7 +712,7 @@ def main(argv=None):
     parser.add_argument("--no-plots", action="store_true")
     parser.add_argument("--output", default="doc/datasheet.md")
     args = parser.parse_args(argv)
-    for name in ("extracted", "schematic", "powerup", "core", "plots", "output", "gain_run", "noise_run", "settling_run"):
+    for name in ("extracted", "schematic", "powerup", "core", "blocks", "plots", "output", "gain_run", "noise_run", "settling_run"):
         value = getattr(args, name)
         if value and not Path(value).is_absolute():
             setattr(args, name, str(ROOT / value))

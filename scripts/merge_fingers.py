@@ -4,7 +4,7 @@ Magic writes every finger of a multi-finger MOS as its own transistor, some of
 them source first. Fingers that share gate, bulk, the two channel nets (in
 either order), model, length and every other parameter become one device with
 the summed width, finger count and junction areas. Every other line, the
-capacitors among them, is kept as it is.
+capacitors among them, is kept as it is, but for the tie of a floating net.
 """
 
 import argparse
@@ -12,6 +12,11 @@ import re
 import sys
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+FLOAT_TIE = re.compile(r"^(Rfloat\d+\s+\S+\s+0)\s+\S+\s*$")
+# Magic leaves each resistor's poly body as a net with no device on it, which the extraction
+# ties to ground through 1e15 Ohm. Fifteen such ties in one netlist left operating points
+# singular at ss_cold, so they are written at 1 TOhm, still floating for 20 s at 20 fF.
+FLOAT_OHMS = "1e12"
 SUMMED = ("w", "ad", "as", "pd", "ps", "ng")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -122,6 +127,10 @@ def merge_netlist(text):
     groups = {}
     slots = []
     for line in lines:
+        tie = FLOAT_TIE.match(line)
+        if tie:
+            slots.append(f"{tie.group(1)} {FLOAT_OHMS}")
+            continue
         device = parse_mos(line)
         if device is None:
             slots.append(line)

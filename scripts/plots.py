@@ -34,6 +34,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 SAMPLE = re.compile(r"^(?P<corner>.+?)[ _]sample[ _](?P<index>\d+)$")   # "ss_cold sample 3" in values.csv, with _ in folders
 NOT_RUN = "not run"
+DRAWN = [("core", "core"), ("ota", "OTA"), ("feedback", "feedback network"), ("injector", "injector")]
 
 
 class PlotError(Exception):
@@ -142,9 +143,10 @@ class Source:
 
     @property
     def netlist(self):
-        if (self.folder / "netlists" / "core.spice").is_file():
-            return "extracted core"
-        return "schematic"
+        drawn = [name for cell, name in DRAWN if (self.folder / "netlists" / f"{cell}.spice").is_file()]
+        if not drawn:
+            return "schematic"
+        return "extracted " + (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0])
 
     @property
     def benches(self):
@@ -495,6 +497,54 @@ def core(gds, path):
     return width, height
 
 
+BLOCK_RENDER = """
+import sys
+import klayout.lay as lay
+gds, lyp, image = sys.argv[1:4]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+box = view.cellview(0).cell.dbbox()
+view.save_image_with_options(image, int(4 * box.width()), int(4 * box.height()), 0, 0, 0, box, False)
+print(f"{box.left} {box.bottom} {box.right} {box.top}")
+"""
+
+
+def blocks(gds_files, path):
+    """The drawn OTA, feedback network and injector side by side, each at its own scale."""
+    missing = [str(gds) for _, gds in gds_files if not gds.is_file()]
+    if missing:
+        raise PlotError(f"{', '.join(missing)}: no such file")
+    if not os.environ.get("PDK_ROOT"):
+        raise PlotError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
+    klayout_path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    lyp = klayout_path / "tech" / "sg13g2.lyp"
+    sizes = []
+    # OTA and feedback network side by side, the long injector under them
+    figure = plt.figure(figsize=(8.0, 4.6))
+    grid = figure.add_gridspec(2, 2, height_ratios=[3, 1], width_ratios=[1, 1.4])
+    axes = [figure.add_subplot(grid[0, 0]), figure.add_subplot(grid[0, 1]), figure.add_subplot(grid[1, :])]
+    with tempfile.TemporaryDirectory() as scratch:
+        for axis, (name, gds) in zip(axes, gds_files):
+            image = Path(scratch) / f"{gds.stem}.png"
+            result = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), "-c", BLOCK_RENDER, str(gds), str(lyp), str(image)],
+                                    capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": str(klayout_path)})
+            if result.returncode != 0 or not image.is_file():
+                raise PlotError(f"klayout render of {gds.name} failed: {result.stderr.strip()[-300:]}")
+            left, bottom, right, top = (float(word) for word in result.stdout.split()[-4:])
+            axis.imshow(plt.imread(image), extent=(left, right, bottom, top))
+            axis.set_title(f"{name}, {right - left:.0f} by {top - bottom:.0f} um", fontsize=9)
+            axis.tick_params(labelsize=7)
+            axis.set_xlabel("um", fontsize=8)
+            sizes.append((name, right - left, top - bottom))
+    save(figure, path)
+    return sizes
+
+
 # CAPTIONS
 
 def draw(args, sources, folder):
@@ -555,6 +605,12 @@ def draw(args, sources, folder):
             lambda size: (f"The drawn core, {size[0]:g} by {size[1]:g} um, as `layout/core.py` draws it into `build/layout/core.gds` "
                           + (f"(the layout signed off in run {signed[0].tag})" if signed else "(a layout that no sign-off run in this datasheet has read)")
                           + ", rendered with the kit's KLayout layer properties."))
+    layouts = ROOT / "build" / "layout"
+    attempt("blocks",
+            lambda path: blocks([("OTA", layouts / "ota.gds"), ("feedback network", layouts / "feedback.gds"),
+                                 ("injector", layouts / "injector.gds")], path),
+            lambda sizes: ("The drawn amplifier path as `layout/ota.py`, `layout/feedback.py` and `layout/injector.py` draw it into "
+                           "`build/layout/`, each block at its own scale, rendered with the kit's KLayout layer properties."))
     return results
 
 

@@ -114,7 +114,7 @@ def test_no_log_fails(tmp_path):
 def run(tmp_path, extracted):
     output = tmp_path / "datasheet.md"
     code = datasheet.main(["--extracted", str(extracted), "--schematic", str(tmp_path / "none"),
-                           "--powerup", str(tmp_path / "none"), "--core", str(tmp_path / "none"),
+                           "--powerup", str(tmp_path / "none"), "--core", str(tmp_path / "none"), "--blocks", str(tmp_path / "none"),
                            "--no-plots", "--output", str(output)])
     return code, output
 
@@ -155,7 +155,7 @@ def test_added_run_stands_in_for_absent_benches(tmp_path):
     output = tmp_path / "datasheet.md"
     code = datasheet.main(["--extracted", str(case_run(tmp_path)), "--add-run", str(CASES / "controller"),
                            "--schematic", str(tmp_path / "none"), "--powerup", str(tmp_path / "none"),
-                           "--core", str(tmp_path / "none"), "--no-plots", "--output", str(output)])
+                           "--core", str(tmp_path / "none"), "--blocks", str(tmp_path / "none"), "--no-plots", "--output", str(output)])
     assert code == 0
     text = output.read_text()
     assert line_of(text, "| setup_slow |")[3] == "198.0"

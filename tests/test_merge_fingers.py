@@ -63,6 +63,13 @@ def test_capacitors_and_resistors_are_kept():
         assert line in text.splitlines()
 
 
+def test_floating_net_is_tied_through_a_teraohm():
+    _, text, *_ = merged_case()
+    lines = text.splitlines()
+    assert "Rfloat0 net_6_3_34_2 0 1e12" in lines and "Cw2 net_6_3_34_2 vss 1.5e-14" in lines
+    assert not any("1e15" in line for line in lines)
+
+
 def test_summed_width_of_a_wide_device():
     text = "\n".join([".subckt wide d g s b"] + [
         f"X{k} d g s b sg13_lv_pmos ad=0.627p pd=3.68u as=0.627p ps=3.68u w=3.3u l=2u pre_layout=0"

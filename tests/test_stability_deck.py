@@ -105,7 +105,7 @@ def edited(tmp_path, old, new):
     pytest.param("xwvbc vbc 0 cparasitic c=30f", "xwvbc vbc 0 cparasitic c=20f", "c=30f", id="changed load"),
     pytest.param("xinj row inj ibias_inj vdd 0 injector", "xinj row inj ibias_ota vdd 0 injector", "xinj", id="changed net"),
     pytest.param("xota vcm inm ota_out", "xota vcm inm out", "xota", id="probe bypassed"),
-    pytest.param("xwinm inm 0 cparasitic c=10f\n", "", "xwinm", id="missing load"),
+    pytest.param("xwvcm vcm 0 cparasitic c=20f\n", "", "xwvcm", id="missing load"),
     pytest.param("xfb row inm out rst ibias_fb vdd 0 feedback\n", "", "xfb", id="missing block"),
     pytest.param("xwvcm vcm 0 cparasitic c=20f\n", "xwvcm vcm 0 cparasitic c=20f\nxwrow row 0 cparasitic c=250f\n", "xwrow", id="extra load"),
     pytest.param("* TIAN PROBE\n", "* TIAN PROBE\ncextra out 0 1p\n", "cextra", id="extra capacitor"),

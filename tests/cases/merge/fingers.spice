@@ -12,4 +12,6 @@ X7 a vss cap_cmim l=11.5u w=11.5u
 X8 vdd a vss rppd l=69.7u w=1.45u b=0
 Cw0 a out 5.12454e-15
 Cw1 a vss 1.2e-16
+Cw2 net_6_3_34_2 vss 1.5e-14
+Rfloat0 net_6_3_34_2 0 1e15
 .ends pair

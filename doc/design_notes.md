@@ -15,6 +15,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 - **The first sink gave 111 nA.** An L = 10 um sink in weak inversion still has 31 nS of output conductance, and its drain swings between the row and the dump node. A cascoded 10 to 1 mirror now gives 101.5 to 103.2 nA at every corner.
 - **The steering glitch reached 73 uV at ff_hot**, because the tail node's charge landed on the row. A cascode under the steering pair, minimum-size switches and a 0.2 um dummy bring it to about 0.26 fC, which decays with R_j C_row (about 17 ns).
+- **One injector's 100 nA had 3.1 % sigma at ss_cold**, too much once each row of the array has its own injector. Over 30 samples (`make injector-mc`, schematic) the 1u/10u sink against the 10u/10u diode gave 3.13 % sigma/mean with the bias block's injector leg, 3.09 % from the 10 to 1 mirror alone and 0.32 % from the leg alone. The sink is now 4u/40u and the diode 40u/40u, both of 2u/40u fingers. W/L stays 0.1, so V_GS, gm/I (about 20 /V) and the cascode's headroom are as before, and 16 times the area gives 0.87 % (0.78 % from the mirror). The current stays at 101.3 to 102.4 nA over the corners, and with the row at 0.5 V the sink cascode keeps 109 mV above V_DSsat at ss_cold. The steering glitch on the schematic moved by under 0.01 fC and the settling by under 1 ns.
 
 ## Bias
 
@@ -63,6 +64,21 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 - **The settling search missed 5.2 kOhm at one crossing on the extracted core.** At ff_lowv_hot two of the search's .ac operating points failed gmin and source stepping at reltol 1e-6 and fell back to transient ones, so the bisection ended at 5.32 kOhm and the bench stopped with its error. With reset open, inm hangs on the gigaohm DC element. The search's operating points are now taken with reset held, as the transient's own first point is, and none falls back at that crossing or at tt. At the five locked corners settle_ns is the same to the printed digit before and after the change (`make corners`, then `signoff sim benches/crossings.toml settling` at all 19 corners).
 
+## Drawn amplifier path
+
+- **Magic's split fingers cost twice the simulation time.** Every finger of an extraction is its own transistor, and a run's cost follows the number of MOS instances. `scripts/merge_fingers.py` merges fingers that share gate, bulk, both channel nets (in either order), model, length and the other parameters into one device with the summed width, finger count and junction areas, and keeps every capacitor. On the core the 146 fingers become 18 devices. At tt the noise, gain and settling benches read 6.0532 nV/rtHz, 20.039 dB and 134.80 ns on the merged core against 6.0525, 20.039 and 134.75 on the split one, in 2.0 against 3.9 CPU-minutes, and one mismatch sample at ss_cold takes 2.1 CPU-minutes against 4.5. Each finger of the split netlist drew its own mismatch, so the samples are not the same draws (spread 0.18 to 0.30 % merged, 0.23 to 0.47 % split, over three samples).
+- **`signoff extract` would not run while a configuration named a merged netlist that did not exist yet.** The extraction for merging runs from `layout/extract.toml`, a configuration that lists the drawn blocks without an `extracted` key.
+- **The settling bench's own convergence check failed with the drawn feedback network** (settle_ns moved by 2.41 ns at tt with tolerances ten times tighter, against the 2 ns it allows). ngspice's default charge tolerance (1e-14 C) is coarse against the femtofarad nodes that the extraction puts on the reset path. The settling deck now sets chgtol = 1e-18 with its tighter reltol and vntol, a tighter tolerance, not a looser one. With it the settling bench read 137.2 ns at tt and moved 0.23 ns, and the schematic's figure moved by 0.01 ns. The mismatch deck was given the same option at first, which tripled the time of a sample (about 6 minutes) and left time points closer than `wrdata` prints, so the amplitude reader stopped on 23 of 30 samples. It keeps the default charge tolerance: sample 2 read the same eight amplitudes within 0.1 uV with and without the option, in 2.0 CPU-minutes against about 6.
+- **The gain fell 0.15 dB once the feedback network was drawn.** The extraction puts 3.7 fF from inm to out beside Cf and 12.75 fF from inm to row beside Cin, and the OTA's extracted input capacitance is lower than its schematic's. Cf was trimmed from 11.17 to 11.07 um (189 to 186 fF), which brings the gain on the feedback network's own bench back to 20.03 dB at tt.
+- **The drawn OTA's input capacitance is 450 fF against 563 fF on its schematic.** Magic's netlist carries `pre_layout=0`, which takes out the model's own estimate of overlap and fringe capacitance (about 139 fF), and the drawn wiring adds back about 28 fF. The loop's crossover rises from about 11.9 to 13.1 MHz at tt and the phase margin falls by about 1 degree. The OTA's open-loop gain at 1 MHz is unchanged (41.90 against 41.93 dB).
+- **Magic gives a net's spare diffusion to the shorted dummy fingers.** The OTA's tail dummies (gate, drain and source on tail) carry as = 101.7p after extraction and merging, so the tail node has about 90 fF more junction capacitance in simulation than the drawing suggests. The phase margin with it is 68.5 degrees at ff_cold, so it was left as it is.
+- **DRC on the first drafts.** The feedback network's nwell tie ring with a 1 um corner gap left nBuLay notches (NBL.b), as the core's would have, and the ring now has a 2 um gap. The kit's cmim PCell sets its TopMetal1 patch on a whole number of via pitches, so Cf's patch starts 0.55 um inside its plate and the first inm bridges stopped short of it (TM1.b); they now reach 1.5 um into each unit. A second contact beside a narrow strip left a 0.13 um Metal1 notch in the injector's drive (M1.b), and a diode strip stopped 0.03 um short of its tie (M1.b).
+- **The kit's PCells give one contact per strip below 0.5 um of finger width**, so the DC element, its sink and clamp, the 0.5 um inverters and the injector's switches would each hang on a single contact. A second contact was added beside each outer strip on extra active. The reset rhigh's ends, where the kit's PCell draws one contact, and the 60 replica fingers, where one void loses one finger of 60 rather than the path, keep a single contact.
+- **The injector's first drawing doubled the glitch peak** (118 to 161 uV), because the row's Metal3 ran beside the steering drive lines with 0.33 to 0.35 fF to each. The row now leaves downwards and the gate contacts sit higher (0.18 and 0.14 fF). The rising-edge charge at ff_hot then reached 0.45 fC, because a second drain contact of the sink cascode enlarged the tail node; the cascode now hangs from the tail on the same diffusion, and the tail has 0.03 fF of wiring. What remains above the schematic at the ff corners (0.27 to 0.34 fC against 0.09 to 0.14 fC) comes from the 15.5 fF on sink_drain, the 195 um Metal4 run from the array's centre to the cascode.
+- **The reset gate swap could no longer be planted.** That circuit fault patched `circuits/feedback.spice`, and once the feedback network is drawn the patched schematic no longer matches the layout, so signoff voids every gain run and counts no catch. A circuit fault now goes where the slice is still a schematic: `ota_leg_resistor` types the bias block's OTA-leg resistor 20 um wide for 2 um, and the `power` row reads 3.48 mW at tt against its 1.0 mW (`signoff sim signoff/readout.toml power --corner tt` with the patch). A slip of 0.5 um there left the gain at 19.18 dB at ss_hot, inside its limit, and a length of 697 um for 69.7 um railed the amplifier so that the gain runs were void, so neither would have counted.
+- **Fifteen floating resistor bodies made the stability deck's operating point singular at ss_cold.** Magic writes each rhigh and rppd piece's poly body as a net with no device on it, and the extraction ties it to ground through 1e15 Ohm. The drawn OTA has fifteen such pieces, and with the drawn feedback network beside it the stability deck's operating point at ss_cold failed gmin and source stepping and fell back to a transient one, with out 190 mV from vcm. `scripts/merge_fingers.py` now writes those ties at 1 TOhm, and the five corners read 66.2 to 80.8 degrees with tt unchanged to the printed digit (73.744).
+- **The reset node's first wiring raised the reset rhigh's noise share** from 0.49 to 0.76 nV/rtHz. The switches now sit directly under the resistor's reset end (0.60 nV/rtHz).
+
 ## Model
 
 - **The first model_check run read a negative row capacitance.** The terahertz bench source sinks current from the row, so the row admittance is -1/v(row), not 1/v(row). The block deck now takes that sign.
@@ -71,6 +87,9 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The first model left out the detector's noise.** Its noise was the amplifier's input noise alone (6.05 nV/rtHz at tt against 17.5 on the transistors with the detector), so an SNR or NEP read from it was three times too good. The model now adds the selected detector's share from the same `.noise` run, white at its 1 MHz value. With it, 40 periods of the model moved its 1 MHz output by 0.07 dB between seeds 1 to 3, so model_check now runs 300 periods (0.04 dB between the same seeds, 24 s in Icarus).
 - **The reset switch's step depends on the simulator's tolerance.** It read -3.47 mV at the bench's settings and -2.45 mV at tight ones. It feeds only the model's relaxation after a reset release, which the amplitude fit removes with the slope.
 - **Icarus 13 refused three constructs in the lock-in reader:** `edge` as a name (a reserved word in SystemVerilog), `$bitstoreal` in a real localparam, and `inout` function arguments. The code was written round them.
+- **The detector's curvature sweep would not converge.** A DC sweep of the row sink at reltol 1e-8 with reset open failed its operating point, because inm hangs on the gigaohm DC element. The sweep now runs with reset held (the row does not see reset), at reltol 1e-6 and vntol 1e-10, with steps of 1 uA either side of the bias. The central differences then read 5.664 A/W at tt (`signoff sim signoff/readout.toml noise --corner tt`), where third-order terms of a logarithmic I-V add about 0.2 %.
+- **The power-up bench's first vcm-to-out figure was 24.5.** With reset released at 100 us, vbp is still settling, so the row drifts by about 0.65 mV/us and reaches out with the signal gain. The bench now takes the row's share off with the row gain of the same operating point and reads 9.85 at tt. That is below the noise gain of 12.86 from model_check's `.ac`, because inm lags vcm by a few tenths of a mV/us while the OTA's own bias still settles. The model's test therefore holds the model to its own noise gain and to no less than the bench's 9.85.
+- **The model assumed n = 1.3 in eta Pin / (2 n VT).** The kit's detector at its bias has a curvature I''/(2 I') of 5.4 to 5.9 A/W over the corners, which is n = 3.0 to 3.7. model_check now passes the n of each corner's curvature to the model, and the model's default is the tt figure.
 
 ## Controller testbench and flow
 
