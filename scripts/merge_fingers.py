@@ -3,8 +3,10 @@
 Magic writes every finger of a multi-finger MOS as its own transistor, some of
 them source first. Fingers that share gate, bulk, the two channel nets (in
 either order), model, length and every other parameter become one device with
-the summed width, finger count and junction areas. Every other line, the
-capacitors among them, is kept as it is, but for the tie of a floating net.
+the summed width, finger count and junction areas. Poly resistors drawn as
+pieces in series, whose joints reach no other device and no port, become one
+resistor of the summed length, and each joint's capacitors are split between
+the two ends. Every other line is kept as it is, but for the tie of a floating net.
 """
 
 import argparse
@@ -17,6 +19,7 @@ FLOAT_TIE = re.compile(r"^(Rfloat\d+\s+\S+\s+0)\s+\S+\s*$")
 # ties to ground through 1e15 Ohm. Fifteen such ties in one netlist left operating points
 # singular at ss_cold, so they are written at 1 TOhm, still floating for 20 s at 20 fF.
 FLOAT_OHMS = "1e12"
+RESISTOR_MODEL = re.compile(r"^(rhigh|rppd|rsil)$")
 SUMMED = ("w", "ad", "as", "pd", "ps", "ng")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -117,8 +120,85 @@ def format_device(first, total, present):
     return " ".join(fields)
 
 
+def parse_resistor(line):
+    """Ends, body, model and parameters of a poly resistor line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 5 or fields[0][0] not in "Xx" or not RESISTOR_MODEL.match(fields[4]):
+        return None
+    parameters = {}
+    for field in fields[5:]:
+        if "=" not in field:
+            raise NetlistError(f"bad parameter {field!r} in: {line}")
+        key, text = field.split("=", 1)
+        parameters[key.lower()] = text
+    if "l" not in parameters or "w" not in parameters:
+        raise NetlistError(f"resistor without l or w: {line}")
+    return {"name": fields[0], "ends": [fields[1], fields[2]], "body": fields[3], "model": fields[4],
+            "parameters": parameters}
+
+
+def join_series(lines):
+    """Poly resistor pieces in series merged at joints that nothing else reaches.
+    A resistance chain of OSDI models left operating points singular, where one
+    resistor of the same length converges."""
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+    while True:
+        joint = find_joint(lines, ports)
+        if joint is None:
+            return lines
+        net, first_index, second_index, resistors = joint
+        first, second = resistors[first_index], resistors[second_index]
+        outer = [end for end in first["ends"] if end != net] + [end for end in second["ends"] if end != net]
+        first["parameters"]["l"] = micro(value(first["parameters"]["l"]) + value(second["parameters"]["l"]), "u")
+        lines[first_index] = " ".join([first["name"], *outer, first["body"], first["model"]]
+                                      + [f"{key}={text}" for key, text in first["parameters"].items()])
+        lines[second_index] = ""
+        split_capacitors(lines, net, outer)
+        lines = [part for line in lines if line != "" for part in line.split("\n")]
+
+
+def find_joint(lines, ports):
+    """The first internal net that joins exactly two alike resistors and nothing else but capacitors."""
+    resistors = {index: resistor for index, line in enumerate(lines) if (resistor := parse_resistor(line))}
+    uses = {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] in "Cc*." or fields[0].startswith("Rfloat"):
+            continue
+        nets = resistors[index]["ends"] + [resistors[index]["body"]] if index in resistors else fields[1:]
+        for net in nets:
+            uses.setdefault(net, []).append(index)
+    for net in sorted({net for resistor in resistors.values() for net in resistor["ends"]} - ports):
+        found = uses.get(net, [])
+        if len(found) != 2 or found[0] == found[1] or not all(index in resistors for index in found):
+            continue
+        first, second = (resistors[index] for index in found)
+        if net in (first["body"], second["body"]) or first["model"] != second["model"] or first["body"] != second["body"]:
+            continue
+        if any(first["parameters"].get(key) != second["parameters"].get(key) for key in ("w", "b", "m")):
+            continue
+        return net, found[0], found[1], resistors
+    return None
+
+
+def split_capacitors(lines, net, ends):
+    """Each capacitor on a removed joint becomes two of half its value, one on each end."""
+    for index, line in enumerate(list(lines)):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc" or net not in fields[1:3]:
+            continue
+        other = fields[2] if fields[1] == net else fields[1]
+        half = value(fields[3]) / 2
+        halves = [f"{fields[0]}_{k} {end} {other} {half:.6g}" for k, end in enumerate(ends) if end != other]
+        lines[index] = "\n".join(halves)
+
+
 def merge_netlist(text):
-    lines = logical_lines(text)
+    lines = join_series(logical_lines(text))
+    lines = "\n".join(lines).splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
     if not any(line.lower().startswith(".ends") for line in lines):

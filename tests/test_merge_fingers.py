@@ -93,3 +93,49 @@ def test_command_writes_the_merged_netlist(tmp_path):
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 0 and "merged 7 fingers into 4 devices" in result.stdout
     assert "X0 a g out vss sg13_lv_nmos" in (tmp_path / "out.spice").read_text()
+
+
+# SERIES RESISTORS
+def merged_series():
+    text, *_ = merge_fingers.merge_netlist((CASES / "series.spice").read_text())
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and fields[4] in ("rhigh", "rppd"):
+            found[fields[0]] = (fields[1:5], dict(field.split("=") for field in fields[5:]))
+    return found, text
+
+
+def capacitors(text):
+    return {tuple(line.split()[1:3]): merge_fingers.value(line.split()[3])
+            for line in text.splitlines() if line.startswith("C")}
+
+
+def test_series_pieces_become_one_resistor():
+    found, _ = merged_series()
+    nodes, parameters = found["X1"]
+    assert sorted(nodes[:2]) == ["filtered", "ibias"] and nodes[2:] == ["vss", "rhigh"]
+    assert merge_fingers.value(parameters["l"]) == pytest.approx(236e-6)
+    assert parameters["w"] == "0.5u" and "X2" not in found and "X3" not in found
+
+
+def test_joint_at_a_port_or_a_gate_stays():
+    found, _ = merged_series()
+    assert {"X4", "X5", "X6", "X7"} <= set(found)
+    assert found["X4"][1]["l"] == "15u" and found["X6"][1]["l"] == "3u"
+
+
+def test_another_width_does_not_join():
+    found, _ = merged_series()
+    assert found["X9"][1]["w"] == "1u" and found["X10"][1]["w"] == "2u"
+    assert found["X9"][1]["l"] == "5u" and found["X10"][1]["l"] == "5u"
+
+
+def test_joint_capacitors_split_between_the_ends():
+    _, text = merged_series()
+    caps = capacitors(text)
+    assert "joint_a" not in text and "joint_b" not in text
+    # 4 fF to vss in halves on both ends; 2 fF to ibias: half lands across the resistor, half on ibias itself
+    assert caps[("ibias", "vss")] == pytest.approx(2e-15) and caps[("filtered", "vss")] == pytest.approx(2e-15)
+    assert caps[("filtered", "ibias")] == pytest.approx(1e-15)
+    assert caps[("ibias", "mirror")] + caps[("filtered", "mirror")] == pytest.approx(1e-15)

@@ -48,7 +48,7 @@ The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its thr
 
 ## Model
 
-`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench on the extracted core, except the row current (the design's 14.5 uA), the power-up time (720 us, `make powerup` at tt), and eta and n (1 and 1.3, assumed as in the datasheet).
+`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. After reset is released, a vcm that still moves reaches out through the amplifier's noise gain, high-passed by the DC element. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench, except the row current (the design's 14.5 uA), the power-up time (720 us, `make powerup` at tt) and eta (1). The bench model's n is the one that gives the detector's own curvature I''/(2 I') on the kit's model at its bias, 3.41 at tt, not an assumed weak-inversion figure.
 
 The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain and bandwidth, `.noise` for the input noise with the detector removed and for the detector's own share), runs the model in Icarus with them, and compares its 1 MHz gain from row to out with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Figures from the model_check bench on the extracted core at each corner (`make signoff`, the same figures as `signoff sim signoff/readout.toml model_check`):
 
@@ -122,7 +122,8 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 | `make typ` | the scan bench at tt: prints each pixel's 1 MHz amplitude and `pixels_ok` |
 | `make corners` | noise, gain, settling, stability, power and scan at the five corners |
 | `make mc VDD=1.08` | the 30-sample mismatch bench at ss_cold and the given supply |
-| `make layout` | draws the core into `build/layout/core.gds`, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the `row` bench at the five corners) |
+| `make layout` | draws the core, the OTA, the feedback network and the injector into `build/layout/`, merges the fingers of each extraction into `build/merged/`, then runs each block's own configuration (DRC, LVS and its row at the five corners) |
+| `make injector-mc` | one injector's current over 30 mismatch samples at ss_cold, and its current and steering glitch at the five corners, on the schematic, outside CI |
 | `make powerup` | the power-up bench from a supply ramp at the five corners |
 | `make crossings` | noise, gain, settling and stability at the 14 crossed corners of `benches/crossings.toml`, outside CI |
 | `make bus` | the mismatch bench at ss_cold with the buses' series resistance written into the schematic core, against the same 10 samples without it |
@@ -131,37 +132,39 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 | `make logic` | the controller's testbench around the model and the reset test |
 | `make flow` | the controller through the stock OpenROAD flow, its violations, slacks, area and power |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last runs |
-| `make test` | `pytest`, the controller's testbench and reset test, then `signoff run` on both configurations |
+| `make test` | `pytest`, the controller's testbench and reset test, then `signoff run` on every configuration in `signoff/` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, core, pixel, injector, ota, feedback, and the slice readout |
-| `layout/core.py` | the klayout.db script that draws the core with the kit's PCells |
+| `layout/` | one klayout.db script per drawn block (`core.py`, `ota.py`, `feedback.py`, `injector.py`), the drawing primitives that they share (`draw.py`), and the configuration that extracts them for merging (`extract.toml`) |
 | `rtl/scan_ctrl.sv` | the test-scan controller |
 | `model/` | the real-number model of the slice, the lock-in amplitude reader, the model's test-mode and scan tops, and model_check's ngspice decks |
 | `flow/` | the controller's stock OpenROAD flow: script, configuration, SDC and the two timing and layout sessions |
-| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures, the controller's d_cosim wrapper, and the configurations of the crossed corners and the bus study |
-| `scripts/` | the 1 MHz amplitude extractor and the measurements that the benches run after ngspice |
+| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures, the controller's d_cosim wrapper, and the configurations of the crossed corners, the bus study and the injector's matching |
+| `scripts/` | the 1 MHz amplitude extractor, the measurements that the benches run after ngspice, the finger merge of extracted netlists, and the datasheet's generator and plots |
 | `tests/` | unit tests with their cases, the SystemVerilog testbenches of the controller, model and lock-in reader, and the planted faults |
-| `signoff/` | the sign-off configurations of the slice and the drawn core, their locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the slice and of each drawn block, their locked limits and the pending list |
 | `doc/` | the datasheet and its plots, design notes and the design review |
 
 ## Benches
 
 | Bench | What it measures |
 |---|---|
-| noise | .noise at 1 MHz with the terahertz bench model on the row; the selected detector is found as the devices with the gate and one channel terminal on the row, grouped by the other, and its share removed; the removed widths must add up to 3 um; each device's share is listed |
+| noise | .noise at 1 MHz with the terahertz bench model on the row; the selected detector is found as the devices with the gate and one channel terminal on the row, grouped by the other, and its share removed; the removed widths must add up to 3 um; each device's share is listed; the detector's curvature I''/(2 I') and the n it implies, from the row voltage at three sink currents |
 | gain | the operating point (row voltage, R_j), the gain at 1 MHz, and a 1 ms imaging dwell that must hold out within 50 mV of vcm |
 | settling | a DC sink found by search brings R_j to 5.2 kOhm, then both injector edges; the rising edge is rerun ten times tighter |
 | stability | Tian's probe between the OTA and the feedback network, with rst low and high |
 | mismatch | one row per sample, all eight pixels in test mode, amplitudes by the extractor |
 | power | supply power over 5 us of imaging mode |
 | scan | the whole slice with the controller in d_cosim and kit buffers on its outputs, scanning all eight pixels |
-| powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp; the time after which vcm and vbp stay within 0.1 mV of their final values |
+| powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp; the time after which vcm and vbp stay within 0.1 mV of their final values; out's movement over vcm's while reset is released for 10 us at 100 us, with the row's drift taken off |
 | row (core) | the core with the bias block as schematic, each pixel selected in turn through kit buffers; each pixel's R_j and its switch's V_DS |
-| model_check | block runs of the slice for the model's parameters, the model in Icarus, and a transistor transient in test mode; `gain_error_db` between the model's and the transistors' 1 MHz gain |
+| loop (ota), gain (feedback), settling (injector) | the slice's stability, gain and settling decks with the one drawn block extracted and every other block as schematic, in the block's own configuration |
+| current, glitch (`benches/injector_mc.toml`) | the injector's sink from a row held at 0.55 V, fed by the bias block; the charge and peak that each steering edge puts on a 5.2 kOhm and 4.1 pF row beyond the square's own step |
+| model_check | block runs of the slice for the model's parameters, the model in Icarus, and a transistor transient in test mode; `gain_error_db` between the model's and the transistors' 1 MHz gain; `out_error_db` and its phase between their 1 MHz outputs for the same injector current; `thz_error_db` between the model's output per terahertz bench-model current and per injector current |
 | logic | the controller's testbench around the model and the reset test in Icarus; failures, checks and unknown outputs after reset |
 | flow | the stock OpenROAD flow on the controller; route violations and the setup and hold slacks at the slow and fast corners |
 

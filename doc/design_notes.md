@@ -76,7 +76,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The kit's PCells give one contact per strip below 0.5 um of finger width**, so the DC element, its sink and clamp, the 0.5 um inverters and the injector's switches would each hang on a single contact. A second contact was added beside each outer strip on extra active. The reset rhigh's ends, where the kit's PCell draws one contact, and the 60 replica fingers, where one void loses one finger of 60 rather than the path, keep a single contact.
 - **The injector's first drawing doubled the glitch peak** (118 to 161 uV), because the row's Metal3 ran beside the steering drive lines with 0.33 to 0.35 fF to each. The row now leaves downwards and the gate contacts sit higher (0.18 and 0.14 fF). The rising-edge charge at ff_hot then reached 0.45 fC, because a second drain contact of the sink cascode enlarged the tail node; the cascode now hangs from the tail on the same diffusion, and the tail has 0.03 fF of wiring. What remains above the schematic at the ff corners (0.27 to 0.34 fC against 0.09 to 0.14 fC) comes from the 15.5 fF on sink_drain, the 195 um Metal4 run from the array's centre to the cascode.
 - **The reset gate swap could no longer be planted.** That circuit fault patched `circuits/feedback.spice`, and once the feedback network is drawn the patched schematic no longer matches the layout, so signoff voids every gain run and counts no catch. A circuit fault now goes where the slice is still a schematic: `ota_leg_resistor` types the bias block's OTA-leg resistor 20 um wide for 2 um, and the `power` row reads 3.48 mW at tt against its 1.0 mW (`signoff sim signoff/readout.toml power --corner tt` with the patch). A slip of 0.5 um there left the gain at 19.18 dB at ss_hot, inside its limit, and a length of 697 um for 69.7 um railed the amplifier so that the gain runs were void, so neither would have counted.
-- **Fifteen floating resistor bodies made the stability deck's operating point singular at ss_cold.** Magic writes each rhigh and rppd piece's poly body as a net with no device on it, and the extraction ties it to ground through 1e15 Ohm. The drawn OTA has fifteen such pieces, and with the drawn feedback network beside it the stability deck's operating point at ss_cold failed gmin and source stepping and fell back to a transient one, with out 190 mV from vcm. `scripts/merge_fingers.py` now writes those ties at 1 TOhm, and the five corners read 66.2 to 80.8 degrees with tt unchanged to the printed digit (73.744).
+- **Resistors drawn in pieces made operating points singular.** The OTA's 680 um tail-filter rhigh is drawn as ten 68 um pieces in series and each bleed as two 15 um rppd halves. The kit's resistor model is an OSDI device, and at ss_cold a chain of them with only femtofarads on its joints left the stability deck's operating point singular (out 190 mV from vcm after a fallback to a transient operating point) and two of 30 mismatch samples with vcm moving 13 mV during a measurement. The same sample converged at once with each chain written as one resistor of the summed length. `scripts/merge_fingers.py` therefore also joins resistor pieces in series whose joints reach no other device and no port, and splits each joint's capacitors in halves between the two ends (2.5 fF of the OTA's 790 fF ends up across a piece or on one net and drops out). Magic also leaves each resistor piece's poly body as a net with no device on it, which the extraction ties to ground through 1e15 Ohm. The merge writes those ties at 1 TOhm, which still leaves each net floating for 20 s at 20 fF, because fifteen of them at 1e15 Ohm alone made the same operating point singular.
 - **The reset node's first wiring raised the reset rhigh's noise share** from 0.49 to 0.76 nV/rtHz. The switches now sit directly under the resistor's reset end (0.60 nV/rtHz).
 
 ## Model
