@@ -200,8 +200,8 @@ The model, model_check, the datasheet and the drawn core were reviewed after the
    * - 30
      - The model's out followed vcm with a gain of 1 after reset release, where the chip's follows it through the noise gain, so a scan read while vcm still settles passed on the model and failed on the chip.
      - medium
-     - vcm reaches the model's out through the noise gain (``noise_gain``, 12.86 at tt from model_check's ``.ac`` of vcm to out), high-passed by the DC element's time constant. The power-up bench releases reset for 10 us at 100 us and prints ``vcm_to_out``, out's movement over vcm's with the row's drift taken off (9.85 at tt, lower because the OTA's own bias still settles then).
-     - ``tests/rtl/readout_model_tb.sv`` (reset released while vcm moves: out moves by the noise gain within 2 %, and by no less than the power-up bench's 9.85); ``powerup`` at every corner.
+     - vcm reaches the model's out through the noise gain (``noise_gain``, 12.57 at tt from model_check's ``.ac`` of vcm to out), high-passed by the DC element's time constant. The power-up bench releases reset for 10 us at 100 us and prints ``vcm_to_out``, out's movement over vcm's with the row's drift taken off (10.09 at tt, lower because the OTA's own bias still settles then).
+     - ``tests/rtl/readout_model_tb.sv`` (reset released while vcm moves: out moves by the noise gain within 2 %, and by no less than the power-up bench's 10.09); ``powerup`` at every corner.
    * - 31
      - A single Via1 at each end of the mirror's rppd, at the nwell tie and on the vbp and vbc gate bars, so one void opens the row; each pixel's MIM reached its detector only through the row and vss buses, a loop of about 0.1 nH.
      - medium

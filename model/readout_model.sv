@@ -14,24 +14,24 @@ module readout_model (
 
     // PARAMETERS
     // Defaults are the figures that model_check printed at tt on the extracted
-    // core (make model-check). Each can be set by a plusarg of its name. A
+    // blocks (make model-check). Each can be set by a plusarg of its name. A
     // hierarchical assignment takes effect at the next step, except for
     // step_ps, seed, rj_kohm and pin_nw, which are read once at time zero
     // (write rj_ohm and pin_w instead).
     real rj_kohm       = 4.2673;  // selected detector, every pixel
-    real row_pf        = 3.8951;  // row bus at 1 MHz, detector's conductance aside
+    real row_pf        = 4.0092;  // row bus at 1 MHz, detector's conductance aside
     real row_v         = 0.50152; // row DC level with one pixel selected
     real irow_ua       = 14.5;    // row mirror current at iref = 10 uA, the design's figure
-    real gain_db       = 20.053;  // mid-band gain, inverting
-    real bw_mhz        = 15.783;  // closed-loop bandwidth
-    real hp_khz        = 1.7675;  // AC coupling, DC element across Cf
-    real noise_nv      = 6.0525;  // input noise density at 1 MHz, detector removed
-    real detector_nv   = 16.373;  // selected detector's noise at 1 MHz, referred to the input
-    real vcm           = 0.67264; // amplifier reference
-    real offset_mv     = 8.0855;  // out from vcm, settled with reset open
-    real reset_step_mv = -3.4706; // out step when amp_rst falls
-    real inj_na        = 102.7;   // injector sink at iref = 10 uA
-    real noise_gain    = 12.862;  // vcm to out at 1 MHz
+    real gain_db       = 20.045;  // mid-band gain, inverting
+    real bw_mhz        = 17.407;  // closed-loop bandwidth
+    real hp_khz        = 1.7735;  // AC coupling, DC element across Cf
+    real noise_nv      = 5.9697;  // input noise density at 1 MHz, detector removed
+    real detector_nv   = 16.368;  // selected detector's noise at 1 MHz, referred to the input
+    real vcm           = 0.67265; // amplifier reference
+    real offset_mv     = 7.7304;  // out from vcm, settled with reset open
+    real reset_step_mv = -1.9173; // out step when amp_rst falls
+    real inj_na        = 102.74;  // injector sink at iref = 10 uA
+    real noise_gain    = 12.574;  // vcm to out at 1 MHz
     real powerup_us    = 720.0;   // vcm within 0.1 mV after vdd and iref come up, make powerup
     real temp_c        = 27.0;
     real step_ps       = 1000.0;  // fixed time step
@@ -43,7 +43,7 @@ module readout_model (
     // 130-nm CMOS for Active Imaging, Section III.A). n is the one that gives the
     // kit detector's own curvature I''/(2 I') at its bias, 5.664 A/W at tt.
     real eta           = 1.0;     // all incident power reaches the junction
-    real n_ideality    = 3.4129;
+    real n_ideality    = 3.4131;
     real thz_hz        = 1.0e6;   // square modulation, high over the first half period from t = 0
     real pin_w[8];
 

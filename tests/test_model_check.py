@@ -189,14 +189,14 @@ def test_output_error_needs_two_outputs():
 
 
 def test_terahertz_run_matches_the_injector_run(tmp_path):
-    # 12 nW at n = 2.4 and 27 C is 96.7 nA on the row, against the injector's 102.7 nA
+    # 12 nW at n = 2.4 and 27 C is 96.7 nA on the row, against the injector's 102.74 nA
     injector = run_model(tmp_path, "+n_ideality=2.4")
     terahertz = run_model(tmp_path, "+n_ideality=2.4", "+thz", "+pin3_nw=12")
     current_na = 12e-9 / (2 * 2.4 * 1.380649e-23 * 300.15 / 1.602176634e-19) * 1e9
-    error_db, phase_deg = model_check.terahertz_error(terahertz, current_na, injector, 102.7)
+    error_db, phase_deg = model_check.terahertz_error(terahertz, current_na, injector, 102.74)
     assert abs(error_db) < 0.02 and abs(phase_deg) < 1
     # a bench-model current taken with n 10 % off reads about 0.8 dB
-    wrong_db, _ = model_check.terahertz_error(terahertz, current_na / 1.1, injector, 102.7)
+    wrong_db, _ = model_check.terahertz_error(terahertz, current_na / 1.1, injector, 102.74)
     assert wrong_db == pytest.approx(20 * math.log10(1.1) + error_db, abs=1e-9)
 
 

@@ -17,32 +17,65 @@ ostler-readout is the baseband readout slice of a handheld terahertz skin-hydrat
 
 The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs at every corner with their plots, the imaging-mode responsivity and noise-equivalent power, and the controller's figures. `make datasheet` writes it again from the runs in `build/`, making those that are missing first.
 
-The core (row bus, eight pixels and the mirror's output leg) is drawn by `layout/core.py` and signed off on its own by `signoff/core.toml`. Every slice bench simulates its extracted netlist (Magic, capacitance only), with the other blocks as transistor schematics with estimated wire loads. The extracted column comes from `make corners` and `make mc VDD=1.08`, the model row from the model_check bench at the five corners, and the logic and flow rows from `make logic` and `make flow`. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`), where the core has no row wire load, and for the mismatch rows from the 10 samples without bus resistance of `make bus`.
+In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 153 kV/W at tt (148 to 157 kV/W over the corners) and an NEP of at most 0.63 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
 
-| Row | Limit | Extracted core, worst (at) | Extracted, over the corners | Schematic, worst (at) |
-|---|---|---|---|---|
-| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.85 nV/rtHz (ff_hot) | 5.57 to 6.85 | 6.86 (ff_hot) |
-| gain, row to output at 1 MHz | 19 to 21 dB | 19.85 dB (ss_hot) | 19.85 to 20.11 | 19.85 (ss_hot) |
-| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 157.6 ns (ss_hot) | 118.4 to 157.6 | 152.5 (ss_hot) |
-| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 68.3 deg (ff_cold) | 68.3 to 81.1 | 69.6 (ff_hot) |
-| pixel_spread, 30 samples | at most 5 % | 0.486 % (ss_cold, 1.08 V) | 0.082 to 0.486 over the samples | 0.312 % (10 samples) |
-| pixel_worst, 30 samples | at most 20 % | 0.928 % (ss_cold, 1.08 V) | 0.152 to 0.928 over the samples | 0.544 % (10 samples) |
-| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.046 to 4.132 kOhm (ss_cold, 1.08 V) | | 4.037 to 4.111 kOhm (10 samples) |
-| power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) |
-| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.55 to 2.87 mV per pixel | 8, 2.56 to 2.87 mV |
-| rj on the core alone, every pixel (`signoff/core.toml`) | 2.8 to 5.2 kOhm | 4.45 kOhm (ff_hot) | 4.06 to 4.45 | |
-| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.029 dB (ss_hot) | 0.026 to 0.029 | |
-| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 18,215 checks failed, 0 unknown output bits | | |
-| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.136 ns (hold, fast) | | |
-| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.25 nV/rtHz, unmet (ss_hot) | 16.25 to 19.25 | 19.27 (ss_hot) |
+The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block as a transistor schematic with estimated wire loads on its lines. The extracted column comes from `make signoff`, the same runs as CI: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`, the run that `make datasheet` reads), where the drawn blocks carry no wire load. The schematic mismatch samples were not run again after the amplifier path changed.
 
-At tt the extracted core reads noise_in of 6.053 nV/rtHz against 6.056 on the schematic, so the detector's three fingers are removed on the extracted netlist as on the schematic. The extraction adds 326 fF of wiring to the row, which costs 5 to 6 ns of settling and up to 1.4 degrees of phase margin. Magic writes every finger as its own transistor, so each finger of the extracted core gets its own mismatch draw, and the samples are not the schematic's samples.
+| Row | Limit | Extracted, worst (at) | Extracted, over the corners | Schematic, worst (at) | Schematic, over the corners |
+|---|---|---|---|---|---|
+| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.75 nV/rtHz (ff_hot) | 5.49 to 6.75 | 6.82 (ff_hot) | 5.54 to 6.82 |
+| gain, row to output at 1 MHz | 19 to 21 dB | 19.87 dB (ss_hot) | 19.87 to 20.09 | 20.27 (ff_cold) | 20.00 to 20.27 |
+| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.4 ns (ss_hot) | 121.5 to 158.4 | 153.0 (ss_hot) | 112.5 to 153.0 |
+| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.3 deg (ff_cold) | 66.3 to 80.8 | 69.7 (ff_hot) | 69.7 to 82.2 |
+| pixel_spread, 30 samples | at most 5 % | 0.377 % (ss_cold, 1.08 V) | 0.082 to 0.377 over the samples | not run | |
+| pixel_worst, 30 samples | at most 20 % | 0.865 % (ss_cold, 1.08 V) | 0.133 to 0.865 over the samples | not run | |
+| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.041 to 4.105 kOhm (ss_cold, 1.08 V) | | not run | |
+| power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) | |
+| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.56 to 2.85 mV per pixel | 8 (every corner) | 2.61 to 2.92 mV |
+| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ff_hot) | 0.026 to 0.028 | | |
+| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 18,215 checks failed, 0 unknown output bits | | | |
+| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.136 ns (hold, fast) | | | |
+| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.21 nV/rtHz, unmet (ss_hot) | 16.22 to 19.21 | 19.26 (ss_hot) | 16.25 to 19.26 |
 
-The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal3, 10 and 12 um wide, at 13.2 and 11.1 Ohm from the pins to the farthest pixel at the process's highest sheet resistance. These are hand figures from the kit's sheet resistance (design notes). With those resistances written into the schematic core (`make bus`, ss_cold at 1.08 V), each pixel's test-mode amplitude rises by 0.04 % (pixel 0) to 0.59 % (pixel 7), and the spread over the same 10 samples moves from 0.145 to 0.312 % to 0.208 to 0.362 %.
+Against the schematic, the extracted slice keeps the margin of noise_in and power at every corner. The gain stays at least 0.87 dB from each limit, but at ss_hot its margin is 0.13 dB smaller than the schematic's, because the extracted capacitance across Cin and Cf and the drawn OTA's lower input capacitance move the gain down by about 0.15 dB while the schematic has no wire load left. The settling takes 5 to 9 ns longer at every corner, because the extraction adds about 420 fF to the row (325 fF in the core, 93 fF in the feedback network), and the phase margin is 2.5 to 3.6 degrees lower, because the drawn OTA's input capacitance is 450 fF against 563 fF, which raises the loop's crossover. The settling keeps 92 ns and the phase margin 11 degrees to their limits.
+
+The drawn blocks meet at the core's left end: the injector's row pin sits at its right edge, the feedback network's row pin at its right edge and its inm and out pins at its left edge, facing the OTA's pins on its own left edge. The slice is not yet assembled as one layout, so the short wires between the blocks' pins are in no extraction, and the slice keeps only the estimated loads of the bias lines (vbp, vbc and vcm), because the bias block is still a schematic.
+
+## Drawn blocks
+
+Each analog block but the bias is drawn by its own klayout.db script in `layout/`, with the kit's PCells and the drawing primitives of `layout/draw.py`, within a strip 170 um tall so that the array can stack four rows at the antenna pitch. Every change of layer on a current path has at least two cuts, except at the ends of the reset rhigh in the feedback network, where the kit's PCell draws one contact, and on the DC element's 60 replica fingers, where one void loses one finger of 60. Each block has its own configuration (`signoff/BLOCK.toml`, kind analog, with its locked limits): DRC in the kit's deck, LVS by Magic and netgen, and one row at the five corners from a slice deck that holds the drawn block extracted and every other block as schematic. Figures from `make signoff` (the same runs as CI):
+
+| Block | Script | Size um | Area um2 | Wiring fF | Row on the block alone | Over the five corners |
+|---|---|---|---|---|---|---|
+| core | `layout/core.py` | 1310 by 52 | 68,120 | 457 | rj, 2.8 to 5.2 kOhm | 4.061 to 4.454 kOhm |
+| OTA | `layout/ota.py` | 153 by 162 | 24,729 | 790 | phase_margin, at least 55 deg | 68.5 (ff_cold) to 82.4 deg |
+| feedback network | `layout/feedback.py` | 213 by 127 | 27,051 | 464 | gain, 19 to 21 dB | 19.857 (ss_hot) to 20.089 dB |
+| injector | `layout/injector.py` | 412 by 38 | 15,477 | 424 | settling, at most 250 ns | 115.1 to 154.2 ns (ss_hot) |
+
+Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one device with the summed width, finger count and junction areas, keeps every capacitor, and joins resistor pieces drawn in series into one resistor (design notes). signoff takes the result through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws. On the core alone at tt (before the amplifier path was drawn) the split and merged netlists gave:
+
+| Figure | Split netlist | Merged netlist |
+|---|---|---|
+| noise_in, nV/rtHz | 6.0525 | 6.0532 |
+| gain, dB | 20.039 | 20.039 |
+| settle_ns (moved with tighter tolerances) | 134.75 (0.29) | 134.80 (0.20) |
+| noise, gain and settling at tt, CPU time | 3.9 min | 2.0 min |
+| mismatch at ss_cold, three samples: spread % | 0.229, 0.353, 0.470 | 0.199, 0.299, 0.178 |
+| the same: largest deviation % | 0.321, 0.587, 0.839 | 0.366, 0.487, 0.314 |
+| the same: R_j kOhm | 4.058 to 4.120 | 4.046 to 4.088 |
+| one mismatch sample, CPU time | 4.5 min | 2.1 min |
+
+The 146 fingers of the core become 18 devices, the OTA's 206 become 10, the feedback network's 68 become 9 and the injector's 43 become 12. The noise bench still finds the detector on the merged core, now as one 3 um device with three fingers.
+
+The capacitance at inm, which sets both the gain and the noise gain, was estimated at 30 fF before the blocks were drawn (20 fF in the feedback network and 10 fF in the slice, all to ground). The extraction gives 76.3 fF: 43.5 fF in the feedback network (26.8 fF to vss, 12.8 fF to row beside Cin and 3.7 fF to out beside Cf) and 32.8 fF in the OTA (16.2 fF to vss and 16.6 fF to the pair's own tail, load and output nodes). The drawn OTA's input capacitance at 1 MHz is 450 fF against 563 fF on its schematic, because Magic's netlist leaves out the model's own overlap and fringe estimate. Cf was trimmed from 189 to 186 fF (11.07 um) for the extracted network, so the gain stays centred near 20 dB.
+
+The injector was resized before it was drawn, because each row of the array will have its own. Its sink is 4u/40u and its input diode 40u/40u, against 1u/10u and 10u/10u before, with the same W/L. Over 30 samples at ss_cold on the schematic (`make injector-mc`), one injector's 100 nA has 0.87 % sigma/mean with the bias block's injector leg, 0.78 % from its own mirror alone, against 3.13 % and 3.09 % before (the leg alone is 0.32 %). Its current is 101.3 to 102.4 nA over the corners. The steering glitch on the schematic moved by under 0.01 fC with the larger sink (0.16 to 0.30 fC over the corners). On the drawn injector it is 0.09 to 0.34 fC, the most at ff_hot, where 15.5 fF of wiring on the sink's drain adds to the tail's charge.
+
+The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal3, 10 and 12 um wide, at 13.2 and 11.1 Ohm from the pins to the farthest pixel at the process's highest sheet resistance. These are hand figures from the kit's sheet resistance (design notes). With those resistances written into the schematic core (`make bus`, ss_cold at 1.08 V), each pixel's test-mode amplitude rises by 0.04 % (pixel 0) to 0.59 % (pixel 7), and the spread over the same 10 samples moves from 0.145 to 0.312 % to 0.208 to 0.362 %. Each pixel's RF short sits beside its switch, strapped to the detector's row terminal and to the switch's source, so the terahertz current loop closes inside the pixel (about 20 pH by hand, design notes).
 
 ## Power-up
 
-From a 10 us ramp of the supply and the 10 uA reference, with reset held, vcm takes 0.35 ms (ff_hot) to 1.15 ms (ss_cold) to come within 0.1 mV of its final value, 0.72 ms at tt, and vbp 0.14 to 0.33 ms (`make powerup` on the extracted core). vcm's filter (6 MOhm rhigh and 13.8 pF) sets this. A test scan must therefore start at least 1.2 ms after power-up. The scan bench itself starts from an operating point with every select low, as before the controller's reset selects pixel 0, and requests its scan at 150 us, after vbp has recovered from the open row. It stops with an error unless vbp and vcm have settled.
+From a 10 us ramp of the supply and the 10 uA reference, with reset held, vcm takes 0.35 ms (ff_hot) to 1.15 ms (ss_cold) to come within 0.1 mV of its final value, 0.72 ms at tt, and vbp 0.14 to 0.33 ms (`make powerup` on the extracted blocks). vcm's filter (6 MOhm rhigh and 13.8 pF) sets this. A test scan must therefore start at least 1.2 ms after power-up. The scan bench itself starts from an operating point with every select low, as before the controller's reset selects pixel 0, and requests its scan at 150 us, after vbp has recovered from the open row. It stops with an error unless vbp and vcm have settled. A reset released while vcm still rises lets vcm's movement through to out: released for 10 us at 100 us, out moves 10.1 times as far as vcm at tt and 10.9 and 11.1 times at the slow corners, once the row's own drift is taken off (`make powerup`), where the amplifier's noise gain at 1 MHz is 12.6 (model_check). At the fast corners vcm has nearly settled by then, and the ratio is lost in the other drifts.
 
 The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its three fingers' shares in the noise bench of `make corners`), mostly flicker noise, so the stretch row cannot be met with the specified detector.
 
@@ -50,17 +83,23 @@ The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its thr
 
 `model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. After reset is released, a vcm that still moves reaches out through the amplifier's noise gain, high-passed by the DC element. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench, except the row current (the design's 14.5 uA), the power-up time (720 us, `make powerup` at tt) and eta (1). The bench model's n is the one that gives the detector's own curvature I''/(2 I') on the kit's model at its bias, 3.41 at tt, not an assumed weak-inversion figure.
 
-The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain and bandwidth, `.noise` for the input noise with the detector removed and for the detector's own share), runs the model in Icarus with them, and compares its 1 MHz gain from row to out with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Figures from the model_check bench on the extracted core at each corner (`make signoff`, the same figures as `signoff sim signoff/readout.toml model_check`):
+The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain, bandwidth and the noise gain from vcm to out, `.noise` for the input noise with the detector removed and for the detector's own share, and a DC sweep of the row sink for the detector's curvature), runs the model in Icarus with them, and compares it with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Three comparisons are printed:
 
-| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz (detector's share) | Gain at 1 MHz dB, model / transistors | Phase deg, model / transistors | gain_error_db |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4.267 | 3.90 | 20.05 | 15.8 | 6.05 (16.37) | 20.012 / 20.038 | -3.2 / -5.6 | 0.026 |
-| ss_cold | 4.061 | 4.24 | 20.02 | 14.5 | 5.57 (16.28) | 19.972 / 19.999 | -3.5 / -5.8 | 0.027 |
-| ss_hot | 4.410 | 4.21 | 19.89 | 10.7 | 6.72 (18.04) | 19.825 / 19.854 | -4.9 / -7.5 | 0.029 |
-| ff_cold | 4.116 | 3.56 | 20.12 | 21.6 | 5.72 (15.21) | 20.084 / 20.111 | -2.2 / -4.4 | 0.027 |
-| ff_hot | 4.453 | 3.58 | 20.04 | 17.0 | 6.85 (16.94) | 20.003 / 20.030 | -2.9 / -5.5 | 0.027 |
+- `gain_error_db`, the row `model_gain`: the 1 MHz gain from row to out, model against transistors.
+- `out_error_db` and `out_phase_error_deg`: the model's 1 MHz output phasor, driven by the injector current that the transistors sink, against the transistors' own. R_j, the row capacitance and the injector do not cancel here, so a model with R_j 6 % high reads 0.50 dB (`tests/test_model_check.py`).
+- `thz_error_db` and `thz_phase_error_deg`: the model run once more with the terahertz bench model on the selected pixel, at a power that gives 100 nA, against its own injector run, per unit of current.
 
-The specification allows 0.5 dB. Both gains are the magnitude of out over row from the 1 MHz phasors of the same fit, and the phase is that of out against the inverted row. The transistor transient agrees with the gain bench's `.ac` figure within 0.003 dB at every corner. The model reads 0.026 to 0.029 dB low at every corner because every corner draws the same noise sequence (seed 1): without noise it reads 20.031 dB at tt (model/model_check_top.sv with the tt defaults and `+noise_nv=0 +detector_nv=0`). Its phase lags 2.2 to 2.6 degrees less than the transistors', because its roll-off is first order. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
+Figures from the model_check bench on the extracted core, OTA, feedback network and injector at each corner (`make signoff`, the same figures as `signoff sim signoff/readout.toml model_check`):
+
+| Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz (detector's share) | Curvature A/W (n) | Gain at 1 MHz dB, model / transistors | Phase deg, model / transistors | gain_error_db | out_error_db (phase deg) | thz_error_db (phase deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.267 | 4.01 | 20.04 | 17.4 | 5.97 (16.37) | 5.66 (3.41) | 20.007 / 20.033 | -2.9 / -5.3 | 0.026 | 0.009 (2.3) | -0.0004 (0.37) |
+| ss_cold | 4.061 | 4.35 | 20.02 | 15.8 | 5.49 (16.27) | 5.80 (3.66) | 19.982 / 20.009 | -3.2 / -5.5 | 0.027 | 0.008 (1.8) | -0.0002 (0.37) |
+| ss_hot | 4.410 | 4.32 | 19.90 | 11.6 | 6.62 (18.04) | 5.41 (3.13) | 19.841 / 19.869 | -4.5 / -7.1 | 0.028 | 0.020 (2.2) | -0.0002 (0.37) |
+| ff_cold | 4.116 | 3.67 | 20.09 | 24.0 | 5.65 (15.20) | 5.91 (3.60) | 20.059 / 20.086 | -1.9 / -4.1 | 0.027 | 0.000 (2.4) | -0.0006 (0.37) |
+| ff_hot | 4.453 | 3.69 | 20.02 | 18.8 | 6.75 (16.94) | 5.56 (3.04) | 19.983 / 20.011 | -2.6 / -5.2 | 0.028 | 0.009 (3.0) | -0.0006 (0.37) |
+
+The specification allows 0.5 dB on the gain. Both gains are the magnitude of out over row from the 1 MHz phasors of the same fit, and the phase is that of out against the inverted row. The model reads 0.026 to 0.028 dB low at every corner because every corner draws the same noise sequence (seed 1). Its phase lags 2.3 to 2.6 degrees less than the transistors', because its roll-off is first order, and the same lead shows in `out_error_db`'s phase. The terahertz run agrees with the injector run within 0.001 dB, because both are squares of current on the same row. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
 
 ## Controller
 
@@ -82,7 +121,7 @@ The flow takes about 100 s on two cores. Its `make lvs` fails as installed and i
 
 The five locked corners pair slow transistors with the low supply and fast ones with the high supply, and take the passives with them. `benches/crossings.toml` adds the 14 crossings that the specification's ranges allow: fast transistors at 1.08 V, slow ones at 1.32 V, both skewed processes at every pairing of supply and temperature end (with typical passives), and the resistor and capacitor corners crossed against the transistors. It includes the sign-off configuration, so the cells, benches and rows are those of CI. `make crossings` runs the gain, stability, noise and settling benches there, outside CI, which covers every block: bias and core through the gain bench's operating point and R_j, the OTA and feedback network through stability, gain and noise, and the injector through settling.
 
-Every figure below is from `make crossings` on the extracted core, with the settling bench rerun at every crossing after its search was mended (see the design notes).
+Every figure below is from `make crossings` on the extracted core with the amplifier path still as schematics, before the OTA, the feedback network and the injector were drawn, with the settling bench rerun at every crossing after its search was mended (see the design notes). The crossings have not been run again on the drawn amplifier path.
 
 | Crossing | gain dB | Phase margin deg (amplifying, reset) | settling ns | noise_in nV/rtHz | R_j kOhm | out - vcm mV |
 |---|---|---|---|---|---|---|
@@ -113,7 +152,27 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run signoff/readout.toml` and `signoff run signoff/core.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the eleven rows of the 4 by 8 array stand in `signoff/pending` until the array is built, and the four blocks end in SIGNOFF PASS.
+
+## CPU time of CI
+
+CI runs the unit tests, the controller's testbench and every sign-off configuration. The table gives each bench's time in `make signoff` on 8 cores, summed over its runs (each run is one ngspice thread, so this is close to its CPU time), read from the run folders' file times.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| readout | mismatch | 30 | 64.9 |
+| readout | scan | 5 | 19.3 |
+| injector | settling | 5 | 9.6 |
+| readout | model_check | 5 | 9.4 |
+| readout | settling | 5 | 9.0 |
+| readout | gain | 5 | 2.9 |
+| feedback | gain | 5 | 2.7 |
+| readout | flow (two cores) | 1 | 2.7 |
+| readout | logic | 1 | 1.5 |
+| readout | noise, stability, power | 11 | 1.1 |
+| ota, core | loop, row | 10 | 0.9 |
+
+The benches sum to about 124 minutes, and the whole `make signoff`, with DRC, LVS, extraction and the faults' reruns, took 127 CPU-minutes and 20 minutes on 8 cores.
 
 ## Make targets
 

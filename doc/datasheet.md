@@ -71,58 +71,88 @@ The corners are:
 
 ## Runs
 
-Every figure names the run that made it by the tag below. In the extracted-core runs the core (row bus, pixels and mirror output leg) is the Magic extraction of the drawn layout (capacitance only), and the other blocks are transistor schematics with estimated wire loads. In the schematic runs every block is a transistor schematic.
+Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network and the injector are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`, and the bias block is a transistor schematic with estimated wire loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
 
 | Tag | Command | Folder | Netlist |
 |---|---|---|---|
-| E | `signoff run signoff/readout.toml` (`make signoff`) | `build/signoff/readout` | extracted core |
+| E | `signoff run signoff/readout.toml` (`make signoff`) | `build/signoff/readout` | extracted core, OTA, feedback network and injector |
 | S | `signoff sim signoff/readout.toml gain noise power scan settling stability --schematic` (`make datasheet`) | `build/schematic` | schematic |
-| P | `signoff sim signoff/readout.toml powerup` (`make powerup`) | `build/powerup` | extracted core |
+| P | `signoff sim signoff/readout.toml powerup` (`make powerup`) | `build/powerup` | extracted core, OTA, feedback network and injector |
 | C | `signoff run signoff/core.toml` (`make layout`) | `build/signoff/core` | extracted core |
+| A | `signoff run signoff/ota.toml` (`make layout`) | `build/signoff/ota` | extracted OTA |
+| F | `signoff run signoff/feedback.toml` (`make layout`) | `build/signoff/feedback` | extracted feedback network |
+| I | `signoff run signoff/injector.toml` (`make layout`) | `build/signoff/injector` | extracted injector |
 
 ## Results
 
-Schematic figures are from run S, extracted-core figures from run E, and model figures from the `model_check` bench of run E. The result is signoff's own verdict on the row in the run named beside it, over every corner of that run. A stretch row gates nothing. The mismatch rows follow in their own section, and the controller's rows in theirs.
+Schematic figures are from run S, extracted figures from run E, and model figures from the `model_check` bench of run E. The result is signoff's own verdict on the row in the run named beside it, over every corner of that run. A stretch row gates nothing. The mismatch rows follow in their own section, and the controller's rows in theirs.
 
-| Row | Limit | Corner | Schematic (S) | Extracted core (E) | Model (E) | Result |
+| Row | Limit | Corner | Schematic (S) | Extracted (E) | Model (E) | Result |
 |---|---|---|---|---|---|---|
-| noise_in | at most 8 nV/rtHz | tt | 6.056 | 6.053 | n/a | pass (E) |
-|  |  | ss_cold | 5.575 | 5.572 | n/a |  |
-|  |  | ss_hot | 6.725 | 6.721 | n/a |  |
-|  |  | ff_cold | 5.728 | 5.725 | n/a |  |
-|  |  | ff_hot | 6.856 | 6.851 | n/a |  |
-| gain | 19 to 21 dB | tt | 20.04 | 20.04 | 20.01 | pass (E) |
-|  |  | ss_cold | 20.00 | 20.00 | 19.97 |  |
-|  |  | ss_hot | 19.85 | 19.85 | 19.82 |  |
-|  |  | ff_cold | 20.11 | 20.11 | 20.08 |  |
-|  |  | ff_hot | 20.03 | 20.03 | 20.00 |  |
-| settling | at most 250 ns | tt | 129.0 | 134.7 | n/a | pass (E) |
-|  |  | ss_cold | 137.8 | 143.6 | n/a |  |
-|  |  | ss_hot | 152.5 | 157.6 | n/a |  |
-|  |  | ff_cold | 112.3 | 118.4 | n/a |  |
-|  |  | ff_hot | 123.8 | 129.8 | n/a |  |
-| phase_margin | at least 55 deg | tt | 76.29 | 75.00 | n/a | pass (E) |
-|  |  | ss_cold | 80.99 | 79.77 | n/a |  |
-|  |  | ss_hot | 82.06 | 81.07 | n/a |  |
-|  |  | ff_cold | 69.71 | 68.28 | n/a |  |
-|  |  | ff_hot | 69.63 | 68.30 | n/a |  |
-| power | at most 1 mW | tt | 0.8803 | 0.8803 | n/a | pass (E) |
-| model_gain | at most 0.5 dB | tt | n/a | n/a | 0.02551 | pass (E) |
-|  |  | ss_cold | n/a | n/a | 0.02697 |  |
-|  |  | ss_hot | n/a | n/a | 0.02878 |  |
-|  |  | ff_cold | n/a | n/a | 0.02672 |  |
-|  |  | ff_hot | n/a | n/a | 0.02740 |  |
-| noise_total (stretch) | at most 12 nV/rtHz | tt | 17.47 | 17.46 | n/a | unmet, stretch row (E) |
-|  |  | ss_cold | 17.22 | 17.21 | n/a |  |
-|  |  | ss_hot | 19.27 | 19.25 | n/a |  |
-|  |  | ff_cold | 16.26 | 16.25 | n/a |  |
-|  |  | ff_hot | 18.29 | 18.27 | n/a |  |
+| noise_in | at most 8 nV/rtHz | tt | 6.026 | 5.970 | n/a | pass (E) |
+|  |  | ss_cold | 5.544 | 5.494 | n/a |  |
+|  |  | ss_hot | 6.686 | 6.619 | n/a |  |
+|  |  | ff_cold | 5.703 | 5.646 | n/a |  |
+|  |  | ff_hot | 6.824 | 6.753 | n/a |  |
+| gain | 19 to 21 dB | tt | 20.19 | 20.03 | 20.01 | pass (E) |
+|  |  | ss_cold | 20.15 | 20.01 | 19.98 |  |
+|  |  | ss_hot | 20.00 | 19.87 | 19.84 |  |
+|  |  | ff_cold | 20.27 | 20.09 | 20.06 |  |
+|  |  | ff_hot | 20.18 | 20.01 | 19.98 |  |
+| settling | at most 250 ns | tt | 129.6 | 136.9 | n/a | pass (E) |
+|  |  | ss_cold | 138.3 | 144.6 | n/a |  |
+|  |  | ss_hot | 153.0 | 158.4 | n/a |  |
+|  |  | ff_cold | 112.5 | 121.5 | n/a |  |
+|  |  | ff_hot | 123.7 | 132.3 | n/a |  |
+| phase_margin | at least 55 deg | tt | 76.45 | 73.81 | n/a | pass (E) |
+|  |  | ss_cold | 81.18 | 78.71 | n/a |  |
+|  |  | ss_hot | 82.17 | 80.84 | n/a |  |
+|  |  | ff_cold | 69.88 | 66.32 | n/a |  |
+|  |  | ff_hot | 69.70 | 67.24 | n/a |  |
+| power | at most 1 mW | tt | 0.8803 | 0.8804 | n/a | pass (E) |
+| model_gain | at most 0.5 dB | tt | n/a | n/a | 0.02609 | pass (E) |
+|  |  | ss_cold | n/a | n/a | 0.02684 |  |
+|  |  | ss_hot | n/a | n/a | 0.02795 |  |
+|  |  | ff_cold | n/a | n/a | 0.02699 |  |
+|  |  | ff_hot | n/a | n/a | 0.02832 |  |
+| noise_total (stretch) | at most 12 nV/rtHz | tt | 17.46 | 17.42 | n/a | unmet, stretch row (E) |
+|  |  | ss_cold | 17.21 | 17.18 | n/a |  |
+|  |  | ss_hot | 19.26 | 19.21 | n/a |  |
+|  |  | ff_cold | 16.25 | 16.22 | n/a |  |
+|  |  | ff_hot | 18.28 | 18.23 | n/a |  |
 | scan_typ | at least 8 | tt | 8 | 8 | n/a | pass (E) |
 | scan_corners | at least 8 | tt | 8 | 8 | n/a | pass (E) |
 |  |  | ss_cold | 8 | 8 | n/a |  |
 |  |  | ss_hot | 8 | 8 | n/a |  |
 |  |  | ff_cold | 8 | 8 | n/a |  |
 |  |  | ff_hot | 8 | 8 | n/a |  |
+| array_noise_in | at most 8 nV/rtHz | tt | not run | not run | n/a | not run (E) |
+|  |  | ss_cold | not run | not run | n/a |  |
+|  |  | ss_hot | not run | not run | n/a |  |
+|  |  | ff_cold | not run | not run | n/a |  |
+|  |  | ff_hot | not run | not run | n/a |  |
+| array_gain | 19 to 21 dB | tt | not run | not run | n/a | not run (E) |
+|  |  | ss_cold | not run | not run | n/a |  |
+|  |  | ss_hot | not run | not run | n/a |  |
+|  |  | ff_cold | not run | not run | n/a |  |
+|  |  | ff_hot | not run | not run | n/a |  |
+| array_phase_margin | at least 55 deg | tt | not run | not run | n/a | not run (E) |
+|  |  | ss_cold | not run | not run | n/a |  |
+|  |  | ss_hot | not run | not run | n/a |  |
+|  |  | ff_cold | not run | not run | n/a |  |
+|  |  | ff_hot | not run | not run | n/a |  |
+| array_settling | at most 250 ns | tt | not run | not run | n/a | not run (E) |
+|  |  | ss_cold | not run | not run | n/a |  |
+|  |  | ss_hot | not run | not run | n/a |  |
+|  |  | ff_cold | not run | not run | n/a |  |
+|  |  | ff_hot | not run | not run | n/a |  |
+| array_power | at most 4 mW | tt | not run | not run | n/a | not run (E) |
+| array_scan_typ | at least 32 | tt | not run | not run | n/a | not run (E) |
+| array_scan_corners | at least 32 | tt | not run | not run | n/a | not run (E) |
+|  |  | ss_cold | not run | not run | n/a |  |
+|  |  | ss_hot | not run | not run | n/a |  |
+|  |  | ff_cold | not run | not run | n/a |  |
+|  |  | ff_hot | not run | not run | n/a |  |
 
 - `noise_in`: Readout input noise at 1 MHz, detector contribution removed (.noise) (`noise.input_nv`).
 - `gain`: Gain from row to output at 1 MHz (`gain.gain_db`).
@@ -133,6 +163,13 @@ Schematic figures are from run S, extracted-core figures from run E, and model f
 - `noise_total`: Input noise at 1 MHz including the detector (`noise.total_nv`).
 - `scan_typ`: Whole-slice test scan at typical: pixels read correctly, of 8 (`scan.pixels_ok`).
 - `scan_corners`: Whole-slice test scan at every corner: pixels read correctly, of 8 (`scan.pixels_ok`).
+- `array_noise_in`: Array: readout input noise at 1 MHz of every channel, detector contribution removed (.noise) (`array_noise.input_nv`).
+- `array_gain`: Array: gain from row to output at 1 MHz of every channel (`array_gain.gain_db`).
+- `array_phase_margin`: Array: phase margin of every channel's amplifier with its row load, the lower of its two loops (`array_stability.phase_margin_deg`).
+- `array_settling`: Array: settling to 1% after an injector edge in every channel, all four injectors switching, selected pixels at their highest R_j (`array_settling.settle_ns`).
+- `array_power`: Array: supply power at typical of the four channels and the shared bias column, from a transient (`array_power.power_mw`).
+- `array_scan_typ`: Array: parallel test scan at typical with the controller acting, pixels read correctly, of 32 (`array_scan.pixels_ok`).
+- `array_scan_corners`: Array: parallel test scan at every corner, pixels read correctly, of 32 (`array_scan.pixels_ok`).
 
 ### Operating point and loops
 
@@ -141,21 +178,21 @@ The same benches print these figures at each corner (runs S and E). The gain ben
 | Figure | Run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | R_j of the selected detector, kOhm | S, schematic | 4.268 | 4.061 | 4.411 | 4.116 | 4.454 |
-|  | E, extracted core | 4.267 | 4.061 | 4.410 | 4.116 | 4.453 |
+|  | E, extracted core, OTA, feedback network and injector | 4.267 | 4.061 | 4.410 | 4.116 | 4.453 |
 | Row voltage, V | S, schematic | 0.5015 | 0.5743 | 0.5348 | 0.4609 | 0.4188 |
-|  | E, extracted core | 0.5015 | 0.5743 | 0.5348 | 0.4610 | 0.4188 |
-| Output offset from vcm at the operating point, mV | S, schematic | 8.086 | 5.110 | 7.987 | 5.174 | 3.133 |
-|  | E, extracted core | 8.085 | 5.115 | 7.982 | 5.129 | 3.148 |
-| Largest output offset from vcm in a 1 ms imaging dwell, mV | S, schematic | 8.090 | 5.140 | 8.017 | 5.403 | 3.342 |
-|  | E, extracted core | 8.090 | 5.141 | 8.021 | 5.405 | 3.347 |
-| Phase margin of the amplifying loop, deg | S, schematic | 83.03 | 85.74 | 89.48 | 77.27 | 80.65 |
-|  | E, extracted core | 81.74 | 84.53 | 88.47 | 75.86 | 79.33 |
-| Phase margin of the reset loop, deg | S, schematic | 76.29 | 80.99 | 82.06 | 69.71 | 69.63 |
-|  | E, extracted core | 75.00 | 79.77 | 81.07 | 68.28 | 68.30 |
-| Test-mode output step at R_j = 5.2 kOhm, mV | S, schematic | 5.378 | 5.308 | 5.243 | 5.458 | 5.412 |
-|  | E, extracted core | 5.378 | 5.308 | 5.242 | 5.458 | 5.412 |
+|  | E, extracted core, OTA, feedback network and injector | 0.5015 | 0.5743 | 0.5348 | 0.4610 | 0.4188 |
+| Output offset from vcm at the operating point, mV | S, schematic | 8.082 | 5.113 | 7.979 | 5.176 | 3.136 |
+|  | E, extracted core, OTA, feedback network and injector | 7.730 | 4.985 | 7.728 | 5.775 | 5.101 |
+| Largest output offset from vcm in a 1 ms imaging dwell, mV | S, schematic | 8.081 | 5.141 | 8.016 | 5.403 | 3.351 |
+|  | E, extracted core, OTA, feedback network and injector | 7.726 | 5.012 | 7.757 | 6.023 | 5.349 |
+| Phase margin of the amplifying loop, deg | S, schematic | 83.34 | 86.04 | 89.75 | 77.60 | 80.96 |
+|  | E, extracted core, OTA, feedback network and injector | 79.79 | 82.93 | 87.54 | 72.95 | 77.06 |
+| Phase margin of the reset loop, deg | S, schematic | 76.45 | 81.18 | 82.17 | 69.88 | 69.70 |
+|  | E, extracted core, OTA, feedback network and injector | 73.81 | 78.71 | 80.84 | 66.32 | 67.24 |
+| Test-mode output step at R_j = 5.2 kOhm, mV | S, schematic | 5.475 | 5.414 | 5.343 | 5.549 | 5.500 |
+|  | E, extracted core, OTA, feedback network and injector | 5.374 | 5.323 | 5.256 | 5.436 | 5.391 |
 | Supply power in imaging mode, mW | S, schematic | 0.8803 | n/a | n/a | n/a | n/a |
-|  | E, extracted core | 0.8803 | n/a | n/a | n/a | n/a |
+|  | E, extracted core, OTA, feedback network and injector | 0.8804 | n/a | n/a | n/a | n/a |
 
 ### Model
 
@@ -164,97 +201,98 @@ The `model_check` bench of run E takes the model's parameters from block runs at
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | R_j taken from the block runs | kOhm | 4.267 | 4.061 | 4.410 | 4.116 | 4.453 |
-| Row capacitance | pF | 3.895 | 4.240 | 4.210 | 3.558 | 3.579 |
-| Mid-band gain | dB | 20.05 | 20.02 | 19.89 | 20.12 | 20.04 |
-| Bandwidth | MHz | 15.78 | 14.48 | 10.75 | 21.55 | 16.97 |
-| Input noise density, detector removed | nV/rtHz | 6.053 | 5.572 | 6.721 | 5.725 | 6.851 |
-| Selected detector's noise, at the input | nV/rtHz | 16.37 | 16.28 | 18.04 | 15.21 | 16.94 |
-| Gain at 1 MHz, model | dB | 20.01 | 19.97 | 19.82 | 20.08 | 20.00 |
-| Gain at 1 MHz, transistor transient | dB | 20.04 | 20.00 | 19.85 | 20.11 | 20.03 |
-| Gain error | dB | 0.02551 | 0.02697 | 0.02878 | 0.02672 | 0.02740 |
-| Phase of out against the inverted row, model | deg | -3.207 | -3.512 | -4.896 | -2.190 | -2.907 |
-| Phase of out against the inverted row, transistor transient | deg | -5.625 | -5.796 | -7.479 | -4.430 | -5.511 |
-| Output amplitude in phase with the injector, model | mV | 2.745 | 2.570 | 2.734 | 2.703 | 2.888 |
-| Output amplitude in phase with the injector, transistor transient | mV | 2.723 | 2.552 | 2.704 | 2.688 | 2.862 |
+| Row capacitance | pF | 4.009 | 4.353 | 4.323 | 3.673 | 3.689 |
+| Mid-band gain | dB | 20.04 | 20.02 | 19.90 | 20.09 | 20.02 |
+| Bandwidth | MHz | 17.41 | 15.84 | 11.60 | 24.02 | 18.84 |
+| Input noise density, detector removed | nV/rtHz | 5.970 | 5.494 | 6.619 | 5.646 | 6.753 |
+| Selected detector's noise, at the input | nV/rtHz | 16.37 | 16.27 | 18.04 | 15.20 | 16.94 |
+| Gain at 1 MHz, model | dB | 20.01 | 19.98 | 19.84 | 20.06 | 19.98 |
+| Gain at 1 MHz, transistor transient | dB | 20.03 | 20.01 | 19.87 | 20.09 | 20.01 |
+| Gain error | dB | 0.02609 | 0.02684 | 0.02795 | 0.02699 | 0.02832 |
+| Phase of out against the inverted row, model | deg | -2.870 | -3.177 | -4.508 | -1.924 | -2.585 |
+| Phase of out against the inverted row, transistor transient | deg | -5.288 | -5.470 | -7.102 | -4.126 | -5.163 |
+| Output amplitude in phase with the injector, model | mV | 2.742 | 2.577 | 2.740 | 2.691 | 2.876 |
+| Output amplitude in phase with the injector, transistor transient | mV | 2.719 | 2.559 | 2.710 | 2.674 | 2.847 |
 
 ## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E on the extracted core, where every detector finger has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network and injector), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
 
 | Row | Limit | Corner | Nominal | Samples | Mean | Sigma | Least | Greatest | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| pixel_spread | at most 5 % | ss_cold | n/a | 30 | 0.3014 | 0.09939 | 0.08150 | 0.4861 | pass (E) |
-| pixel_worst | at most 20 % | ss_cold | n/a | 30 | 0.5214 | 0.1855 | 0.1520 | 0.9277 | pass (E) |
-| rj_low | at least 2.8 kOhm | ss_cold | 4.061 | 30 | 4.062 | 0.008124 | 4.046 | 4.079 | pass (E) |
-| rj_high | at most 5.2 kOhm | ss_cold | 4.061 | 30 | 4.099 | 0.01218 | 4.080 | 4.132 | pass (E) |
+| pixel_spread | at most 5 % | ss_cold | n/a | 30 | 0.2235 | 0.07718 | 0.08240 | 0.3771 | pass (E) |
+| pixel_worst | at most 20 % | ss_cold | n/a | 30 | 0.3783 | 0.1643 | 0.1332 | 0.8648 | pass (E) |
+| rj_low | at least 2.8 kOhm | ss_cold | 4.061 | 30 | 4.059 | 0.008440 | 4.041 | 4.081 | pass (E) |
+| rj_high | at most 5.2 kOhm | ss_cold | 4.061 | 30 | 4.086 | 0.007531 | 4.075 | 4.105 | pass (E) |
+| array_spread | at most 5 % | ss_cold | n/a | not run |  |  |  |  | not run |
+| array_worst | at most 20 % | ss_cold | n/a | not run |  |  |  |  | not run |
+| array_rj_low | at least 2.8 kOhm | ss_cold | n/a | not run |  |  |  |  | not run |
+| array_rj_high | at most 5.2 kOhm | ss_cold | n/a | not run |  |  |  |  | not run |
 
 ## Test scan
 
-The whole slice runs a test scan with the controller in the loop (run E, extracted core, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
+The whole slice runs a test scan with the controller in the loop (run E, extracted core, OTA, feedback network and injector, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
 
 | Corner | pixel 0 | pixel 1 | pixel 2 | pixel 3 | pixel 4 | pixel 5 | pixel 6 | pixel 7 | Read correctly |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.73 | 2.72 | 2.73 | 2.73 | 2.72 | 2.73 | 2.72 | 2.73 | 8 |
-| ss_cold | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 8 |
+| tt | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | 8 |
+| ss_cold | 2.56 | 2.56 | 2.56 | 2.56 | 2.56 | 2.56 | 2.56 | 2.56 | 8 |
 | ss_hot | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 8 |
-| ff_cold | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 8 |
-| ff_hot | 2.87 | 2.86 | 2.87 | 2.86 | 2.86 | 2.87 | 2.86 | 2.86 | 8 |
+| ff_cold | 2.68 | 2.68 | 2.68 | 2.68 | 2.68 | 2.68 | 2.68 | 2.68 | 8 |
+| ff_hot | 2.85 | 2.85 | 2.85 | 2.85 | 2.85 | 2.85 | 2.85 | 2.85 | 8 |
 
 ## Imaging mode
 
-In imaging mode the terahertz signal is modelled as the bench model of the specification, a current eta Pin / (2 n VT) from the row to vss beside the selected detector, square-modulated at 1 MHz between 0 and its full value (Pin is the detected power while the source is on). The current responsivity 1/(2 n VT) is that of Kim et al., Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A. We take eta = 1 and n = 1.3, an assumed ideality factor that was not extracted from the kit's model, with VT = kT/q at the corner's temperature. Every figure scales with eta, so a user multiplies the responsivity, and divides the NEP, by the antenna's own coupling efficiency.
+In imaging mode the terahertz signal is modelled as the bench model of the specification, a current eta Pin / (2 n VT) from the row to vss beside the selected detector, square-modulated at 1 MHz between 0 and its full value (Pin is the detected power while the source is on). The current responsivity 1/(2 n VT) is that of Kim et al., Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A. We take eta = 1. The current responsivity is not assumed: the noise bench sweeps the sink at the row by 1 uA either side of the selected detector's bias and takes the detector's own curvature I''/(2 I') from the kit's model, which is the current responsivity of a square-law detector at that bias. The n printed beside it is the one that gives that curvature in eta Pin / (2 n VT), with VT = kT/q at the corner's temperature, and the bench model of the model_check bench uses the same n. The detector runs in moderate inversion, so n is well above a weak-inversion figure. Every figure scales with eta, so a user multiplies the responsivity, and divides the NEP, by the antenna's own coupling efficiency.
 
 - The transimpedance is out over the bench current at 1 MHz (onoise over inoise of the noise bench).
 - The responsivity is the peak of the 1 MHz fundamental at out per watt of Pin, which is 2/pi of the square's step.
 - The NEP is the Pin whose fundamental at out, in rms, equals the output noise density at 1 MHz, without the detector's own noise (`noise_in`) and with it (`noise_total`).
 
-ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from the extracted core.
+ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from run E (extracted core, OTA, feedback network and injector).
 
 | Figure | Value | Unit | Run |
 |---|---|---|---|
-| Responsivity at tt, eta = 1 | 402.1 | kV/W | E, noise bench |
-| Responsivity, lowest over the corners | 354.7 (ss_hot) | kV/W | E, noise bench |
-| NEP, detector removed, highest over the corners (estimate) | 0.265 (ff_hot) | pW/rtHz | E, noise bench |
-| NEP with the detector, highest over the corners (estimate) | 0.755 (ss_hot) | pW/rtHz | E, noise bench |
-| Power-up time, longest over the corners | 1149 (ss_cold) | us | P, powerup bench |
-| Supply power in imaging mode at tt | 0.8803 | mW | E, power bench |
+| Responsivity at tt, eta = 1 | 153.0 | kV/W | E, noise bench |
+| Responsivity, lowest over the corners | 147.6 (ss_hot) | kV/W | E, noise bench |
+| NEP, detector removed, highest over the corners (estimate) | 0.625 (ss_hot) | pW/rtHz | E, noise bench |
+| NEP with the detector, highest over the corners (estimate) | 1.81 (ss_hot) | pW/rtHz | E, noise bench |
+| Power-up time, longest over the corners | 1147 (ss_cold) | us | P, powerup bench |
+| Supply power in imaging mode at tt | 0.8804 | mW | E, power bench |
 | Core area | 68,120 | um2 | C, LVS |
 
 At each corner (noise bench, run E):
 
-| Corner | Transimpedance kOhm | Current responsivity A/W | Responsivity kV/W | NEP, detector removed, pW/rtHz | NEP with the detector, pW/rtHz |
-|---|---|---|---|---|---|
-| tt | 42.48 | 14.87 | 402.1 | 0.214 | 0.617 |
-| ss_cold | 40.21 | 16.34 | 418.3 | 0.188 | 0.582 |
-| ss_hot | 42.83 | 13.01 | 354.7 | 0.263 | 0.755 |
-| ff_cold | 41.41 | 16.34 | 430.8 | 0.190 | 0.540 |
-| ff_hot | 44.29 | 13.01 | 366.7 | 0.265 | 0.707 |
+| Corner | Transimpedance kOhm | Current responsivity A/W | n | Responsivity kV/W | NEP, detector removed, pW/rtHz | NEP with the detector, pW/rtHz |
+|---|---|---|---|---|---|---|
+| tt | 42.44 | 5.664 | 3.41 | 153.0 | 0.554 | 1.62 |
+| ss_cold | 40.25 | 5.804 | 3.66 | 148.7 | 0.523 | 1.64 |
+| ss_hot | 42.90 | 5.405 | 3.13 | 147.6 | 0.625 | 1.81 |
+| ff_cold | 41.28 | 5.907 | 3.60 | 155.2 | 0.520 | 1.49 |
+| ff_hot | 44.19 | 5.563 | 3.04 | 156.5 | 0.611 | 1.65 |
 
 ### Power-up
 
-From a 10 us ramp of the supply and the reference, with reset held, the bias lines take the times below to come within 0.1 mV of their final values (run P, extracted core). The slower of the two sets the power-up time, and a test scan or an image read before it has passed is not valid.
+From a 10 us ramp of the supply and the reference, with reset held, the bias lines take the times below to come within 0.1 mV of their final values (run P, extracted core, OTA, feedback network and injector). The slower of the two sets the power-up time, and a test scan or an image read before it has passed is not valid.
 
 | Corner | vcm settled, us | vbp settled, us | Power-up time, us |
 |---|---|---|---|
 | tt | 720 | 229 | 720 |
-| ss_cold | 1149 | 333 | 1149 |
-| ss_hot | 986 | 283 | 986 |
-| ff_cold | 364 | 166 | 364 |
-| ff_hot | 352 | 140 | 352 |
+| ss_cold | 1147 | 332 | 1147 |
+| ss_hot | 984 | 282 | 984 |
+| ff_cold | 378 | 166 | 378 |
+| ff_hot | 358 | 140 | 358 |
 
 ## Layout
 
-The drawn core (row bus, eight pixels at a 170 um pitch and the mirror's output leg) is signed off on its own in run C (verdict PASS). Its `row` bench selects each pixel in turn on the extracted core, with the bias block as schematic.
+The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network and the injector are drawn, each by its own klayout.db script, and each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
 
-| Item | Value | Unit | Source |
-|---|---|---|---|
-| Area | 68,120 | um2 | run C, LVS figure |
-| Width | 1310 | um | bounding box of the signed-off GDS |
-| Height | 52.00 | um | bounding box of the signed-off GDS |
-| DRC, kit deck | pass, no violation |  | run C |
-| LVS, Magic and netgen | pass, 27 devices and 13 ports match |  | run C |
-| Wiring capacitance of the extraction | 457.7 | fF | run C |
-| R_j of every pixel on the core alone, over the corners | 4.061 to 4.454 | kOhm | run C, extracted core |
+| Block | Area um2 | Size um | DRC | LVS | Wiring fF | Row on the block alone, over the corners | Run (verdict) |
+|---|---|---|---|---|---|---|---|
+| core | 68,120 | 1310 by 52.00 | pass | pass | 457.4 | `rj` 4.061 to 4.454 | C (PASS) |
+| OTA | 24,729 | 153.0 by 161.6 | pass | pass | 789.6 | `phase_margin` 68.54 to 82.36 | A (PASS) |
+| feedback network | 27,051 | 213.0 by 127.0 | pass | pass | 464.5 | `gain` 19.86 to 20.09 | F (PASS) |
+| injector | 15,477 | 412.1 by 37.56 | pass | pass | 423.6 | `settling` 115.1 to 154.2 | I (PASS) |
 
 ## Controller
 
@@ -278,20 +316,24 @@ The controller's figures come from the `logic` bench of run E (its self-checking
 
 ![gain_noise](plots/gain_noise.png)
 
-Gain from row to out against frequency at tt (gain bench, run E, extracted core), and the input noise referred to the row with and without the selected detector (noise bench, run E, extracted core). The marks at 1 MHz are the limit of `noise_in` and the stretch limit of `noise_total`.
+Gain from row to out against frequency at tt (gain bench, run E, extracted core, OTA, feedback network and injector), and the input noise referred to the row with and without the selected detector (noise bench, run E, extracted core, OTA, feedback network and injector). The marks at 1 MHz are the limit of `noise_in` and the stretch limit of `noise_total`.
 
 ![settling](plots/settling.png)
 
-The rising injector edge at tt with R_j brought to 5.2 kOhm (settling bench, run E, extracted core, rerun with tolerances ten times tighter). It settles to 1 % in 135.0 ns, against 134.7 ns in the bench's first run and the limit of 250 ns.
+The rising injector edge at tt with R_j brought to 5.2 kOhm (settling bench, run E, extracted core, OTA, feedback network and injector, rerun with tolerances ten times tighter). It settles to 1 % in 136.7 ns, against 136.9 ns in the bench's first run and the limit of 250 ns.
 
 ![scan](plots/scan.png)
 
-The test scan at tt: out and the controller's lines over the eight slots (scan bench, run E, extracted core, controller in Icarus through d_cosim). The view starts 1.5 us into the first slot's reset, because out has not been reset since power-up before then and sits well above vcm.
+The test scan at tt: out and the controller's lines over the eight slots (scan bench, run E, extracted core, OTA, feedback network and injector, controller in Icarus through d_cosim). The view starts 1.5 us into the first slot's reset, because out has not been reset since power-up before then and sits well above vcm.
 
 ![mismatch](plots/mismatch.png)
 
-Mismatch at ss_cold and 1.08 V over 30 samples (mismatch bench, run E, extracted core): each pixel's test-mode amplitude against its row's mean, and each sample's spread and largest deviation.
+Mismatch at ss_cold and 1.08 V over 30 samples (mismatch bench, run E, extracted core, OTA, feedback network and injector): each pixel's test-mode amplitude against its row's mean, and each sample's spread and largest deviation.
 
 ![core](plots/core.png)
 
 The drawn core, 1310 by 52 um, as `layout/core.py` draws it into `build/layout/core.gds` (the layout signed off in run C), rendered with the kit's KLayout layer properties.
+
+![blocks](plots/blocks.png)
+
+The drawn amplifier path as `layout/ota.py`, `layout/feedback.py` and `layout/injector.py` draw it into `build/layout/`, each block at its own scale, rendered with the kit's KLayout layer properties.

@@ -88,7 +88,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The reset switch's step depends on the simulator's tolerance.** It read -3.47 mV at the bench's settings and -2.45 mV at tight ones. It feeds only the model's relaxation after a reset release, which the amplitude fit removes with the slope.
 - **Icarus 13 refused three constructs in the lock-in reader:** `edge` as a name (a reserved word in SystemVerilog), `$bitstoreal` in a real localparam, and `inout` function arguments. The code was written round them.
 - **The detector's curvature sweep would not converge.** A DC sweep of the row sink at reltol 1e-8 with reset open failed its operating point, because inm hangs on the gigaohm DC element. The sweep now runs with reset held (the row does not see reset), at reltol 1e-6 and vntol 1e-10, with steps of 1 uA either side of the bias. The central differences then read 5.664 A/W at tt (`signoff sim signoff/readout.toml noise --corner tt`), where third-order terms of a logarithmic I-V add about 0.2 %.
-- **The power-up bench's first vcm-to-out figure was 24.5.** With reset released at 100 us, vbp is still settling, so the row drifts by about 0.65 mV/us and reaches out with the signal gain. The bench now takes the row's share off with the row gain of the same operating point and reads 9.85 at tt. That is below the noise gain of 12.86 from model_check's `.ac`, because inm lags vcm by a few tenths of a mV/us while the OTA's own bias still settles. The model's test therefore holds the model to its own noise gain and to no less than the bench's 9.85.
+- **The power-up bench's first vcm-to-out figure was 24.5.** With reset released at 100 us, vbp is still settling, so the row drifts by about 0.65 mV/us and reaches out with the signal gain. The bench now takes the row's share off with the row gain of the same operating point and reads 10.09 at tt with the drawn blocks (9.85 with the amplifier path as schematics), 10.9 and 11.1 at the slow corners (`make powerup`). That is below the noise gain of 12.57 from model_check's `.ac`, because inm lags vcm by a few tenths of a mV/us while the OTA's own bias still settles. At the fast corners vcm has almost settled by 100 us (0.06 to 0.09 mV/us), so the ratio there (1.7 and 8.5) is lost in the other drifts and means little. The model's test therefore holds the model to its own noise gain and to no less than the bench's 10.09 at tt.
 - **The model assumed n = 1.3 in eta Pin / (2 n VT).** The kit's detector at its bias has a curvature I''/(2 I') of 5.4 to 5.9 A/W over the corners, which is n = 3.0 to 3.7. model_check now passes the n of each corner's curvature to the model, and the model's default is the tt figure.
 
 ## Controller testbench and flow
