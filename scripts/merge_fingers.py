@@ -51,6 +51,16 @@ def logical_lines(text):
     return lines
 
 
+def parameters_of(fields, line):
+    parameters = {}
+    for field in fields:
+        if "=" not in field:
+            raise NetlistError(f"bad parameter {field!r} in: {line}")
+        key, text = field.split("=", 1)
+        parameters[key.lower()] = text
+    return parameters
+
+
 def parse_mos(line):
     """Terminals, model and parameters of a MOS line, or None for any other line."""
     fields = line.split()
@@ -58,12 +68,7 @@ def parse_mos(line):
         return None
     if not MOS_MODEL.match(fields[5]):
         return None
-    parameters = {}
-    for field in fields[6:]:
-        if "=" not in field:
-            raise NetlistError(f"bad parameter {field!r} in: {line}")
-        key, text = field.split("=", 1)
-        parameters[key.lower()] = text
+    parameters = parameters_of(fields[6:], line)
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(f"MOS without {key}: {line}")
@@ -125,12 +130,7 @@ def parse_resistor(line):
     fields = line.split()
     if len(fields) < 5 or fields[0][0] not in "Xx" or not RESISTOR_MODEL.match(fields[4]):
         return None
-    parameters = {}
-    for field in fields[5:]:
-        if "=" not in field:
-            raise NetlistError(f"bad parameter {field!r} in: {line}")
-        key, text = field.split("=", 1)
-        parameters[key.lower()] = text
+    parameters = parameters_of(fields[5:], line)
     if "l" not in parameters or "w" not in parameters:
         raise NetlistError(f"resistor without l or w: {line}")
     return {"name": fields[0], "ends": [fields[1], fields[2]], "body": fields[3], "model": fields[4],

@@ -446,12 +446,11 @@ def mismatch(folder, path):
 
 # DRAWN CORE
 
-RENDER = """
+VIEW = """
 import sys
 import klayout.db as db
 import klayout.lay as lay
-gds, lyp, full, zoom = sys.argv[1:5]
-stretch = float(sys.argv[5])
+gds, lyp = sys.argv[1:3]
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(lyp)
@@ -460,6 +459,11 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 box = view.cellview(0).cell.dbbox()
+"""
+
+RENDER = VIEW + """
+full, zoom = sys.argv[3:5]
+stretch = float(sys.argv[5])
 view.save_image_with_options(full, 1400, int(1400 * stretch * box.height() / box.width()), 0, 0, 0, box, False)
 view.save_image_with_options(zoom, 880, int(880 * box.height() / 220), 0, 0, 0,
                              db.DBox(box.left, box.bottom, box.left + 220, box.top), False)
@@ -497,18 +501,8 @@ def core(gds, path):
     return width, height
 
 
-BLOCK_RENDER = """
-import sys
-import klayout.lay as lay
-gds, lyp, image = sys.argv[1:4]
-view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(lyp)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-box = view.cellview(0).cell.dbbox()
+BLOCK_RENDER = VIEW + """
+image = sys.argv[3]
 view.save_image_with_options(image, int(4 * box.width()), int(4 * box.height()), 0, 0, 0, box, False)
 print(f"{box.left} {box.bottom} {box.right} {box.top}")
 """
