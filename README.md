@@ -156,23 +156,23 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 
 ## CPU time of CI
 
-CI runs the unit tests, the controller's testbench and every sign-off configuration. The table gives each bench's time in `make signoff` on 8 cores, summed over its runs (each run is one ngspice thread, so this is close to its CPU time), read from the run folders' file times.
+CI runs the unit tests, the controller's testbench and every sign-off configuration. The last CI, `.ci/run` on a clean clone with an empty HOME, took 19 min 44 s on 8 cores and 111 CPU-minutes. The table gives each bench's time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, so this is close to its CPU time.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| readout | mismatch | 30 | 64.9 |
-| readout | scan | 5 | 19.3 |
-| injector | settling | 5 | 9.6 |
-| readout | model_check | 5 | 9.4 |
-| readout | settling | 5 | 9.0 |
-| readout | gain | 5 | 2.9 |
-| feedback | gain | 5 | 2.7 |
-| readout | flow (two cores) | 1 | 2.7 |
+| readout | mismatch | 30 | 50.5 |
+| readout | scan | 5 | 18.5 |
+| readout | model_check | 5 | 8.0 |
+| injector | settling | 5 | 7.8 |
+| readout | settling | 5 | 7.6 |
+| readout | flow (two cores) | 1 | 2.8 |
+| readout | gain | 5 | 2.6 |
+| feedback | gain | 5 | 2.3 |
 | readout | logic | 1 | 1.5 |
 | readout | noise, stability, power | 11 | 1.1 |
-| ota, core | loop, row | 10 | 0.9 |
+| ota, core | loop, row | 10 | 0.8 |
 
-The benches sum to about 124 minutes, and the whole `make signoff`, with DRC, LVS, extraction and the faults' reruns, took 127 CPU-minutes and 20 minutes on 8 cores.
+The benches sum to about 103 minutes. DRC, LVS, extraction, the faults' reruns and the unit tests take the rest.
 
 ## Make targets
 
