@@ -43,8 +43,8 @@ bus: $(NETLISTS)
 	signoff sim $(CONFIG) mismatch --schematic --corner ss_cold --at vdd=1.08 --samples 10 -j $(JOBS) --out build/bus/without
 
 # One injector's spread over 30 samples at ss_cold, and its current and glitch at the five
-# corners, on the schematic, outside CI
-injector-mc:
+# corners, on the drawn injector, outside CI
+injector-mc: build/merged/injector.spice
 	signoff sim benches/injector_mc.toml current --corner ss_cold --samples 30 -j $(JOBS) --out build/injector-mc/spread
 	signoff sim benches/injector_mc.toml current glitch --samples 0 -j $(JOBS) --out build/injector-mc/corners
 

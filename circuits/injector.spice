@@ -7,6 +7,9 @@ Xbuffer_p inj_buffered inj_inverted vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.
 Xbuffer_n inj_buffered inj_inverted vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * CASCODED 10 TO 1 SINK
+* Diode and sink are of one 2u/40u finger, so the ratio holds at W/L = 0.1. Their area
+* keeps one injector's current within 1 % sigma at ss_cold, because each row of the
+* array has its own injector.
 Xinput_cascode ibias ibias mirror_mid vss sg13_lv_nmos w=5u l=2u ng=5 as=1.45p ad=1.45p ps=12.9u pd=12.9u
 Xinput_diode mirror_mid mirror_mid vss vss sg13_lv_nmos w=40u l=40u ng=20 as=11.6p ad=11.6p ps=91.6u pd=91.6u
 Xsink sink_drain mirror_mid vss vss sg13_lv_nmos w=4u l=40u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u

@@ -235,5 +235,5 @@ The plan for the drawn amplifier path, the 4 by 8 array and the CPU budget of CI
    * - 33
      - Each row of the array has its own injector, and the 1u/10u sink gave about 3 % sigma at ss_cold, which alone takes a 32-pixel spread close to the 5 % limit.
      - medium
-     - Sink 4u/40u and diode 40u/40u, W/L unchanged: 0.87 % over 30 samples at ss_cold (3.13 % before); the steering glitch and the settling were checked again at every corner and moved by under 0.01 fC and 1 ns on the schematic.
+     - Sink 4u/40u and diode 40u/40u, W/L unchanged: 0.87 % over 30 samples at ss_cold on the schematic and 0.83 % on the drawn injector (3.13 % before); the steering glitch and the settling were checked again at every corner and moved by under 0.01 fC and 1 ns on the schematic.
      - ``make injector-mc`` (30 samples, outside CI); ``settling`` at every corner in ``signoff/readout.toml`` and ``signoff/injector.toml``.

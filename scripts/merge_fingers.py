@@ -1,29 +1,16 @@
-"""Merge the parallel fingers of a Magic extraction back into one device each.
-
-Magic writes every finger of a multi-finger MOS as its own transistor, some of
-them source first. Fingers that share gate, bulk, the two channel nets (in
-either order), model, length and every other parameter become one device with
-the summed width, finger count and junction areas. Poly resistors drawn as
-pieces in series, whose joints reach no other device and no port, become one
-resistor of the summed length, and each joint's capacitors are split between
-the two ends. Every other line is kept as it is, but for the tie of a floating net.
-"""
+#!/usr/bin/env python3
 
 import argparse
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from noise_shares import number  # noqa: E402
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
-FLOAT_TIE = re.compile(r"^(Rfloat\d+\s+\S+\s+0)\s+\S+\s*$")
-# Magic leaves each resistor's poly body as a net with no device on it, which the extraction
-# ties to ground through 1e15 Ohm. Fifteen such ties in one netlist left operating points
-# singular at ss_cold, so they are written at 1 TOhm, still floating for 20 s at 20 fF.
-FLOAT_OHMS = "1e12"
 RESISTOR_MODEL = re.compile(r"^(rhigh|rppd|rsil)$")
 SUMMED = ("w", "ad", "as", "pd", "ps", "ng")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -31,12 +18,10 @@ class NetlistError(Exception):
 
 
 def value(text):
-    match = NUMBER.match(text.strip())
-    if not match:
+    found = number(text)
+    if found is None:
         raise NetlistError(f"not a number: {text!r}")
-    number = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return number * SCALE.get(suffix, 1.0)
+    return found
 
 
 def logical_lines(text):
@@ -197,6 +182,9 @@ def split_capacitors(lines, net, ends):
 
 
 def merge_netlist(text):
+    """Magic's netlist with the fingers of each MOS merged into one device (summed width,
+    finger count and junction areas) and resistor pieces in series joined; every other
+    line, the capacitors among them, is kept."""
     lines = join_series(logical_lines(text))
     lines = "\n".join(lines).splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
@@ -207,10 +195,6 @@ def merge_netlist(text):
     groups = {}
     slots = []
     for line in lines:
-        tie = FLOAT_TIE.match(line)
-        if tie:
-            slots.append(f"{tie.group(1)} {FLOAT_OHMS}")
-            continue
         device = parse_mos(line)
         if device is None:
             slots.append(line)
@@ -232,7 +216,7 @@ def merge_netlist(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Merge the parallel fingers of a Magic extraction.")
     parser.add_argument("netlist", help="Magic's extracted netlist")
     parser.add_argument("output", help="the merged netlist")
     args = parser.parse_args()

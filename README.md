@@ -52,7 +52,7 @@ Each analog block but the bias is drawn by its own klayout.db script in `layout/
 | feedback network | `layout/feedback.py` | 213 by 127 | 27,051 | 464 | gain, 19 to 21 dB | 19.857 (ss_hot) to 20.089 dB |
 | injector | `layout/injector.py` | 412 by 38 | 15,477 | 424 | settling, at most 250 ns | 115.1 to 154.2 ns (ss_hot) |
 
-Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one device with the summed width, finger count and junction areas, keeps every capacitor, and joins resistor pieces drawn in series into one resistor (design notes). signoff takes the result through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws. On the core alone at tt (before the amplifier path was drawn) the split and merged netlists gave:
+Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one device with the summed width, finger count and junction areas, keeps every capacitor, and joins resistor pieces drawn in series into one resistor (design notes). signoff takes the result through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws. With only the core drawn (before the amplifier path was), the merged netlist gave the figures below against Magic's split one, from `signoff sim signoff/readout.toml noise gain settling --corner tt` and `mismatch --corner ss_cold --samples 3`, each run once as configured and once from a copy of the configuration without the core's `extracted` key:
 
 | Figure | Split netlist | Merged netlist |
 |---|---|---|
@@ -67,9 +67,9 @@ Magic writes every finger as its own transistor, and an ngspice run's cost follo
 
 The 146 fingers of the core become 18 devices, the OTA's 206 become 10, the feedback network's 68 become 9 and the injector's 43 become 12. The noise bench still finds the detector on the merged core, now as one 3 um device with three fingers.
 
-The capacitance at inm, which sets both the gain and the noise gain, was estimated at 30 fF before the blocks were drawn (20 fF in the feedback network and 10 fF in the slice, all to ground). The extraction gives 76.3 fF: 43.5 fF in the feedback network (26.8 fF to vss, 12.8 fF to row beside Cin and 3.7 fF to out beside Cf) and 32.8 fF in the OTA (16.2 fF to vss and 16.6 fF to the pair's own tail, load and output nodes). The drawn OTA's input capacitance at 1 MHz is 450 fF against 563 fF on its schematic, because Magic's netlist leaves out the model's own overlap and fringe estimate. Cf was trimmed from 189 to 186 fF (11.07 um) for the extracted network, so the gain stays centred near 20 dB.
+The capacitance at inm, which sets both the gain and the noise gain, was estimated at 30 fF before the blocks were drawn (20 fF in the feedback network and 10 fF in the slice, all to ground). The extraction gives 76.3 fF (read from `build/merged/feedback.spice` and `build/merged/ota.spice`, which `make layout` writes): 43.5 fF in the feedback network (26.8 fF to vss, 12.8 fF to row beside Cin and 3.7 fF to out beside Cf) and 32.8 fF in the OTA (16.2 fF to vss and 16.6 fF to the pair's own tail, load and output nodes). The drawn OTA's input capacitance at 1 MHz is 450 fF against 563 fF on its schematic (a scratch open-loop deck at tt with inp grounded for AC, not kept), because Magic's netlist leaves out the model's own overlap and fringe estimate. Cf was trimmed from 189 to 186 fF (11.07 um) for the extracted network, so the gain stays centred near 20 dB.
 
-The injector was resized before it was drawn, because each row of the array will have its own. Its sink is 4u/40u and its input diode 40u/40u, against 1u/10u and 10u/10u before, with the same W/L. Over 30 samples at ss_cold on the schematic (`make injector-mc`), one injector's 100 nA has 0.87 % sigma/mean with the bias block's injector leg, 0.78 % from its own mirror alone, against 3.13 % and 3.09 % before (the leg alone is 0.32 %). Its current is 101.3 to 102.4 nA over the corners. The steering glitch on the schematic moved by under 0.01 fC with the larger sink (0.16 to 0.30 fC over the corners). On the drawn injector it is 0.09 to 0.34 fC, the most at ff_hot, where 15.5 fF of wiring on the sink's drain adds to the tail's charge.
+The injector was resized before it was drawn, because each row of the array will have its own. Its sink is 4u/40u and its input diode 40u/40u, against 1u/10u and 10u/10u before, with the same W/L. Over 30 samples at ss_cold one injector's 100 nA has 0.83 % sigma/mean with the bias block's injector leg on the drawn injector (`make injector-mc`), and 0.87 % on the schematic (the same run with `--schematic`), of which 0.78 % is its own mirror. Before the resize the schematic gave 3.13 %, 3.09 % from the mirror (the leg alone is 0.32 %). Its current is 101.3 to 102.4 nA over the corners. The steering glitch on the schematic moved by under 0.01 fC with the larger sink (0.16 to 0.31 fC over the corners). On the drawn injector it is 0.08 to 0.34 fC (`make injector-mc`), the most at ff_hot, where 15.5 fF of wiring on the sink's drain adds to the tail's charge.
 
 The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal3, 10 and 12 um wide, at 13.2 and 11.1 Ohm from the pins to the farthest pixel at the process's highest sheet resistance. These are hand figures from the kit's sheet resistance (design notes). With those resistances written into the schematic core (`make bus`, ss_cold at 1.08 V), each pixel's test-mode amplitude rises by 0.04 % (pixel 0) to 0.59 % (pixel 7), and the spread over the same 10 samples moves from 0.145 to 0.312 % to 0.208 to 0.362 %. Each pixel's RF short sits beside its switch, strapped to the detector's row terminal and to the switch's source, so the terahertz current loop closes inside the pixel (about 20 pH by hand, design notes).
 
@@ -182,7 +182,7 @@ The benches sum to about 103 minutes. DRC, LVS, extraction, the faults' reruns a
 | `make corners` | noise, gain, settling, stability, power and scan at the five corners |
 | `make mc VDD=1.08` | the 30-sample mismatch bench at ss_cold and the given supply |
 | `make layout` | draws the core, the OTA, the feedback network and the injector into `build/layout/`, merges the fingers of each extraction into `build/merged/`, then runs each block's own configuration (DRC, LVS and its row at the five corners) |
-| `make injector-mc` | one injector's current over 30 mismatch samples at ss_cold, and its current and steering glitch at the five corners, on the schematic, outside CI |
+| `make injector-mc` | one injector's current over 30 mismatch samples at ss_cold, and its current and steering glitch at the five corners, on the drawn injector, outside CI |
 | `make powerup` | the power-up bench from a supply ramp at the five corners |
 | `make crossings` | noise, gain, settling and stability at the 14 crossed corners of `benches/crossings.toml`, outside CI |
 | `make bus` | the mismatch bench at ss_cold with the buses' series resistance written into the schematic core, against the same 10 samples without it |

@@ -15,7 +15,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 - **The first sink gave 111 nA.** An L = 10 um sink in weak inversion still has 31 nS of output conductance, and its drain swings between the row and the dump node. A cascoded 10 to 1 mirror now gives 101.5 to 103.2 nA at every corner.
 - **The steering glitch reached 73 uV at ff_hot**, because the tail node's charge landed on the row. A cascode under the steering pair, minimum-size switches and a 0.2 um dummy bring it to about 0.26 fC, which decays with R_j C_row (about 17 ns).
-- **One injector's 100 nA had 3.1 % sigma at ss_cold**, too much once each row of the array has its own injector. Over 30 samples (`make injector-mc`, schematic) the 1u/10u sink against the 10u/10u diode gave 3.13 % sigma/mean with the bias block's injector leg, 3.09 % from the 10 to 1 mirror alone and 0.32 % from the leg alone. The sink is now 4u/40u and the diode 40u/40u, both of 2u/40u fingers. W/L stays 0.1, so V_GS, gm/I (about 20 /V) and the cascode's headroom are as before, and 16 times the area gives 0.87 % (0.78 % from the mirror). The current stays at 101.3 to 102.4 nA over the corners, and with the row at 0.5 V the sink cascode keeps 109 mV above V_DSsat at ss_cold. The steering glitch on the schematic moved by under 0.01 fC and the settling by under 1 ns.
+- **One injector's 100 nA had 3.1 % sigma at ss_cold**, too much once each row of the array has its own injector. Over 30 samples (`make injector-mc`, schematic) the 1u/10u sink against the 10u/10u diode gave 3.13 % sigma/mean with the bias block's injector leg, 3.09 % from the 10 to 1 mirror alone and 0.32 % from the leg alone. The sink is now 4u/40u and the diode 40u/40u, both of 2u/40u fingers. W/L stays 0.1, so V_GS, gm/I (about 20 /V) and the cascode's headroom are as before, and 16 times the area gives 0.87 % (0.78 % from the mirror) on the schematic and 0.83 % on the drawn injector. The current stays at 101.3 to 102.4 nA over the corners, and with the row at 0.5 V the sink cascode keeps 109 mV above V_DSsat at ss_cold. The steering glitch on the schematic moved by under 0.01 fC and the settling by under 1 ns.
 
 ## Bias
 
@@ -77,7 +77,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The kit's PCells give one contact per strip below 0.5 um of finger width**, so the DC element, its sink and clamp, the 0.5 um inverters and the injector's switches would each hang on a single contact. A second contact was added beside each outer strip on extra active. The reset rhigh's ends, where the kit's PCell draws one contact, and the 60 replica fingers, where one void loses one finger of 60 rather than the path, keep a single contact.
 - **The injector's first drawing doubled the glitch peak** (118 to 161 uV), because the row's Metal3 ran beside the steering drive lines with 0.33 to 0.35 fF to each. The row now leaves downwards and the gate contacts sit higher (0.18 and 0.14 fF). The rising-edge charge at ff_hot then reached 0.45 fC, because a second drain contact of the sink cascode enlarged the tail node; the cascode now hangs from the tail on the same diffusion, and the tail has 0.03 fF of wiring. What remains above the schematic at the ff corners (0.27 to 0.34 fC against 0.09 to 0.14 fC) comes from the 15.5 fF on sink_drain, the 195 um Metal4 run from the array's centre to the cascode.
 - **The reset gate swap could no longer be planted.** That circuit fault patched `circuits/feedback.spice`, and once the feedback network is drawn the patched schematic no longer matches the layout, so signoff voids every gain run and counts no catch. A circuit fault now goes where the slice is still a schematic: `ota_leg_resistor` types the bias block's OTA-leg resistor 20 um wide for 2 um, and the `power` row reads 3.48 mW at tt against its 1.0 mW (`signoff sim signoff/readout.toml power --corner tt` with the patch). A slip of 0.5 um there left the gain at 19.18 dB at ss_hot, inside its limit, and a length of 697 um for 69.7 um railed the amplifier so that the gain runs were void, so neither would have counted.
-- **Resistors drawn in pieces made operating points singular.** The OTA's 680 um tail-filter rhigh is drawn as ten 68 um pieces in series and each bleed as two 15 um rppd halves. The kit's resistor model is an OSDI device, and at ss_cold a chain of them with only femtofarads on its joints left the stability deck's operating point singular (out 190 mV from vcm after a fallback to a transient operating point) and two of 30 mismatch samples with vcm moving 13 mV during a measurement. The same sample converged at once with each chain written as one resistor of the summed length. `scripts/merge_fingers.py` therefore also joins resistor pieces in series whose joints reach no other device and no port, and splits each joint's capacitors in halves between the two ends (2.5 fF of the OTA's 790 fF ends up across a piece or on one net and drops out). Magic also leaves each resistor piece's poly body as a net with no device on it, which the extraction ties to ground through 1e15 Ohm. The merge writes those ties at 1 TOhm, which still leaves each net floating for 20 s at 20 fF, because fifteen of them at 1e15 Ohm alone made the same operating point singular.
+- **Resistors drawn in pieces made operating points singular.** The OTA's 680 um tail-filter rhigh is drawn as ten 68 um pieces in series and each bleed as two 15 um rppd halves. The kit's resistor model is an OSDI device, and at ss_cold a chain of them with only femtofarads on its joints left the stability deck's operating point singular (out 190 mV from vcm after a fallback to a transient operating point) and two of 30 mismatch samples with vcm moving 13 mV during a measurement. The same sample converged at once with each chain written as one resistor of the summed length. `scripts/merge_fingers.py` therefore also joins resistor pieces in series whose joints reach no other device and no port, and splits each joint's capacitors in halves between the two ends (2.5 fF of the OTA's 790 fF ends up across a piece or on one net and drops out). Magic also leaves each resistor piece's poly body as a net with no device on it, which the extraction ties to ground through 1e15 Ohm. Writing those ties at 1 TOhm also cleared the stability deck's operating point, so the merge did that for a while, but with the chains joined the ties at 1e15 Ohm converge at every corner with the same phase margins to the printed digit (`signoff sim signoff/readout.toml stability`), so they are kept as the extraction writes them.
 - **The reset node's first wiring raised the reset rhigh's noise share** from 0.49 to 0.76 nV/rtHz. The switches now sit directly under the resistor's reset end (0.60 nV/rtHz).
 
 ## Model
