@@ -156,7 +156,7 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 
 ## CPU time of CI
 
-CI runs the unit tests, the controller's testbench and every sign-off configuration. The last CI, `.ci/run` on a clean clone with an empty HOME, took 19 min 44 s on 8 cores and 111 CPU-minutes. The table gives each bench's time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, so this is close to its CPU time.
+CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of d55c7df with an empty HOME took 19 min 44 s on 8 cores and 111 CPU-minutes. The table gives each bench's time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, so this is close to its CPU time. On f084418, where the merged netlists keep the extraction's 1e15 Ohm ties of floating resistor bodies rather than 1 TOhm, the same CI took 25 min 20 s and 151 CPU-minutes with the mismatch bench at 78 minutes. Two mismatch samples run back to back took 3.6 CPU-minutes with the ties at 1 TOhm and 4.1 with them at 1e15 Ohm, so the ties cost about 13 % and the machine's speed varied by the rest.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
