@@ -19,17 +19,17 @@ The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs
 
 In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 153 kV/W at tt (148 to 157 kV/W over the corners) and an NEP of at most 0.63 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
 
-The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block as a transistor schematic with estimated wire loads on its lines. The extracted column comes from `make signoff`, the same runs as CI: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`, the run that `make datasheet` reads), where the drawn blocks carry no wire load. The schematic mismatch samples were not run again after the amplifier path changed.
+The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block as a transistor schematic with estimated wire loads on its lines. The extracted column comes from `make signoff` (the figures of the CI run of bd895c2): the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`, the run that `make datasheet` reads), where the drawn blocks carry no wire load. The schematic mismatch samples were not run again after the amplifier path changed.
 
 | Row | Limit | Extracted, worst (at) | Extracted, over the corners | Schematic, worst (at) | Schematic, over the corners |
 |---|---|---|---|---|---|
 | noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.75 nV/rtHz (ff_hot) | 5.49 to 6.75 | 6.82 (ff_hot) | 5.54 to 6.82 |
 | gain, row to output at 1 MHz | 19 to 21 dB | 19.87 dB (ss_hot) | 19.87 to 20.09 | 20.27 (ff_cold) | 20.00 to 20.27 |
-| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.4 ns (ss_hot) | 121.5 to 158.4 | 153.0 (ss_hot) | 112.5 to 153.0 |
+| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.5 ns (ss_hot) | 121.6 to 158.5 | 153.0 (ss_hot) | 112.5 to 153.0 |
 | phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.3 deg (ff_cold) | 66.3 to 80.8 | 69.7 (ff_hot) | 69.7 to 82.2 |
 | pixel_spread, 30 samples | at most 5 % | 0.377 % (ss_cold, 1.08 V) | 0.082 to 0.377 over the samples | not run | |
 | pixel_worst, 30 samples | at most 20 % | 0.865 % (ss_cold, 1.08 V) | 0.133 to 0.865 over the samples | not run | |
-| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.041 to 4.105 kOhm (ss_cold, 1.08 V) | | not run | |
+| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.040 to 4.105 kOhm (ss_cold, 1.08 V) | | not run | |
 | power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) | |
 | scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.56 to 2.85 mV per pixel | 8 (every corner) | 2.61 to 2.92 mV |
 | model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ff_hot) | 0.026 to 0.028 | | |
