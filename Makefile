@@ -77,6 +77,9 @@ test: unit rtl-test signoff
 # LAYOUT
 # Each drawn block is extracted by Magic, and its parallel fingers are merged back into
 # one device for the benches.
+# The layouts and Magic's netlists stay after make ends, for the single-bench commands.
+.SECONDARY: $(DRAWN:%=build/layout/%.gds)
+
 build/layout/%.gds: layout/%.py layout/draw.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
 

@@ -19,3 +19,5 @@ xbsel6 sel6 sel6_in vdd 0 sg13g2_buf_2
 xbsel7 sel7 sel7_in vdd 0 sg13g2_buf_2
 xbrst rst rst_in vdd 0 sg13g2_buf_2
 xbinj inj inj_in vdd 0 sg13g2_buf_2
+vstart start_in 0 0
+xbstart start start_in vdd 0 sg13g2_buf_2

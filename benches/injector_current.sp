@@ -5,7 +5,9 @@ vsupply vdd 0 {vdd}
 iref iref 0 10u
 vota ibias_ota 0 0.5
 vfb ibias_fb 0 0.5
-xbias iref vbp vbc ibias_ota ibias_inj ibias_fb vcm vdd 0 bias
+xbias iref start vbp vbc vcm vdd 0 bias
+xlegs iref ibias_ota ibias_fb ibias_inj vdd 0 legs
+vstart start 0 0
 
 * INJECTOR
 * The leg current is measured too, so that its share of the spread can be told from the mirror's.

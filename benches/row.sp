@@ -1,5 +1,6 @@
 * dynamic resistance of each pixel on the row bus, bias block as schematic
 .include ../circuits/bias.spice
+.include ../circuits/legs.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND REFERENCE
@@ -10,7 +11,8 @@ xdecap vdd 0 cap_cmim w=70u l=70u
 iref iref 0 10u
 rref iref 0 10meg
 
-xbias iref vbp vbc ibias_ota ibias_inj ibias_fb vcm vdd 0 bias
+xbias iref start vbp vbc vcm vdd 0 bias
+xlegs iref ibias_ota ibias_fb ibias_inj vdd 0 legs
 xdut row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbc vdd 0 core
 
 * SELECT DRIVE

@@ -19,7 +19,8 @@ vaddr addr 0 0
 
 * SLICE AND CONTROLLER
 xctrl clk rst_n scan addr addr addr sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst inj measure busy pixel0 pixel1 pixel2 vdd 0 controller
-xdut iref row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst inj out vdd 0 readout
+vstart start 0 0
+xdut iref start row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst inj out vdd 0 readout
 
 .control
 save out inj sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst measure pixel0 pixel1 pixel2 xdut.vcm xdut.vbp

@@ -6,7 +6,8 @@
 * SLICE WITH THE LOOP BROKEN AT THE OTA OUTPUT
 * These lines repeat the connections and wire loads of circuits/readout.spice, with the
 * probe between the OTA and the out net. Change them together with the slice.
-xbias iref vbp vbc ibias_ota ibias_inj ibias_fb vcm vdd 0 bias
+xbias iref start vbp vbc vcm vdd 0 bias
+xlegs iref ibias_ota ibias_fb ibias_inj vdd 0 legs
 xcore row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbc vdd 0 core
 xinj row inj ibias_inj vdd 0 injector
 xfb row inm out rst ibias_fb vdd 0 feedback

@@ -1,13 +1,14 @@
-.subckt readout iref row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rst inj out vdd vss
+.include channel.spice
 
-* BIAS AND ROW
-xbias iref vbp vbc ibias_ota ibias_inj ibias_fb vcm vdd vss bias
-xcore row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbc vdd vss core
-xinj row inj ibias_inj vdd vss injector
+.subckt readout iref start row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rst inj out vdd vss
 
-* AMPLIFIER
-xfb row inm out rst ibias_fb vdd vss feedback
-xota vcm inm out ibias_ota vdd vss ota
+* BIAS
+xbias iref start vbp vbc vcm vdd vss bias
+xlegs iref ibias_ota ibias_fb ibias_inj vdd vss legs
+
+* CHANNEL
+xchannel row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbc vcm ibias_ota ibias_fb ibias_inj
++ start rst inj out vdd vss channel
 
 * WIRE LOADS
 * Gate lines run about 200 um from the bias block to the row mirror.
