@@ -7,7 +7,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # PORTS
-# The tester drives scan, addr and rst_n from its own clk edge, and the
+# The tester drives every input but clk from its own clk edge, and the
 # outputs only drive the kit buffers ahead of the switch gates, so a fifth of
 # the period on each side is ample.
 set port_delay [expr {0.2 * $clk_period}]

@@ -2,8 +2,9 @@
 `timescale 1ns/1ps
 
 module lockin #(
-    parameter real FREQUENCY_HZ = 1.0e6,
-    parameter real SAMPLE_NS    = 1.0
+    parameter real FREQUENCY_HZ      = 1.0e6,
+    parameter real SAMPLE_NS         = 1.0,
+    parameter int  POINTS_PER_PERIOD = 1000  // fit grid
 ) (
     input  real  signal,     // V
     input  logic inj,        // the injector drive; its rising edge sets the phase
@@ -14,7 +15,6 @@ module lockin #(
 );
 
     localparam real PI = 3.14159265358979;
-    localparam int  POINTS_PER_PERIOD = 1000;
 
     // Edges up to this fraction of a period outside the window still count,
     // because the measure and injector lines may come from different gates.

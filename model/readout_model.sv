@@ -1,7 +1,9 @@
 // Real-number model of the readout slice: row bus, selected detector, amplifier and injector.
 `timescale 1ns/1ps
 
-module readout_model (
+module readout_model #(
+    parameter int SEED_OFFSET = 0  // one per row of the array model
+) (
     input  real        iref,     // bench reference current, A
     output real        row,      // row bus, V
     input  logic [7:0] sel,
@@ -128,7 +130,7 @@ module readout_model (
                 $fatal(1, "readout_model: R_j of pixel %0d is not positive", k);
 
         dt          = step_ps * 1e-12;
-        noise_state = seed;
+        noise_state = seed + SEED_OFFSET;
     end
 
     // NOISE

@@ -14,9 +14,12 @@ module scan_sim;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic scan = 1'b0;
+    logic long_read = 1'b0;              // +long_read for 64 measured periods a pixel
+    logic [3:0] inj_rows = 4'b0001;      // the slice is row 0
     logic [2:0] addr = 3'd0;
     logic [7:0] sel;
-    logic amp_rst, inj, measure, busy;
+    logic [3:0] inj;
+    logic amp_rst, start, measure, busy;
     logic [2:0] pixel;
     real  amplitude;
     logic valid;
@@ -28,31 +31,34 @@ module scan_sim;
     bit   slot_bad[PIXELS];
 
     scan_ctrl controller (
-        .clk(clk), .rst_n(rst_n), .scan(scan), .addr(addr), .sel(sel), .amp_rst(amp_rst),
-        .inj(inj), .pixel(pixel), .measure(measure), .busy(busy)
+        .clk(clk), .rst_n(rst_n), .scan(scan), .long_read(long_read), .inj_rows(inj_rows),
+        .addr(addr), .sel(sel), .amp_rst(amp_rst), .inj(inj), .start(start), .pixel(pixel),
+        .measure(measure), .busy(busy)
     );
 
     readout_model model (
-        .iref(iref), .row(row), .sel(sel), .amp_rst(amp_rst), .inj(inj),
+        .iref(iref), .row(row), .sel(sel), .amp_rst(amp_rst), .inj(inj[0]),
         .out(out), .vdd(vdd), .vss(vss)
     );
 
     lockin reader (
-        .signal(out), .inj(inj), .enable(measure),
+        .signal(out), .inj(inj[0]), .enable(measure),
         .amplitude(amplitude), .valid(valid)
     );
 
     // TESTER
-    // 4 MHz clock from 125 ns, rst_n released at 1 us, scan requested at 150 us
+    // 4 MHz clock from 125 ns, rst_n released at 1 us, scan requested at 33.3 us,
+    // right after start falls
     always begin
         #125;
         clk = ~clk;
     end
 
     initial begin
+        long_read = $test$plusargs("long_read");
         #1000;
         rst_n = 1'b1;
-        #149000;
+        #32300;
         scan = 1'b1;
         #500;
         scan = 1'b0;

@@ -9,9 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BENCH_SOURCES = ["rtl/scan_ctrl.sv", "model/readout_model.sv", "model/lockin.sv",
+BENCH_SOURCES = ["rtl/scan_ctrl.sv", "model/readout_model.sv", "model/array_model.sv", "model/lockin.sv",
                  "tests/rtl/scan_ctrl_tb.sv"]
 RESET_SOURCES = ["rtl/scan_ctrl.sv", "tests/rtl/scan_ctrl_reset_tb.sv"]
+
+# The array model steps at 5 ns, as the testbench's readers sample, so that
+# the long read stays within the bench's CPU time.
+BENCH_PLUSARGS = ["+step_ps=5000"]
 
 # Icarus prints $error and $fatal messages with these words first.
 ERROR_LINE = re.compile(r"^(ERROR|FATAL):")
@@ -45,13 +49,28 @@ def bench_figures(text):
 
 
 def reset_figures(text):
+    """Samples and unknown outputs of the reset test, with its own checks and failures."""
     found = figures(text, ["reset_samples", "reset_unknowns"])
     if found["reset_samples"] == 0:
         raise LogicError("the reset test took no sample")
+    checked = bench_figures(text)
+    found["reset_checks"] = checked["checks"]
+    found["reset_failures"] = checked["failures"]
     return found
 
 
-def simulate(sources, work, name):
+def logic_figures(bench_text, reset_text):
+    """The printed figures: failures and checks summed over both testbenches."""
+    bench = bench_figures(bench_text)
+    reset = reset_figures(reset_text)
+    return {"failures": bench["failures"] + reset["reset_failures"],
+            "checks": bench["checks"] + reset["reset_checks"],
+            "model_errors": bench["model_errors"],
+            "reset_samples": reset["reset_samples"],
+            "reset_unknowns": reset["reset_unknowns"]}
+
+
+def simulate(sources, work, name, plusargs=()):
     """Compile and run one testbench in Icarus; its log text."""
     binary = work / f"{name}.vvp"
     log = work / f"{name}.log"
@@ -60,7 +79,7 @@ def simulate(sources, work, name):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise LogicError(f"iverilog failed on {name}:\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
+    ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=work)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise LogicError(f"vvp failed on {name} with exit code {ran.returncode}, see {log}")
@@ -78,15 +97,15 @@ def main(argv=None):
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
-        bench = bench_figures(simulate(BENCH_SOURCES, work, "scan_ctrl_tb"))
-        reset = reset_figures(simulate(RESET_SOURCES, work, "scan_ctrl_reset_tb"))
+        found = logic_figures(simulate(BENCH_SOURCES, work, "scan_ctrl_tb", BENCH_PLUSARGS),
+                              simulate(RESET_SOURCES, work, "scan_ctrl_reset_tb"))
     except LogicError as error:
         print(f"logic_check: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in {**bench, **reset}.items():
+    for name, value in found.items():
         print(f"{name} = {value}")
-    if args.require_pass and (bench["failures"] or reset["reset_unknowns"]):
+    if args.require_pass and (found["failures"] or found["reset_unknowns"]):
         print("logic_check: the testbench or the reset test failed", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from logic_check import LogicError, bench_figures, reset_figures  # noqa: E402
+from logic_check import LogicError, bench_figures, logic_figures, reset_figures  # noqa: E402
 
 
 def case(name):
@@ -36,7 +36,8 @@ def test_empty_log_fails():
 
 # RESET TEST LOG
 def test_clean_reset():
-    assert reset_figures(case("reset_clean.log")) == {"reset_samples": 270, "reset_unknowns": 0}
+    assert reset_figures(case("reset_clean.log")) == {"reset_samples": 162826, "reset_unknowns": 0,
+                                                      "reset_checks": 73533, "reset_failures": 0}
 
 
 def test_unknown_outputs_counted():
@@ -51,3 +52,25 @@ def test_reset_without_samples_fails():
 def test_reset_figures_missing_fails():
     with pytest.raises(LogicError):
         reset_figures(case("passing.log"))
+
+
+def test_reset_checks_missing_fails():
+    with pytest.raises(LogicError):
+        reset_figures(case("reset_without_checks.log"))
+
+
+# BOTH TESTBENCHES
+def test_clean_logs_add_up():
+    assert logic_figures(case("passing.log"), case("reset_clean.log")) == {
+        "failures": 0, "checks": 3120 + 73533, "model_errors": 0, "reset_samples": 162826, "reset_unknowns": 0}
+
+
+def test_failures_of_either_testbench_count():
+    assert logic_figures(case("failing.log"), case("reset_clean.log"))["failures"] == 3
+    assert logic_figures(case("passing.log"), case("reset_failing.log"))["failures"] == 2
+    assert logic_figures(case("failing.log"), case("reset_failing.log"))["failures"] == 5
+
+
+def test_logs_in_the_wrong_places_fail():
+    with pytest.raises(LogicError):
+        logic_figures(case("reset_clean.log"), case("passing.log"))

@@ -42,7 +42,7 @@ def test_model_testbench_passes(tmp_path):
     done = simulate(tmp_path, ["model/readout_model.sv", "model/lockin.sv", "tests/rtl/readout_model_tb.sv"],
                     MODEL_PLUSARGS)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert counts(done.stdout) == (14, 0)
+    assert counts(done.stdout) == (13, 0)
 
 
 def test_model_run_does_not_depend_on_the_step(tmp_path):

@@ -7,3 +7,5 @@ The netlists and noise shares in `noise/` are written by hand. Their expected fi
 The route reports, slack tables and layout logs in `flow/` are excerpts written by hand in the format of the stock flow and of `flow/timing.tcl` and `flow/layout.tcl`. Their expected figures are in `tests/test_flow_figures.py`. The testbench and reset-test logs in `logic/` are written by hand in the format of `tests/rtl/scan_ctrl_tb.sv` and `tests/rtl/scan_ctrl_reset_tb.sv` under Icarus; their expected figures are in `tests/test_logic_check.py`.
 
 The netlists in `merge/` are written by hand in the form of Magic's extraction (terminal order drain, gate, source, bulk, some fingers source first, areas per finger). `series.spice` holds resistors drawn as pieces in series, with joints that may or may not be merged. Their expected merged devices are in `tests/test_merge_fingers.py`.
+
+The scan logs in `repeatability/` follow the format of `model/scan_sim.sv` under Icarus, with round amplitudes. Their expected figures are in `tests/test_repeatability.py`.
