@@ -4,68 +4,59 @@
 .include ../circuits/readout.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-ithz row 0 dc 0 ac 1
-
-* RESET
-* Held, but for 10 us from 100 us, while vcm still rises, to read how much of its movement
-* reaches out through the amplifier's noise gain.
-vrst rst_in 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 100.01u 0 110u 0 110.01u {vdd})
+* RESET HELD
+vrst rst_in 0 {vdd}
 vinj inj_in 0 0
+
+* CONTROLLER TIMING
+* rst_n is released 2 us after the ramp ends, and start stays high for 128 clocks of
+* 4 MHz after that.
+.param release=12u
 .csparam supply={vdd}
+.csparam release={release}
+.csparam start_end={release + 32u}
 
 .control
-save xdut.vcm xdut.vbp xdut.vbc out row
+save xdut.vcm xdut.vbp xdut.xchannel.vcm_local vdd
 
-* SUPPLY AND REFERENCE RAMP
-* Both come up together in 10 us. The reference alone would pull its node far below vss.
-let supply_ramp = vector(4)
-let supply_ramp[2] = 10u
-let supply_ramp[3] = supply
-let reference_ramp = vector(4)
-let reference_ramp[2] = 10u
-let reference_ramp[3] = 10u
+* SUPPLY, REFERENCE AND START RAMPS
+* All three come up together in 10 us. The reference alone would pull its node far below vss.
+let start_fall = start_end + 1n
+compose supply_ramp values 0 0 10u $&supply
+compose reference_ramp values 0 0 10u 10u
+compose start_ramp values 0 0 10u $&supply $&start_end $&supply $&start_fall 0
 alter @vsupply[pwl] = supply_ramp
 alter @iref[pwl] = reference_ramp
+alter @vstart[pwl] = start_ramp
 
-tran 0.5u 2.5m 0 0.5u
-meas tran vcm_early find v(xdut.vcm) at=102u
-meas tran vcm_late find v(xdut.vcm) at=106u
-meas tran out_early find v(out) at=102u
-meas tran out_late find v(out) at=106u
-meas tran row_early find v(row) at=102u
-meas tran row_late find v(row) at=106u
-let vcm_delta = vcm_late - vcm_early
-let row_delta = row_late - row_early
-let out_delta = out_late - out_early
-set vcm_delta = "$&vcm_delta"
-set row_delta = "$&row_delta"
-set out_delta = "$&out_delta"
-meas tran vcm_final avg v(xdut.vcm) from=2.4m to=2.5m
-meas tran vbp_final avg v(xdut.vbp) from=2.4m to=2.5m
+tran 0.5u 1m 0 0.5u
+
+* SETTLING TIMES
+* vbp is taken against vdd, because the row mirror's source follows vdd, and vdd itself
+* drops by a few tenths of a mV as the amplifier's bias comes up.
+meas tran vcm_final avg v(xdut.vcm) from=0.9m to=1m
+let vbp_gate = v(vdd) - v(xdut.vbp)
+meas tran vbp_final avg vbp_gate from=0.9m to=1m
+meas tran local_vcm_final avg v(xdut.xchannel.vcm_local) from=0.9m to=1m
 let vcm_error = abs(v(xdut.vcm) - vcm_final)
-let vbp_error = abs(v(xdut.vbp) - vbp_final)
+let vbp_error = abs(vbp_gate - vbp_final)
+let local_vcm_error = abs(v(xdut.xchannel.vcm_local) - local_vcm_final)
 meas tran vcm_settled when vcm_error=100u fall=last
 meas tran vbp_settled when vbp_error=100u fall=last
+meas tran local_vcm_settled when local_vcm_error=100u fall=last
 let vcm_settle_us = 1e6*vcm_settled
 let vbp_settle_us = 1e6*vbp_settled
+let local_vcm_settle_us = 1e6*local_vcm_settled
 let powerup_us = vcm_settle_us
-if vbp_settle_us > vcm_settle_us
+if vbp_settle_us > powerup_us
   let powerup_us = vbp_settle_us
 end
-print vcm_final vbp_final vcm_settle_us vbp_settle_us powerup_us
-if powerup_us > 2000
-  echo "ERROR: the bias lines have not settled 0.5 ms before the end of the run"
+if local_vcm_settle_us > powerup_us
+  let powerup_us = local_vcm_settle_us
 end
-
-* VCM TO OUT
-* vbp is still settling at 100 us too, so the row drifts. Its share of out's movement is
-* taken off with the row gain at the settled operating point.
-alter vrst dc=0
-op
-ac lin 1 1meg 1meg
-let row_gain = abs(v(out)/v(row))
-let vcm_slope_mv_us = 1000*$vcm_delta/4
-let row_slope_mv_us = 1000*$row_delta/4
-let vcm_to_out = ($out_delta + row_gain*$row_delta)/$vcm_delta
-print row_gain vcm_slope_mv_us row_slope_mv_us vcm_to_out
+let release_us = powerup_us - 1e6*release
+print vcm_final vbp_final local_vcm_final vcm_settle_us vbp_settle_us local_vcm_settle_us powerup_us release_us
+if powerup_us > 800
+  echo "ERROR: the bias lines have not settled 0.2 ms before the end of the run"
+end
 .endc

@@ -4,14 +4,21 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SLICE WITH THE LOOP BROKEN AT THE OTA OUTPUT
-* These lines repeat the connections and wire loads of circuits/readout.spice, with the
-* probe between the OTA and the out net. Change them together with the slice.
+* These lines repeat circuits/readout.spice with the channel of circuits/channel.spice
+* written out and the probe between the OTA and the out net. Change them together.
 xbias iref start vbp vbc vcm vdd 0 bias
 xlegs iref ibias_ota ibias_fb ibias_inj vdd 0 legs
 xcore row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbc vdd 0 core
 xinj row inj ibias_inj vdd 0 injector
 xfb row inm out rst ibias_fb vdd 0 feedback
-xota vcm inm ota_out ibias_ota vdd 0 ota
+xota vcm_local inm ota_out ibias_ota start vdd 0 ota
+Xvcm_isolation vcm vcm_local 0 rhigh w=0.5u l=2200u
+Xvcm_local_cap1 vcm_local 0 cap_cmim w=58u l=58u
+Xvcm_local_cap2 vcm_local 0 cap_cmim w=58u l=58u
+Xvcm_start_n vcm start vcm_local 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xvcm_start_p vcm start_n vcm_local vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xstart_inverter_n start_n start 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xstart_inverter_p start_n start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xwvbp vbp 0 cparasitic c=30f
 xwvbc vbc 0 cparasitic c=30f
 xwvcm vcm 0 cparasitic c=20f

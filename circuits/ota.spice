@@ -1,4 +1,4 @@
-.subckt ota inp inm out ibias vdd vss
+.subckt ota inp inm out ibias start vdd vss
 
 * BIAS
 Xbias ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=32.16u pd=32.16u
@@ -7,6 +7,10 @@ Xbias ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=32.1
 * resistors turn part of it into a differential error.
 Xfilter ibias bias_filtered vss rhigh w=0.5u l=680u ; about 2 MOhm
 Xfilter_cap bias_filtered vss cap_cmim w=70u l=70u ; about 7.4 pF, a MIM because gate leakage through 2 MOhm would move the tail bias
+* start shorts the filter during power-up. The switch is kept small, because the charge it
+* leaves when it opens steps bias_filtered by at most 55 uV (0.06 % of the tail current).
+* ibias sits at 0.26 to 0.37 V, so an NMOS alone conducts at every corner.
+Xfilter_start ibias start bias_filtered vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u ; narrowest with two contacts a side
 Xtail tail bias_filtered vss vss sg13_lv_nmos w=380u l=2u ng=38 as=110.2p ad=110.2p ps=782u pd=782u
 
 * INPUT PAIR

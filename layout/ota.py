@@ -291,6 +291,24 @@ box(ota, METAL3, 1.0, 3.0, 2.5, 104.0)
 land(VIA2, 1.75, 3.5, width=1.5)
 
 
+# FAST-START SWITCH
+# Left of the filter's ends, with its own substrate tie, because the tail's ring is 40 um away (LU.b).
+switch = Mos(ota, "nmos", 0.7, 0.13, 1, 7.0, 77.0)
+switch.strip_vias([0, 1], 77.145, count=2)
+switch_gate = switch.gate_bar("top")
+box(ota, METAL1, 5.6, switch_gate[1], switch_gate[2], switch_gate[3])
+gate_tap(6.0, switch_gate[1::2])
+box(ota, METAL2, 0.0, 77.8, 6.45, 78.3)  # start
+box(ota, METAL2, 6.95, RHIGH_Y - 0.1, 7.3, 77.75)  # ibias
+box(ota, METAL2, 7.53, 77.0, 7.95, last + 0.6)  # bias_filtered
+box(ota, METAL2, 7.53, last - 0.1, left_head[0] - 1.2, last + 0.6)
+
+place(ota, pcell("ptap1", w="1u", l="1u"), 1.25, 79.0)
+land(VIA1, 1.75, 79.5)
+box(ota, METAL2, 1.0, 78.9, 2.5, 80.1)
+land(VIA2, 1.75, 79.5)
+
+
 # COMPENSATION
 # Nulling resistor just above the drive, its lower end on the drive gate line and its
 # upper end stacked up to the MIM's top plate.
@@ -322,5 +340,6 @@ pin(ota, "inm", "metal2", 0.0, 19.9, 1.0, 20.4)
 pin(ota, "inp", "metal2", 0.0, 31.3, 1.0, 31.8)
 pin(ota, "vdd", "metal2", 0.0, 67.4, 1.0, 68.4)
 pin(ota, "out", "metal4", 0.0, 70.0, 1.0, 71.5)
+pin(ota, "start", "metal2", 0.0, 77.8, 1.0, 78.3)
 
 write(OUTPUT)

@@ -10,15 +10,17 @@
 ithz row 0 dc 0 ac 1
 
 * VCM PROBE
-* A current into the vcm line reads its transfer to out, the amplifier's noise gain.
-ivcm 0 xdut.vcm dc 0 ac 0
+* A current into the amplifier's own vcm reads its transfer to out, the noise gain. The
+* probe sits behind the channel's vcm isolation, which holds the shared line's 1 MHz
+* transfer to out far below it.
+ivcm 0 xdut.xchannel.vcm_local dc 0 ac 0
 
 * IMAGING MODE
 vrst rst_in 0 0
 vinj inj_in 0 0
 
 .control
-save out row xdut.vcm
+save out row xdut.vcm xdut.xchannel.vcm_local
 op
 let offset_mv = 1000*(v(out) - v(xdut.vcm))
 let vcm = v(xdut.vcm)
@@ -45,7 +47,7 @@ echo "$&row_gain" > noise_gain.txt
 alter ithz acmag=0
 alter ivcm acmag=1
 ac lin 1 1meg 1meg
-let noise_gain = abs(v(out)/v(xdut.vcm))
+let noise_gain = abs(v(out)/v(xdut.xchannel.vcm_local))
 print noise_gain
 alter ivcm acmag=0
 alter ithz acmag=1

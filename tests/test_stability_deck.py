@@ -9,8 +9,9 @@ import noise_shares  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "circuits" / "readout.spice"
+CHANNEL = ROOT / "circuits" / "channel.spice"
 DECK = ROOT / "benches" / "stability.sp"
-BLOCKS = {"bias", "core", "injector", "feedback", "ota"}
+BLOCKS = {"bias", "legs", "core", "injector", "feedback", "ota"}
 
 
 class DeckError(ValueError):
@@ -29,16 +30,36 @@ def element(line):
     return words[0], tuple(plain[1:]), parameters
 
 
-def slice_elements(path):
-    inside, found = False, []
+def subcircuit(path, name):
+    ports, body, inside = None, [], False
     for line in cards(path):
         words = line.split()
-        if words[0] == ".subckt" and words[1] == "readout":
-            inside = True
+        if words[0] == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
         elif words[0] == ".ends":
             inside = False
         elif inside and not words[0].startswith("."):
-            found.append(element(line))
+            body.append(element(line))
+    if ports is None:
+        raise DeckError(f"{path}: no {name} subcircuit")
+    return ports, body
+
+
+def slice_elements(path, channel_path=CHANNEL):
+    """The slice with its one channel written out under the channel's own names."""
+    _, body = subcircuit(path, "readout")
+    channel_ports, channel_body = subcircuit(channel_path, "channel")
+    found = []
+    for name, nodes, parameters in body:
+        if nodes[-1] != "channel":
+            found.append((name, nodes, parameters))
+            continue
+        if len(nodes) - 1 != len(channel_ports):
+            raise DeckError(f"{name}: not a channel instance of the expected form")
+        nets = dict(zip(channel_ports, nodes[:-1]))
+        for inner_name, inner_nodes, inner_parameters in channel_body:
+            mapped = tuple(nets.get(node, node) for node in inner_nodes[:-1]) + inner_nodes[-1:]
+            found.append((inner_name, mapped, inner_parameters))
     if not found:
         raise DeckError(f"{path}: no readout subcircuit")
     return found
@@ -63,8 +84,8 @@ def probed(name, nodes, parameters):
     return name, tuple(nodes), parameters
 
 
-def differences(slice_path=SLICE, deck_path=DECK):
-    expected = [probed(*item) for item in slice_elements(slice_path)]
+def differences(slice_path=SLICE, deck_path=DECK, channel_path=CHANNEL):
+    expected = [probed(*item) for item in slice_elements(slice_path, channel_path)]
     if {item[1][-1] for item in expected} < BLOCKS:
         raise DeckError(f"{slice_path}: the slice lacks one of {sorted(BLOCKS)}")
 
@@ -104,7 +125,8 @@ def edited(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, problem", [
     pytest.param("xwvbc vbc 0 cparasitic c=30f", "xwvbc vbc 0 cparasitic c=20f", "c=30f", id="changed load"),
     pytest.param("xinj row inj ibias_inj vdd 0 injector", "xinj row inj ibias_ota vdd 0 injector", "xinj", id="changed net"),
-    pytest.param("xota vcm inm ota_out", "xota vcm inm out", "xota", id="probe bypassed"),
+    pytest.param("xota vcm_local inm ota_out", "xota vcm_local inm out", "xota", id="probe bypassed"),
+    pytest.param("Xvcm_isolation vcm vcm_local", "Xvcm_isolation vcm_local vcm", "xvcm_isolation", id="isolation reversed"),
     pytest.param("xwvcm vcm 0 cparasitic c=20f\n", "", "xwvcm", id="missing load"),
     pytest.param("xfb row inm out rst ibias_fb vdd 0 feedback\n", "", "xfb", id="missing block"),
     pytest.param("xwvcm vcm 0 cparasitic c=20f\n", "xwvcm vcm 0 cparasitic c=20f\nxwrow row 0 cparasitic c=250f\n", "xwrow", id="extra load"),
@@ -129,3 +151,9 @@ def test_missing_slice_fails(tmp_path):
         differences(slice_path=path)
     with pytest.raises(FileNotFoundError):
         differences(slice_path=tmp_path / "absent.spice")
+
+
+def test_channel_change_is_caught(tmp_path):
+    path = tmp_path / "channel.spice"
+    path.write_text(CHANNEL.read_text().replace("xinj row inj ibias_inj vdd vss injector", "xinj row inj ibias_fb vdd vss injector"))
+    assert any("xinj" in text for text in differences(channel_path=path))
