@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(DRAWN:%=build/merged/%.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl typ corners mc powerup crossings bus injector-mc test unit rtl-test logic flow signoff layout model-check scan-sim datasheet clean
+.PHONY: all rtl typ corners mc powerup crossings bus injector-mc faststart array array-mc crosstalk array-rail test unit rtl-test logic flow signoff layout model-check scan-sim repeatability datasheet clean
 
 all: typ
 
@@ -28,8 +28,8 @@ corners: rtl $(NETLISTS)
 mc: $(NETLISTS)
 	signoff sim $(CONFIG) mismatch --corner ss_cold --at vdd=$(VDD) -j $(JOBS) --out build/mc
 
-powerup: $(NETLISTS)
-	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
+powerup: rtl $(NETLISTS)
+	signoff sim $(CONFIG) powerup powerup_scan -j $(JOBS) --out build/powerup
 
 # Crossed corners of benches/crossings.toml, outside CI
 CROSSINGS := ff_lowv_hot,ss_highv_cold,sf_lowv_cold,sf_lowv_hot,sf_highv_cold,sf_highv_hot,fs_lowv_cold,fs_lowv_hot,fs_highv_cold,fs_highv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
@@ -47,6 +47,28 @@ bus: $(NETLISTS)
 injector-mc: build/merged/injector.spice
 	signoff sim benches/injector_mc.toml current --corner ss_cold --samples 30 -j $(JOBS) --out build/injector-mc/spread
 	signoff sim benches/injector_mc.toml current glitch --samples 0 -j $(JOBS) --out build/injector-mc/corners
+
+# Leakage and opening step of every fast-start switch at ff_hot and ss_cold, outside CI
+faststart:
+	signoff sim benches/faststart.toml faststart --corner ff_hot,ss_cold -j $(JOBS) --out build/faststart
+
+# ARRAY
+# The parallel scan of the 4 by 8 array at tt, each of the 32 amplitudes and pixels_ok
+array: rtl $(NETLISTS)
+	signoff sim $(CONFIG) array_scan --corner tt -j $(JOBS) --out build/array/typ
+
+# 30 samples of the array's mismatch bench at ss_cold, outside CI
+array-mc: $(NETLISTS)
+	signoff sim benches/array_mc.toml array_mismatch --corner ss_cold --samples 30 -j $(JOBS) --out build/array/mc
+
+# Crosstalk at the five corners from the .ac run and from the isolation scan, outside CI
+crosstalk: rtl $(NETLISTS)
+	signoff sim benches/crosstalk.toml array_gain array_isolation -j $(JOBS) --out build/array/crosstalk
+
+# The vdd rail's resistance against the same 3 samples without it, outside CI
+array-rail: $(NETLISTS)
+	signoff sim benches/array_rail.toml array_mismatch_rail --corner ss_cold --samples 3 -j $(JOBS) --out build/array/rail/with
+	signoff sim benches/array_mc.toml array_mismatch --corner ss_cold --samples 3 -j $(JOBS) --out build/array/rail/without
 
 # PYTHON PACKAGES
 build/python.stamp:
@@ -99,8 +121,21 @@ build/model/scan_sim.vvp: rtl/scan_ctrl.sv model/readout_model.sv model/lockin.s
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
-scan-sim: build/model/scan_sim.vvp
-	vvp -n $<
+build/model/array_scan_sim.vvp: rtl/scan_ctrl.sv model/readout_model.sv model/array_model.sv model/lockin.sv model/array_scan_sim.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+scan-sim: build/model/scan_sim.vvp build/model/array_scan_sim.vvp
+	vvp -n build/model/scan_sim.vvp
+	vvp -n build/model/array_scan_sim.vvp
+
+# Spread of the slice's pixel amplitudes with the model's noise, short and long read, seeds 1 to 8,
+# outside CI
+repeatability: build/model/scan_sim.vvp
+	mkdir -p build/repeatability
+	$(PYTHON) scripts/repeatability.py build/model/scan_sim.vvp --work build/repeatability --jobs $(JOBS) > build/repeatability/run.txt
+	mv build/repeatability/run.txt build/repeatability/repeatability.txt
+	cat build/repeatability/repeatability.txt
 
 # DATASHEET
 # Each run that the datasheet reads is made only when its folder is missing.
@@ -113,10 +148,16 @@ $(DRAWN:%=build/signoff/%/report.json): build/signoff/%/report.json: | $(NETLIST
 build/schematic/spec/values.csv: | rtl
 	signoff sim $(CONFIG) noise gain settling stability power scan --schematic -j $(JOBS) --out build/schematic
 
-build/powerup/spec/values.csv: | $(NETLISTS)
-	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/powerup
+build/powerup/spec/values.csv: | rtl $(NETLISTS)
+	signoff sim $(CONFIG) powerup powerup_scan -j $(JOBS) --out build/powerup
 
-datasheet: build/python.stamp build/signoff/readout/spec/values.csv $(DRAWN:%=build/signoff/%/report.json) build/schematic/spec/values.csv build/powerup/spec/values.csv | $(NETLISTS)
+build/array/crosstalk/spec/values.csv: | rtl $(NETLISTS)
+	signoff sim benches/crosstalk.toml array_gain array_isolation -j $(JOBS) --out build/array/crosstalk
+
+build/repeatability/repeatability.txt:
+	$(MAKE) repeatability
+
+datasheet: build/python.stamp build/signoff/readout/spec/values.csv $(DRAWN:%=build/signoff/%/report.json) build/schematic/spec/values.csv build/powerup/spec/values.csv build/array/crosstalk/spec/values.csv build/repeatability/repeatability.txt | $(NETLISTS)
 	$(PYTHON) scripts/datasheet.py
 
 clean:

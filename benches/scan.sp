@@ -23,7 +23,7 @@ xctrl clk rst_n scan 0 vdd 0 0 0 addr addr addr sel0 sel1 sel2 sel3 sel4 sel5 se
 xdut iref start row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst inj out vdd 0 readout
 
 .control
-save out inj sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst measure pixel0 pixel1 pixel2 start xdut.vcm xdut.vbp xdut.xchannel.vcm_local
+save out inj sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 amp_rst measure pixel0 pixel1 pixel2 start vdd xdut.vcm xdut.vbp xdut.xchannel.vcm_local
 
 * START
 * The operating point has every select low, as at power-up before the controller's
@@ -37,9 +37,11 @@ let start_to_measure_us = 1e6*(first_measure - start_fall)
 print start_to_measure_us
 
 * SETTLED LINES
-* A line that had not settled when the scan was requested keeps moving through it.
-meas tran vbp_scan find v(xdut.vbp) at=33.6u
-meas tran vbp_end find v(xdut.vbp) at=89.5u
+* A line that had not settled when the scan was requested keeps moving through it. vbp is
+* taken against vdd, which the row mirror's source follows as the supply current moves.
+let vbp_gate = v(vdd) - v(xdut.vbp)
+meas tran vbp_scan find vbp_gate at=33.6u
+meas tran vbp_end find vbp_gate at=89.5u
 meas tran vcm_scan find v(xdut.vcm) at=33.6u
 meas tran vcm_end find v(xdut.vcm) at=89.5u
 meas tran local_vcm_scan find v(xdut.xchannel.vcm_local) at=33.6u

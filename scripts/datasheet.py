@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from noise_shares import NoiseError, read_shares  # noqa: E402
-from plots import DRAWN, NOT_RUN, SAMPLE, DatasheetError, Source, draw, relative, signed_off  # noqa: E402
+from plots import DRAWN, FIGURE, NOT_RUN, SAMPLE, DatasheetError, Source, draw, relative, signed_off  # noqa: E402
 from plots import note as warn  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -154,20 +154,21 @@ def cell(source, row, where):
 # SECTIONS
 
 DIAGRAM = """```
- iref (10 uA) --> bias --vbp, vbc-----------------------+
+ iref (10 uA) --> bias, legs --vbp, vbc-----------------+
                    | vcm, OTA and injector bias         |
                    v                                    v
  inj --> injector --100 nA, 1 MHz--> row <-- mirror output leg (core)
                                       | <-- 8 x [detector, 200 fF RF short, column switch] (core)
                                       v
                     Cin -- OTA -- out    Cf, reset path and DC element across Cf
- clk --> scan_ctrl --> sel[7:0], amp_rst, inj    (through kit buffers)
+ clk --> scan_ctrl --> sel[7:0], amp_rst, inj[0], start    (through kit buffers)
 ```"""
 
 SLICE_PORTS = [
     ("vdd", "supply", "power", "input", "1.08 to 1.32 V"),
     ("vss", "ground", "ground", "input", "0 V"),
     ("iref", "reference current, drawn from the pin to vss by the imager's bias chip", "signal", "input", "10 uA, about 10 MOhm source resistance"),
+    ("start", "fast start, high to bypass the bias, vcm and OTA bias filters", "signal", "input", "CMOS, 0 and vdd"),
     ("row", "row bus, brought out for the antenna feed and probing", "signal", "inout", "0.42 to 0.57 V DC with a pixel selected"),
     ("sel0 to sel7", "column selects, one high at a time", "signal", "input", "CMOS, 0 and vdd"),
     ("rst", "amplifier reset, high to reset", "signal", "input", "CMOS, 0 and vdd"),
@@ -177,14 +178,17 @@ SLICE_PORTS = [
 
 CONTROLLER_PORTS = [
     ("clk", "tester clock", "signal", "input", "4 MHz, CMOS"),
-    ("rst_n", "asynchronous reset, low to reset, which selects pixel 0 with reset held", "signal", "input", "CMOS"),
-    ("scan", "starts a test scan of pixels 0 to 7, ignored while busy", "signal", "input", "CMOS"),
+    ("rst_n", "asynchronous reset, low to reset, which selects pixel 0 with reset held and raises start", "signal", "input", "CMOS"),
+    ("scan", "starts a test scan of pixels 0 to 7, ignored while busy or while start is high", "signal", "input", "CMOS"),
+    ("long_read", "64 measured injector periods a pixel in place of 3, taken at the scan request", "signal", "input", "CMOS"),
+    ("inj_rows[3:0]", "which rows' injectors a scan gates, taken at the scan request", "signal", "input", "CMOS, 0001 for the slice"),
     ("addr[2:0]", "pixel address in imaging mode", "signal", "input", "CMOS"),
     ("sel[7:0]", "column selects, through kit buffers to sel0 to sel7", "signal", "output", "CMOS"),
     ("amp_rst", "amplifier reset, to rst", "signal", "output", "CMOS"),
-    ("inj", "injector enable, to inj", "signal", "output", "CMOS"),
+    ("inj[3:0]", "each row's injector enable, to inj (the slice takes inj[0])", "signal", "output", "CMOS"),
+    ("start", "fast start, high while rst_n is low and for 128 clocks after", "signal", "output", "CMOS"),
     ("pixel[2:0]", "pixel under test", "signal", "output", "CMOS"),
-    ("measure", "high over the last three injector periods of each slot", "signal", "output", "CMOS"),
+    ("measure", "high over the last three (long read: 64) injector periods of each slot", "signal", "output", "CMOS"),
     ("busy", "high during a scan", "signal", "output", "CMOS"),
 ]
 
@@ -205,7 +209,7 @@ ostler-readout is the baseband readout slice of a handheld terahertz skin-hydrat
 
 {DIAGRAM}
 
-In imaging mode the controller selects the pixel on `addr` and holds the amplifier in reset for 8 clocks after every change of select. The terahertz signal, square-modulated at 1 MHz, then appears at out with a gain of ten over the row. In test mode a `scan` request steps through pixels 0 to 7. Each slot selects the pixel, holds reset for 8 clocks, waits 4 clocks and gates the injector for 16 clocks (four 1 MHz periods), with `measure` high over the last three.
+In imaging mode the controller selects the pixel on `addr` and holds the amplifier in reset for 8 clocks after every change of select. The terahertz signal, square-modulated at 1 MHz, then appears at out with a gain of ten over the row. In test mode a `scan` request steps through pixels 0 to 7. Each slot selects the pixel, holds reset for 8 clocks, waits 4 clocks and gates the injector for 16 clocks (four 1 MHz periods), with `measure` high over the last three. While `start` is high (rst_n low, and 128 clocks after its release) the bias filters are bypassed, so a scan may be requested as soon as start falls.
 """
 
 
@@ -253,7 +257,7 @@ def runs_section(sources):
             lines.append((source.tag, NOT_RUN, f"`{relative(source.folder)}`", ""))
     return f"""## Runs
 
-Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network and the injector are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`, and the bias block is a transistor schematic with estimated wire loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
+Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network and the injector are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`, and the bias block and the current legs are transistor schematics with estimated wire loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
 
 {table(["Tag", "Command", "Folder", "Netlist"], lines)}
 """
@@ -506,12 +510,14 @@ def imaging_section(corners, extracted, powerup, core):
     for corner in corners:
         where = corner["name"]
         if not powerup.ran("powerup", where):
-            power_lines.append((where, NOT_RUN, "", ""))
+            power_lines.append((where, NOT_RUN, "", "", "", "", ""))
             continue
-        settle = [powerup.figure("powerup", where, name) for name in ("vcm_settle_us", "vbp_settle_us", "powerup_us")]
-        if settle[2] is not None:
-            powerup_times[where] = settle[2]
-        power_lines.append((where, *(number(value, 3) for value in settle)))
+        settle = [powerup.figure("powerup", where, name)
+                  for name in ("vcm_settle_us", "vbp_settle_us", "local_vcm_settle_us", "powerup_us", "release_us")]
+        if settle[3] is not None:
+            powerup_times[where] = settle[3]
+        scan = powerup.figure("powerup_scan", where, "pixels_ok") if powerup.ran("powerup_scan", where) else None
+        power_lines.append((where, *(number(value, 3) for value in settle), NOT_RUN if scan is None else number(scan, 1)))
 
     typical = found.get("tt")
     low_voltage, low_at = extreme(found, "voltage", min)
@@ -547,9 +553,9 @@ At each corner (noise bench, run {extracted.tag}):
 
 ### Power-up
 
-From a 10 us ramp of the supply and the reference, with reset held, the bias lines take the times below to come within 0.1 mV of their final values (run {powerup.tag}, {powerup.netlist if powerup.present else NOT_RUN}). The slower of the two sets the power-up time, and a test scan or an image read before it has passed is not valid.
+From a 10 us ramp of the supply and the reference, with reset held, rst_n released at 12 us and start high until 128 clocks after that, the bias lines take the times below to come within 0.1 mV of their final values (run {powerup.tag}, {powerup.netlist if powerup.present else NOT_RUN}). The slowest of the three sets the power-up time, and a test scan or an image read before it has passed is not valid. The last column is the scan of the powerup_scan bench of the same run, requested right after start falls from the same ramp, in pixels read correctly of 8.
 
-{table(["Corner", "vcm settled, us", "vbp settled, us", "Power-up time, us"], power_lines)}
+{table(["Corner", "vcm settled, us", "vbp settled, us", "Amplifier's vcm settled, us", "Power-up time, us", "After rst_n's release, us", "Scan from the ramp"], power_lines)}
 """
 
 
@@ -599,6 +605,124 @@ def layout_section(blocks):
 The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network and the injector are drawn, each by its own klayout.db script, and each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
 
 {table(["Block", "Area um2", "Size um", "DRC", "LVS", "Wiring fF", "Row on the block alone, over the corners", "Run (verdict)"], lines)}
+"""
+
+
+CHANNELS = 4
+
+ARRAY_PORTS = [
+    ("vdd, vss", "supply and ground", "power", "input", "1.08 to 1.32 V"),
+    ("iref", "reference current of the shared bias column", "signal", "input", "10 uA"),
+    ("start", "fast start, high to bypass the bias and vcm filters", "signal", "input", "CMOS, from the controller"),
+    ("row0 to row3", "the four row buses", "signal", "inout", "as the slice's row"),
+    ("sel0 to sel7", "column selects, each buffered once and run across the four rows", "signal", "input", "CMOS, one high at a time"),
+    ("rst", "amplifier reset of the four channels, buffered once", "signal", "input", "CMOS"),
+    ("inj0 to inj3", "each row's injector enable", "signal", "input", "CMOS"),
+    ("out0 to out3", "the four amplifier outputs", "signal", "output", "as the slice's out, 1 pF load each"),
+]
+
+ARRAY_ROWS = [
+    ("array_noise_in", "array_noise", "input_nv"),
+    ("array_gain", "array_gain", "gain_db"),
+    ("array_phase_margin", "array_stability", "phase_margin_deg"),
+    ("array_settling", "array_settling", "settle_ns"),
+]
+
+
+def channel_figures(source, bench, where, name, count=CHANNELS):
+    """The values that a bench printed under a name, one a channel, or None."""
+    if not source.ran(bench, where):
+        return None
+    found = source.figures(bench, where, name)
+    if found is None:
+        return None
+    if len(found) != count:
+        warn(f"{source.folder}: {len(found)} values of {name} at {where}, not {count}")
+        return None
+    return found
+
+
+def read_repeatability(path):
+    """{name: value} of the repeatability log, or {} where it is absent."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    if not found:
+        raise DatasheetError(f"{path}: no figure")
+    return found
+
+
+def array_section(rows, corners, extracted, crosstalk, repeatability_path):
+    names = [corner["name"] for corner in corners]
+    limits = {row["name"]: row for row in rows}
+    lines = []
+    for row_name, bench, name in ARRAY_ROWS:
+        row = limits.get(row_name)
+        if row is None:
+            raise DatasheetError(f"no row {row_name} in the limits")
+        for index, where in enumerate(names):
+            found = channel_figures(extracted, bench, where, name)
+            cells = [number(value) for value in found] if found else [NOT_RUN if not extracted.ran(bench, where) else MISSING] * CHANNELS
+            first = index == 0
+            lines.append((row_name if first else "", limit_text(row) if first else "", where, *cells,
+                          f"{verdict(extracted, row)} ({extracted.tag})" if first else ""))
+
+    scan_lines = []
+    for where in names:
+        if not extracted.ran("array_scan", where):
+            scan_lines.append((where, NOT_RUN, "", "", "", ""))
+            continue
+        spans = []
+        for channel in range(CHANNELS):
+            amplitudes = [extracted.figure("array_scan", where, f"channel{channel}_pixel{pixel}_mv") for pixel in range(8)]
+            amplitudes = [value for value in amplitudes if value is not None]
+            spans.append(f"{number(min(amplitudes), 3)} to {number(max(amplitudes), 3)}" if len(amplitudes) == 8 else MISSING)
+        scan_lines.append((where, number(extracted.figure("array_scan", where, "pixels_ok"), 2), *spans))
+
+    power = extracted.value("array_power", "tt") if extracted.ran("array_power", "tt") else []
+
+    talk_lines = []
+    for where in names:
+        ac = channel_figures(extracted, "array_gain", where, "crosstalk_db", CHANNELS - 1)
+        scan = channel_figures(crosstalk, "array_isolation", where, "isolation_db", CHANNELS - 1) if crosstalk.present else None
+        talk_lines.append((where, *([number(value, 3) for value in ac] if ac else [NOT_RUN] * (CHANNELS - 1)),
+                           *([number(value, 3) for value in scan] if scan else [NOT_RUN] * (CHANNELS - 1))))
+
+    repeatability = read_repeatability(repeatability_path)
+    read_lines = []
+    for read, label in (("short", "short, 3 periods a pixel"), ("long", "long, 64 periods a pixel")):
+        if f"{read}_mean_percent" in repeatability:
+            read_lines.append((label, number(repeatability[f"{read}_mean_percent"], 3),
+                               f"{number(repeatability[f'{read}_worst_percent'], 3)} (seed {int(repeatability[f'{read}_worst_seed'])})"))
+        else:
+            read_lines.append((label, NOT_RUN, ""))
+    header = ["Row", "Limit", "Corner"] + [f"channel {channel}" for channel in range(CHANNELS)] + ["Result"]
+    return f"""## 4 by 8 array
+
+The array holds four channels, each the slice's row and amplifier with its own vcm isolation, on one bias column with one set of current legs for each channel. The column selects and the reset are buffered once at the column and run across the four rows, so one select line reaches the same pixel of every row and four amplifiers read four pixels at once. In a parallel test scan (`inj_rows` = 1111) the controller's eight slots cover all 32 pixels, and with one bit of `inj_rows` set the three other rows read what leaks across (the isolation scan). `start` closes the fast-start switches of the bias column and of each channel while rst_n is low and for 128 clocks after.
+
+{table(["Name", "Description", "Type", "Direction", "Levels"], ARRAY_PORTS)}
+
+Each channel's figure at each corner, from run {extracted.tag} ({extracted.netlist}, the bias block and the legs as schematics). Every channel must meet the slice's limit.
+
+{table(header, lines)}
+
+The parallel test scan with the controller in the loop (run {extracted.tag}) reads the pixels below, of 32, with each channel's eight amplitudes in mV peak. The array draws {number(power[0]) if power else NOT_RUN} mW at tt in imaging mode (limit 4.0 mW, run {extracted.tag}, array_power bench).
+
+{table(["Corner", "Read correctly"] + [f"channel {channel}, mV" for channel in range(CHANNELS)], scan_lines)}
+
+Crosstalk from row 0 into each other channel at 1 MHz, as the output of that channel over row 0's own, in dB. The `.ac` figures are from the array_gain bench of run {extracted.tag} with the terahertz bench model on row 0 alone. The isolation-scan figures are from the array_isolation bench of run {crosstalk.tag} (`make crosstalk`), a test scan with only row 0's injector on. The target is -60 dB.
+
+{table(["Corner"] + [f".ac, channel {channel}" for channel in range(1, CHANNELS)] + [f"scan, channel {channel}" for channel in range(1, CHANNELS)], talk_lines)}
+
+The transistor benches judge a noiseless read, because ngspice's devices are silent in a transient. On a chip each read carries the readout's and the detector's noise. The model's test scan with its noise on (`make repeatability`, seeds 1 to 8) gives the spread of the eight amplitudes of one scan below, sigma over mean, from the model and not from transistors.
+
+{table(["Read", "Mean over the seeds, %", "Worst, %"], read_lines)}
 """
 
 
@@ -658,10 +782,11 @@ def build(args):
     schematic = Source("S", Path(args.schematic), args.config, "datasheet", "build/schematic").load()
     powerup = Source("P", Path(args.powerup), args.config, "powerup", "build/powerup", needs_values=False).load()
     core = Source("C", Path(args.core), args.core_config, "layout", "build/signoff/core").load()
+    crosstalk = Source("X", Path(args.crosstalk), "benches/crosstalk.toml", "crosstalk", "build/array/crosstalk", needs_values=False).load()
     blocks = [("core", "core", core)] + [
         (cell, name, Source(tag, Path(args.blocks) / cell, f"signoff/{cell}.toml", "layout", f"build/signoff/{cell}").load())
         for (cell, name), tag in zip(DRAWN[1:], ("A", "F", "I"))]
-    sources = [extracted, schematic, powerup] + [source for _, _, source in blocks]
+    sources = [extracted, schematic, powerup, crosstalk] + [source for _, _, source in blocks]
     reruns = []
     for option in ("gain_run", "noise_run", "settling_run"):
         folder = getattr(args, option)
@@ -687,6 +812,7 @@ def build(args):
         mismatch_section(rows, extracted, schematic),
         scan_section(corners, extracted),
         imaging_section(corners, extracted, powerup, core),
+        array_section(rows, corners, extracted, crosstalk, Path(args.repeatability)),
         layout_section(blocks),
         controller_section(rows, extracted, added),
         plots_section(captions),
@@ -702,6 +828,8 @@ def main(argv=None):
     parser.add_argument("--schematic", default="build/schematic", help="signoff sim --schematic of the slice")
     parser.add_argument("--powerup", default="build/powerup", help="signoff sim of the powerup bench")
     parser.add_argument("--core", default="build/signoff/core", help="signoff run of the core")
+    parser.add_argument("--crosstalk", default="build/array/crosstalk", help="signoff sim of benches/crosstalk.toml")
+    parser.add_argument("--repeatability", default="build/repeatability/repeatability.txt", help="log of make repeatability")
     parser.add_argument("--blocks", default="build/signoff", help="folder of the sign-off runs of the other drawn blocks")
     parser.add_argument("--gain-run", help="folder with the gain bench's sweep, default the extracted run")
     parser.add_argument("--noise-run", help="folder with the noise bench's sweep, default the extracted run")
@@ -712,7 +840,7 @@ def main(argv=None):
     parser.add_argument("--no-plots", action="store_true")
     parser.add_argument("--output", default="doc/datasheet.md")
     args = parser.parse_args(argv)
-    for name in ("extracted", "schematic", "powerup", "core", "blocks", "plots", "output", "gain_run", "noise_run", "settling_run"):
+    for name in ("extracted", "schematic", "powerup", "crosstalk", "repeatability", "core", "blocks", "plots", "output", "gain_run", "noise_run", "settling_run"):
         value = getattr(args, name)
         if value and not Path(value).is_absolute():
             setattr(args, name, str(ROOT / value))

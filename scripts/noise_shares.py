@@ -180,37 +180,54 @@ def remove_detector(shares, groups, gain):
     return math.sqrt(total ** 2 - detector ** 2) / gain, total / gain, paths, selected
 
 
+def channel_noise(folder, subcircuits, top, row, shares_name, gain_name):
+    """Input noise with and without the detector, the removed devices and their foot, and the
+    device shares, for one row."""
+    groups = detectors(devices(subcircuits, top), row.lower())
+    shares = read_shares(folder / shares_name)
+    gain_file = folder / gain_name
+    if not gain_file.is_file():
+        raise NoiseError(f"{gain_file} is missing")
+    words = gain_file.read_text().split()
+    gain = number(words[-1]) if words else None
+    if gain is None:
+        raise NoiseError(f"{gain_file} holds no number")
+    readout, whole, detector, foot = remove_detector(shares, groups, gain)
+    return readout, whole, detector, foot, shares, gain
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Readout input noise at 1 MHz, detector removed.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
-    parser.add_argument("--row", default="row", help="the top-level row net")
+    parser.add_argument("--row", default="row", help="the top-level row net, or its prefix with --channels")
+    parser.add_argument("--channels", type=int, default=0,
+                        help="rows ROW0, ROW1 ... with files noise_shares0.txt, noise_gain0.txt ...; 0 for one row")
     parser.add_argument("--top", type=int, default=0, help="how many shares to list, 0 for every device")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
+    if args.channels:
+        runs = [(f"{args.row}{k}", f"noise_shares{k}.txt", f"noise_gain{k}.txt") for k in range(args.channels)]
+    else:
+        runs = [(args.row, "noise_shares.txt", "noise_gain.txt")]
     try:
         decks = sorted(folder.glob("*.sp"))
         if not decks:
             raise NoiseError(f"no deck in {folder}")
         subcircuits, top = read_netlist(decks)
-        groups = detectors(devices(subcircuits, top), args.row.lower())
-        shares = read_shares(folder / "noise_shares.txt")
-        gain_file = folder / "noise_gain.txt"
-        if not gain_file.is_file():
-            raise NoiseError(f"{gain_file} is missing")
-        gain = number(gain_file.read_text().split()[-1]) if gain_file.read_text().split() else None
-        if gain is None:
-            raise NoiseError(f"{gain_file} holds no number")
-        readout, whole, detector, foot = remove_detector(shares, groups, gain)
+        results = [channel_noise(folder, subcircuits, top, *run) for run in runs]
     except NoiseError as error:
         print(f"error: {error}")
         return 1
-    print(f"detector removed: {', '.join(detector)} (on {foot})")
-    print("share at the row, nV/rtHz:")
-    totals = device_totals(shares)
-    for name, value in sorted(totals.items(), key=lambda item: -item[1])[:args.top or None]:
-        print(f"  {name.removeprefix('onoise_n.').removeprefix('onoise_'):<48} {value / gain * 1e9:8.3f}")
-    print(f"input_nv = {readout * 1e9:.4f}")
-    print(f"total_nv = {whole * 1e9:.4f}")
+    for (row, _, _), (readout, whole, detector, foot, shares, gain) in zip(runs, results):
+        if args.channels:
+            print(f"{row}:")
+        print(f"detector removed: {', '.join(detector)} (on {foot})")
+        print("share at the row, nV/rtHz:")
+        totals = device_totals(shares)
+        for name, value in sorted(totals.items(), key=lambda item: -item[1])[:args.top or None]:
+            print(f"  {name.removeprefix('onoise_n.').removeprefix('onoise_'):<48} {value / gain * 1e9:8.3f}")
+        print(f"input_nv = {readout * 1e9:.4f}")
+        print(f"total_nv = {whole * 1e9:.4f}")
     return 0
 
 

@@ -213,8 +213,8 @@ class Source:
         found = [value for name, place, value, _, _ in self.values if name == row and place == where]
         return found
 
-    def figure(self, bench, where, name):
-        """A printed figure's last value, or None where the bench or figure is absent."""
+    def figures(self, bench, where, name):
+        """Every value printed under a name, in printed order, or None where the bench or figure is absent."""
         folder = self.run_folder(bench, where)
         if not folder.is_dir():
             return None
@@ -226,7 +226,12 @@ class Source:
         if name not in figures:
             note(f"{folder}: no figure {name}")
             return None
-        return figures[name][-1]
+        return figures[name]
+
+    def figure(self, bench, where, name):
+        """A printed figure's last value, or None where the bench or figure is absent."""
+        found = self.figures(bench, where, name)
+        return found[-1] if found else None
 
 
 def signed_off(gds, report):

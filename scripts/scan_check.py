@@ -107,29 +107,54 @@ def check_scan(table, vdd):
     return results
 
 
+def output_column(channel):
+    """Channel 0 of the array drives the net out, which carries the bench's next-stage load."""
+    return "v(out)" if channel == 0 else f"v(out{channel})"
+
+
+def check_array(table, vdd, channels):
+    """{(channel, pixel): (amplitude, reasons)}, each channel judged as a slice on its own
+    output and injector."""
+    results = {}
+    for channel in range(channels):
+        view = dict(table)
+        view["v(out)"] = column(table, output_column(channel))
+        view["v(inj)"] = column(table, f"v(inj{channel})")
+        for pixel, result in check_scan(view, vdd).items():
+            results[(channel, pixel)] = result
+    return results
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pixels read correctly in a whole-slice test scan.")
+    parser = argparse.ArgumentParser(description="Pixels read correctly in a whole-slice or array test scan.")
     parser.add_argument("table", help="ngspice wrdata table of the scan deck")
     parser.add_argument("--vdd", type=float, required=True, help="supply for the logic levels, V")
+    parser.add_argument("--channels", type=int, default=0,
+                        help="the array's channel count, with columns v(out), v(out1) ... and v(inj0) ...; 0 for the slice")
     args = parser.parse_args(argv)
 
     try:
         if not args.vdd > 0:
             raise WaveformError(f"vdd of {args.vdd} V")
-        results = check_scan(read_table(args.table), args.vdd)
+        table = read_table(args.table)
+        if args.channels:
+            results = check_array(table, args.vdd, args.channels)
+        else:
+            results = check_scan(table, args.vdd)
     except WaveformError as error:
         print(f"scan_check: error: {error}", file=sys.stderr)
         return 1
 
     passed = 0
-    for k in range(PIXELS):
-        value, reasons = results[k]
+    for key, (value, reasons) in sorted(results.items()):
         ok = not reasons
         passed += ok
-        print(f"pixel{k}_mv = {value * 1e3:.4f}")
-        print(f"pixel{k}_ok = {int(ok)}")
+        name = f"channel{key[0]}_pixel{key[1]}" if args.channels else f"pixel{key}"
+        label = f"channel {key[0]} pixel {key[1]}" if args.channels else f"pixel {key}"
+        print(f"{name}_mv = {value * 1e3:.4f}")
+        print(f"{name}_ok = {int(ok)}")
         for reason in reasons:
-            print(f"pixel {k}: {reason}", file=sys.stderr)
+            print(f"{label}: {reason}", file=sys.stderr)
     print(f"pixels_ok = {passed}")
     return 0
 

@@ -115,6 +115,7 @@ def run(tmp_path, extracted):
     output = tmp_path / "datasheet.md"
     code = datasheet.main(["--extracted", str(extracted), "--schematic", str(tmp_path / "none"),
                            "--powerup", str(tmp_path / "none"), "--core", str(tmp_path / "none"), "--blocks", str(tmp_path / "none"),
+                           "--crosstalk", str(tmp_path / "none"), "--repeatability", str(tmp_path / "none.txt"),
                            "--no-plots", "--output", str(output)])
     return code, output
 
@@ -155,7 +156,9 @@ def test_added_run_stands_in_for_absent_benches(tmp_path):
     output = tmp_path / "datasheet.md"
     code = datasheet.main(["--extracted", str(case_run(tmp_path)), "--add-run", str(CASES / "controller"),
                            "--schematic", str(tmp_path / "none"), "--powerup", str(tmp_path / "none"),
-                           "--core", str(tmp_path / "none"), "--blocks", str(tmp_path / "none"), "--no-plots", "--output", str(output)])
+                           "--core", str(tmp_path / "none"), "--blocks", str(tmp_path / "none"),
+                           "--crosstalk", str(tmp_path / "none"), "--repeatability", str(tmp_path / "none.txt"),
+                           "--no-plots", "--output", str(output)])
     assert code == 0
     text = output.read_text()
     assert line_of(text, "| setup_slow |")[3] == "198.0"
@@ -185,3 +188,39 @@ def test_missing_run_stops_the_datasheet(tmp_path):
     code, output = run(tmp_path, tmp_path / "nothing")
     assert code == 1
     assert not output.exists()
+
+
+# ARRAY
+
+def test_repeatability_log_read(tmp_path):
+    path = tmp_path / "repeatability.txt"
+    path.write_text("short_seed1_percent = 3.740\nshort_mean_percent = 3.680\nlong_mean_percent = 0.840\n"
+                    "long_worst_percent = 1.330\nlong_worst_seed = 5\n")
+    found = datasheet.read_repeatability(path)
+    assert found["long_mean_percent"] == pytest.approx(0.84)
+    assert found["short_mean_percent"] == pytest.approx(3.68)
+    assert found["long_worst_seed"] == 5
+
+
+def test_absent_repeatability_log_is_empty(tmp_path):
+    assert datasheet.read_repeatability(tmp_path / "absent.txt") == {}
+
+
+def test_garbled_repeatability_log_fails(tmp_path):
+    path = tmp_path / "repeatability.txt"
+    path.write_text("repeatability: the short scan with seed 3 failed\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_repeatability(path)
+
+
+def test_channel_figures_keep_the_printed_order(tmp_path):
+    folder = tmp_path / "run" / "spec" / "array_gain" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("gain_db = 20.1\ncrosstalk_db = -81.0\ngain_db = 19.9\ngain_db = 20.3\ngain_db = 20.0\n")
+    source = plots.Source("E", tmp_path / "run", "signoff/readout.toml")
+    assert datasheet.channel_figures(source, "array_gain", "tt", "gain_db") == [20.1, 19.9, 20.3, 20.0]
+    # three values where four channels are expected, and a figure that is absent
+    (folder / "run.log").write_text("gain_db = 20.1\ngain_db = 19.9\ngain_db = 20.3\n")
+    assert datasheet.channel_figures(source, "array_gain", "tt", "gain_db") is None
+    assert datasheet.channel_figures(source, "array_gain", "tt", "settle_ns") is None
+    assert datasheet.channel_figures(source, "array_gain", "ss_cold", "gain_db") is None

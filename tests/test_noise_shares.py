@@ -179,3 +179,51 @@ def test_unreadable_finger_width_fails(tmp_path, capsys):
     code, values, printed = magic_case(tmp_path, capsys, deck=deck)
     assert code == 1 and "input_nv" not in values
     assert "error:" in printed and "xcore.x4" in printed
+
+
+# ARRAY OF FOUR ROWS
+# Each channel's file holds every device of the array. Channels 0 and 2 have pixel 1
+# selected, channels 1 and 3 pixel 0, and each row gain differs.
+ARRAY_GAINS = ["10", "20", "10", "12"]
+ARRAY_NV = [8.0, 6.0, 4.0, 5.0]
+
+
+def run_array(tmp_path, capsys, gains=ARRAY_GAINS, skip=(), channels=4):
+    (tmp_path / "run.sp").write_text((CASES / "array.sp").read_text())
+    for channel in range(4):
+        if ("shares", channel) not in skip:
+            shutil.copy(CASES / f"array_shares{channel}.txt", tmp_path / f"noise_shares{channel}.txt")
+        if ("gain", channel) not in skip:
+            (tmp_path / f"noise_gain{channel}.txt").write_text(gains[channel] + "\n")
+    code = noise_shares.main(["--dir", str(tmp_path), "--channels", str(channels)])
+    printed = capsys.readouterr().out
+    values = [float(line.split(" = ")[1]) for line in printed.splitlines() if line.startswith("input_nv = ")]
+    return code, values, printed
+
+
+def test_array_removes_each_rows_own_detector(tmp_path, capsys):
+    code, values, printed = run_array(tmp_path, capsys)
+    assert code == 0, printed
+    assert values == pytest.approx(ARRAY_NV, rel=1e-3)
+    removed = [line for line in printed.splitlines() if line.startswith("detector removed")]
+    assert removed == [f"detector removed: xdut.xchannel{k}.xpix{pixel}.xdet (on xdut.xchannel{k}.xpix{pixel}.foot)"
+                       for k, pixel in enumerate([1, 0, 1, 0])]
+
+
+def test_array_gain_read_per_channel(tmp_path, capsys):
+    code, values, _ = run_array(tmp_path, capsys, gains=["20", "20", "20", "20"])
+    assert code == 0
+    assert values == pytest.approx([4.0, 6.0, 2.0, 3.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("missing", [("shares", 2), ("gain", 3)])
+def test_array_missing_channel_file_fails(tmp_path, capsys, missing):
+    code, values, printed = run_array(tmp_path, capsys, skip=[missing])
+    assert code == 1 and values == [] and "error:" in printed
+
+
+def test_array_row_without_detector_fails(tmp_path, capsys):
+    shutil.copy(CASES / "array_shares0.txt", tmp_path / "noise_shares4.txt")
+    (tmp_path / "noise_gain4.txt").write_text("10\n")
+    code, values, printed = run_array(tmp_path, capsys, channels=5)
+    assert code == 1 and values == [] and "no device with drain and gate on the row" in printed

@@ -84,3 +84,80 @@ def test_missing_pixel_table_fails(tmp_path, capsys):
     (tmp_path / "mismatch5.txt").unlink()
     assert pixel_spread.main(["--dir", str(tmp_path)]) == 1
     assert "mismatch5.txt" in capsys.readouterr().out
+
+
+# ARRAY OF FOUR CHANNELS
+SLOT = 2.6e-6
+
+
+def write_array(folder, amplitudes, rj=None, drop=None):
+    """One table for the 32 pixels: channel 0 on v(out), the others on v(out1) to v(out3),
+    two injector periods in each column's slot, and the deck's R_j and window lines."""
+    import numpy as np
+
+    time = np.linspace(0, 8 * SLOT + 0.1e-6, 24001)
+    columns = {"time": time}
+    for channel in range(4):
+        inj = np.zeros_like(time)
+        out = np.full_like(time, 0.65)
+        for pixel in range(8):
+            start = pixel * SLOT + 0.6e-6
+            active = (time >= start) & (time < start + 2e-6)
+            inj[active & (((time - start) % 1e-6) < 0.5e-6)] = 1.2
+            out[active] += amplitudes[channel][pixel] * np.sin(2 * np.pi * 1e6 * (time[active] - start))
+        columns["v(out)" if channel == 0 else f"v(out{channel})"] = out
+        columns[f"v(inj{channel})"] = inj
+    columns.pop(drop, None)
+    names = list(columns)
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(list(columns.values())))
+    (folder / "array_mismatch.txt").write_text(" " + " ".join(names) + "\n" + rows + "\n")
+    rj = rj or {(pixel, channel): 4000 + 10 * pixel + channel for pixel in range(8) for channel in range(4)}
+    lines = [f"{pixel} {channel} {value} {pixel * SLOT + 0.55e-6:.6e} {pixel * SLOT + 2.65e-6:.6e}"
+             for (pixel, channel), value in rj.items()]
+    (folder / "array_mismatch_rj.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("high", [(0, 0), (3, 7)])
+def test_array_spread_over_the_32(tmp_path, capsys, high):
+    amplitudes = [[2.5e-3] * 8 for _ in range(4)]
+    amplitudes[high[0]][high[1]] = 3.0e-3
+    write_array(tmp_path, amplitudes)
+    assert pixel_spread.main(["--dir", str(tmp_path), "--channels", "4"]) == 0
+    printed = capsys.readouterr().out
+    found = figures(printed)
+    expected_spread, expected_worst = pixel_spread.spread([2.5] * 31 + [3.0])
+    assert found["spread_pct"] == pytest.approx(expected_spread, rel=2e-3)
+    assert found["worst_dev_pct"] == pytest.approx(expected_worst, rel=2e-3)
+    assert found["rj_min_kohm"] == pytest.approx(4.0) and found["rj_max_kohm"] == pytest.approx(4.073)
+    assert f"pixel {high[1]} of channel {high[0]}: 3.0000 mV" in printed
+
+
+def test_array_channels_kept_apart(tmp_path, capsys):
+    amplitudes = [[value * 1e-3] * 8 for value in (2.0, 2.5, 3.0, 3.5)]
+    write_array(tmp_path, amplitudes)
+    assert pixel_spread.main(["--dir", str(tmp_path), "--channels", "4"]) == 0
+    printed = capsys.readouterr().out
+    for channel, value in enumerate((2.0, 2.5, 3.0, 3.5)):
+        assert f"pixel 5 of channel {channel}: {value:.4f} mV" in printed
+
+
+def test_array_missing_pixel_line_fails(tmp_path, capsys):
+    rj = {(pixel, channel): 4000.0 for pixel in range(8) for channel in range(4)}
+    del rj[(6, 2)]
+    write_array(tmp_path, [[2.5e-3] * 8] * 4, rj=rj)
+    assert pixel_spread.main(["--dir", str(tmp_path), "--channels", "4"]) == 1
+    assert "(6, 2)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["0 0 4000 5e-07\n", "0 0 four 5e-07 2e-06\n", "0 0 -4000 5e-07 2e-06\n"])
+def test_array_garbled_line_fails(tmp_path, text):
+    path = tmp_path / "array_mismatch_rj.txt"
+    path.write_text(text)
+    with pytest.raises(pixel_spread.SpreadError):
+        pixel_spread.read_array_rows(path, 1)
+
+
+def test_array_missing_output_fails(tmp_path, capsys):
+    write_array(tmp_path, [[2.5e-3] * 8] * 4, drop="v(out2)")
+    assert pixel_spread.main(["--dir", str(tmp_path), "--channels", "4"]) == 1
+    assert "v(out2)" in capsys.readouterr().out

@@ -189,3 +189,74 @@ def test_garbled_table_fails(tmp_path):
     result, _ = run(path)
     assert result.returncode != 0
     assert "non-numeric" in result.stderr
+
+
+# ARRAY OF FOUR CHANNELS
+CHANNEL_MV = (2.0, 2.5, 3.0, 3.5)
+
+
+def array_table(path, channel_amplitudes, quiet=None, drop=None):
+    """One scan with a column pair per channel: channel 0 on v(out), the others on
+    v(out1) to v(out3), each with its own injector column."""
+    tables = []
+    for channel, amplitudes in enumerate(channel_amplitudes):
+        scan_table(path, amplitudes=amplitudes)
+        lines = path.read_text().splitlines()
+        tables.append((lines[0].split(), np.array([[float(v) for v in line.split()] for line in lines[1:]])))
+    names, data = tables[0]
+    columns = {name: data[:, k] for k, name in enumerate(names)}
+    for channel, (names, data) in enumerate(tables):
+        out = "v(out)" if channel == 0 else f"v(out{channel})"
+        columns[out] = data[:, names.index("v(out)")]
+        inj = data[:, names.index("v(inj)")]
+        columns[f"v(inj{channel})"] = np.zeros_like(inj) if channel == quiet else inj
+    columns.pop("v(inj)")
+    columns.pop(drop, None)
+    names = list(columns)
+    lines = [" " + " ".join(f"{name:<15s}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in np.column_stack(list(columns.values()))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_array(path, channels=4):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--vdd", str(VDD), "--channels", str(channels)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def test_array_reads_each_channel_on_its_own_output(tmp_path):
+    path = array_table(tmp_path / "array_scan.txt", [(value * 1e-3,) * 8 for value in CHANNEL_MV])
+    result, figures = run_array(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["pixels_ok"] == 32
+    for channel, value in enumerate(CHANNEL_MV):
+        for pixel in range(8):
+            assert figures[f"channel{channel}_pixel{pixel}_mv"] == pytest.approx(value, rel=0.01)
+
+
+@pytest.mark.parametrize("channel, pixel", [(0, 7), (3, 0)])
+def test_array_bad_pixel_in_one_channel(tmp_path, channel, pixel):
+    amplitudes = [[2.5e-3] * 8 for _ in range(4)]
+    amplitudes[channel][pixel] = 4.5e-3
+    result, figures = run_array(array_table(tmp_path / "array_scan.txt", amplitudes))
+    assert figures["pixels_ok"] == 31
+    assert figures[f"channel{channel}_pixel{pixel}_ok"] == 0
+    assert figures[f"channel{3 - channel}_pixel{pixel}_ok"] == 1
+
+
+def test_array_channel_without_injector_fails_its_pixels(tmp_path):
+    path = array_table(tmp_path / "array_scan.txt", [(2.5e-3,) * 8] * 4, quiet=1)
+    result, figures = run_array(path)
+    assert result.returncode == 0
+    assert figures["pixels_ok"] == 24
+    assert all(figures[f"channel1_pixel{pixel}_ok"] == 0 for pixel in range(8))
+    assert "channel 1 pixel 0: no injector edge in the slot" in result.stderr
+
+
+def test_array_missing_output_fails(tmp_path):
+    path = array_table(tmp_path / "array_scan.txt", [(2.5e-3,) * 8] * 4, drop="v(out3)")
+    result, figures = run_array(path)
+    assert result.returncode != 0
+    assert "v(out3)" in result.stderr and "pixels_ok" not in figures

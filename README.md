@@ -2,15 +2,18 @@
 
 ostler-readout is the baseband readout slice of a handheld terahertz skin-hydration imager, in IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). One row bus carries eight passive pixels. Each pixel is a forward-biased, diode-connected sg13_lv_nmos detector (3 um, minimum length) with a 200 fF cap_cmim RF short and an NMOS column switch in its source leg. The row current of 14.5 uA sets the selected detector's dynamic resistance R_j near 4 kOhm, so the detector drives the whole row bus with no in-pixel amplifier. A capacitive-feedback low-noise amplifier with a gain of ten reads the row. A switched 100 nA, 1 MHz current injector lets a production tester check every pixel without a terahertz source, and a SystemVerilog controller scans the pixels in that test mode.
 
+The 4 by 8 array (`circuits/array.spice`) holds four such channels on one bias column. The column selects run across the four rows, so four amplifiers read the same pixel of every row at once, and one test scan covers all 32 pixels in the eight slots of the slice's scan. The slice is the bias column with one channel (`circuits/readout.spice`).
+
 ```
- iref 10uA --> bias --vbp,vbc------------------+
-                | vcm, ibias_ota, ibias_fb      |
+ iref 10uA --> bias --vbp, vbc, vcm-------------+   start closes the fast-start
+                | legs: ibias_ota, ibias_fb     |   switches of bias, OTA and vcm_local
                 v                               v
   inj --> injector --100nA--> row <-- cascoded mirror output leg (core)
                                | <-- 8 x [detector, 200 fF to vss, switch in its source leg] (core)
                                v
                   Cin -- ota -- out     Cf, reset path and DC element across Cf (feedback)
- clk --> scan_ctrl --> sel[7:0], amp_rst, inj   (kit buffers drive the switch gates)
+                         ^ inp on vcm_local, 6 MOhm and 10 pF from vcm (channel)
+ clk --> scan_ctrl --> sel[7:0], amp_rst, inj[3:0], start   (kit buffers drive the gates)
 ```
 
 ## Results
@@ -183,11 +186,17 @@ The benches sum to about 103 minutes. DRC, LVS, extraction, the faults' reruns a
 | `make mc VDD=1.08` | the 30-sample mismatch bench at ss_cold and the given supply |
 | `make layout` | draws the core, the OTA, the feedback network and the injector into `build/layout/`, merges the fingers of each extraction into `build/merged/`, then runs each block's own configuration (DRC, LVS and its row at the five corners) |
 | `make injector-mc` | one injector's current over 30 mismatch samples at ss_cold, and its current and steering glitch at the five corners, on the drawn injector, outside CI |
-| `make powerup` | the power-up bench from a supply ramp at the five corners |
+| `make powerup` | the power-up bench and a test scan from a supply ramp (`powerup_scan`) at the five corners |
+| `make faststart` | each fast-start switch's leakage and the step it leaves on its filter node when it opens, at ff_hot and ss_cold, outside CI |
+| `make array` | the array's parallel test scan at tt: each of the 32 amplitudes and `pixels_ok` |
+| `make array-mc` | 30 samples of the array's mismatch bench at ss_cold (`benches/array_mc.toml`), outside CI |
+| `make array-rail` | the array's mismatch bench with the vdd rail's resistance written in, against the same 3 samples without it, outside CI |
+| `make crosstalk` | the array's `.ac` crosstalk and the isolation scan (one row injected, three read) at the five corners, outside CI |
 | `make crossings` | noise, gain, settling and stability at the 14 crossed corners of `benches/crossings.toml`, outside CI |
 | `make bus` | the mismatch bench at ss_cold with the buses' series resistance written into the schematic core, against the same 10 samples without it |
 | `make model-check` | the model_check bench at tt: block runs, the model in Icarus and the transistor transient |
-| `make scan-sim` | the whole test scan on the model with the controller in Icarus, each pixel's amplitude and `pixels_ok` |
+| `make scan-sim` | the whole test scan on the slice model and the parallel scan on the array model, with the controller in Icarus, each pixel's amplitude and `pixels_ok` |
+| `make repeatability` | the spread of the eight amplitudes of the model's scan with its noise on, short and long read, seeds 1 to 8, outside CI |
 | `make logic` | the controller's testbench around the model and the reset test |
 | `make flow` | the controller through the stock OpenROAD flow, its violations, slacks, area and power |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last runs |
@@ -197,12 +206,12 @@ The benches sum to about 103 minutes. DRC, LVS, extraction, the faults' reruns a
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit per block: bias, core, pixel, injector, ota, feedback, and the slice readout |
+| `circuits/` | one hand-written SPICE subcircuit per block: bias, legs, core, pixel, injector, ota, feedback, the channel (one row's readout), the slice readout and the 4 by 8 array |
 | `layout/` | one klayout.db script per drawn block (`core.py`, `ota.py`, `feedback.py`, `injector.py`), the drawing primitives that they share (`draw.py`), and the configuration that extracts them for merging (`extract.toml`) |
 | `rtl/scan_ctrl.sv` | the test-scan controller |
-| `model/` | the real-number model of the slice, the lock-in amplitude reader, the model's test-mode and scan tops, and model_check's ngspice decks |
+| `model/` | the real-number model of the slice, the array model of four slices, the lock-in amplitude reader, the model's test-mode and scan tops, and model_check's ngspice decks |
 | `flow/` | the controller's stock OpenROAD flow: script, configuration, SDC and the two timing and layout sessions |
-| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures, the controller's d_cosim wrapper, and the configurations of the crossed corners, the bus study and the injector's matching |
+| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures of the slice and the array, the controller's d_cosim wrapper, and the configurations of the crossed corners, the bus study, the injector's matching, the fast-start switches, the array's mismatch, rail and crosstalk runs |
 | `scripts/` | the 1 MHz amplitude extractor, the measurements that the benches run after ngspice, the finger merge of extracted netlists, and the datasheet's generator and plots |
 | `tests/` | unit tests with their cases, the SystemVerilog testbenches of the controller, model and lock-in reader, and the planted faults |
 | `signoff/` | the sign-off configurations of the slice and of each drawn block, their locked limits and the pending list |
@@ -219,7 +228,14 @@ The benches sum to about 103 minutes. DRC, LVS, extraction, the faults' reruns a
 | mismatch | one row per sample, all eight pixels in test mode, amplitudes by the extractor |
 | power | supply power over 5 us of imaging mode |
 | scan | the whole slice with the controller in d_cosim and kit buffers on its outputs, scanning all eight pixels |
-| powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp; the time after which vcm and vbp stay within 0.1 mV of their final values; out's movement over vcm's while reset is released for 10 us at 100 us, with the row's drift taken off |
+| powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp, rst_n released at 12 us and start high for 32 us after; the time after which vcm, vdd minus vbp and the amplifier's vcm_local stay within 0.1 mV of their final values |
+| powerup_scan | the scan bench from the same supply ramp, the scan requested right after start falls |
+| faststart (`benches/faststart.toml`) | each fast-start switch's leakage at the operating point, and the step on its filter node when start falls |
+| array_noise, array_gain, array_stability, array_power | the slice's benches on the array, every figure once per channel; array_gain also prints the crosstalk from row 0 into each other channel at 1 MHz |
+| array_settling | all four injectors switching in one transient, each row's R_j brought to 5.2 kOhm by its own sink (a secant search), each edge rerun ten times tighter |
+| array_scan | the array with the controller in d_cosim, `inj_rows` = 1111, all 32 pixels read in eight slots |
+| array_mismatch (`benches/array_mc.toml`) | one transient a sample: the eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods |
+| array_isolation (`benches/crosstalk.toml`) | the array scan with `inj_rows` = 0001, the leak into each other row against row 0's own amplitude |
 | row (core) | the core with the bias block as schematic, each pixel selected in turn through kit buffers; each pixel's R_j and its switch's V_DS |
 | loop (ota), gain (feedback), settling (injector) | the slice's stability, gain and settling decks with the one drawn block extracted and every other block as schematic, in the block's own configuration |
 | current, glitch (`benches/injector_mc.toml`) | the injector's sink from a row held at 0.55 V, fed by the bias block; the charge and peak that each steering edge puts on a 5.2 kOhm and 4.1 pF row beyond the square's own step |

@@ -100,3 +100,21 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The first routed controller had 70 hold buffers** (844 um2) with 0.2 ns of clock uncertainty on hold as well as setup. With 0.05 ns on hold the flow adds 33 (240 um2), and the cell area fell from 3424 to 2820 um2.
 - **The detailed router leaves its DRC report empty when it ends clean.** An empty report therefore counts as zero violations only when the router log's last count also says zero. In the first run that count went from 9 to 0 over the router's iterations.
 - **The flow's own final report is not the slack that the rows read.** It times both Liberty corners in one session and gave a fast-corner hold slack of 0.08 ns. The flow bench times each corner in its own OpenROAD session on the routed design with its parasitics and the 5 % derate, as sign-off does.
+
+## Array, fast start and power-up
+
+- **The split moved the transient figures in their last digits.** Moving the three current legs out of the bias block and the four row blocks into the channel changes no device, and the `.op`, `.ac` and `.noise` figures at tt stayed the same to every printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt`). The transients did not: settle_ns read 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes moved by up to 0.6 uV. The unsplit slice with only the leg lines moved to the end of the bias subcircuit gives the split's scan amplitudes to the last digit and 136.911 ns, so the devices' order in the matrix makes the difference, well inside the settling deck's own convergence check (0.23 ns).
+- **The power-up bench never ramped from zero.** `vector(4)` holds 0, 1, 2 and 3, so the supply's PWL started at 1 V and the reference's at 1 A, which pulled iref to -14 V at t = 0. The figures it gave (vcm within 0.1 mV after 0.35 to 1.15 ms) were therefore wrong. The ramps are now built with `compose`.
+- **The OTA's tail-bias filter set the power-up time.** With switches across the bias block's filters only, the channel's local vcm needed 131 us (ff_hot) to 447 us (ss_cold) after rst_n's release to stay within 0.1 mV, because the OTA's tail filter (2 MOhm onto 7.4 pF and the tail and sink gates) settles with 40 to 60 us time constants and the tail couples about 1 mV onto vcm_local through inp's gate capacitance. The drawn OTA now has its own switch (0.7/0.13 um NMOS, gated by start) across that filter, and power-up takes 39 to 63 us after the release. At 0.5 um the kit's PCell draws one contact a side, so the switch is 0.7 um wide. It sits about 40 um from the tail's substrate ring, beyond the 20 um of the latch-up rule LU.b, so it has its own ptap.
+- **A PMOS switch alone could not charge vcm at ss_cold.** While the array's four local vcm capacitors are still low, a PMOS across the vcm filter is below threshold. Both vcm switches are transmission gates (1 um NMOS, 2 um PMOS), and a smaller 1 um PMOS left a 108 uV step at ff_hot.
+- **The shared 6 MOhm vcm filter was too slow in the array.** It carried the four input pairs' gate leakage, which settled again for about 320 us after start fell (array vcm within 0.1 mV only at 866 us at ss_cold). Each channel now has its own 6 MOhm and 10.1 pF isolation filter, which also sets the noise, so the shared filter was cut to 0.5 MOhm. Its share of noise_in fell from 0.67 to 0.005 nV/rtHz at tt, and the isolation resistor's share is 0.84 to 1.33 nV/rtHz at the row (ss_hot to ff_hot).
+- **vbp looked unsettled because vdd moved.** As the OTA currents come up, the 0.5 Ohm supply fixture drops by up to about 1 mV in the array, and vbp follows vdd. The power-up bench judges vdd minus vbp.
+- **The planted vcm fault was no longer caught.** `vcm_filter_caps` typed the bias block's vcm filter capacitors 4.8 um for 48 um. Behind each channel's isolation it moved noise_in at ss_hot only from 6.651 to 6.649 nV/rtHz, so it would have passed. The same slip now sits on the channel's isolation capacitors (5.8 um for 58 um), and noise_in reads 18.2 to 29.7 nV/rtHz at the five corners.
+- **model_check stopped on a noise gain of 0.027.** Its probe drove the shared vcm, which now reaches the amplifier through the 6 MOhm isolation. The probe drives the amplifier's own vcm_local.
+- **The long read was too slow in the logic bench.** Four models at a 1 ns step, with each lock-in reader fitting 1000 points a period, took 97 s for 16 long windows. The logic bench runs the model at a 5 ns step and the readers at 200 points a period (20 s), and the controller-only checks (every mask, a reset in every state of every counter) run in the model-free reset testbench (7 s).
+- **The first array mismatch run read pixel 3 in every slot.** Its select sources were pulses altered between slots, and a pulse whose two levels are equal is taken as DC, so the alteration did nothing. `benches/array_drive.spice` now steps the columns itself when a deck sets `column_slot`.
+- **R_j read 1.6 % high in the array mismatch bench.** It was read during reset, where the row still drifts after each select change. The row is now read before, during and after the 100 nA step at equal spacing, so that a linear drift cancels, and R_j lands within 0.05 % of the `.ac` figure (0.4 % in slot 0).
+- **Coincident breakpoints gave repeated time points** at the slot edges, which the amplitude extractor rejects. The array mismatch deck writes its waveforms after `linearize`.
+- **The array settling deck's convergence check failed its operating point** at the slice's check tolerance (reltol 1e-7, gmin and source stepping both failed). The array's run is at reltol 1e-5 and its check at 1e-6, ten times tighter as in the slice, and the check moved settle_ns by 0.40 ns at tt.
+- **The array's sink search took 17 `.ac` runs a row.** It is a secant on 1/R_j, which needs 2 to 3.
+- **ngspice parsing in the array decks.** An `if` on `v(row{$channel})` is misparsed, so the value goes into a vector first. `ac lin 2` gives one point, so the decks use `lin 3`. `$x[k]` is read as an index into a list variable, so `{$x}[k]` is used. A current source refuses the PWL `r=` option, so the repeated injector waveform of the mismatch deck is a pulse.
