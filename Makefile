@@ -55,7 +55,7 @@ faststart:
 # ARRAY
 # The parallel scan of the 4 by 8 array at tt, each of the 32 amplitudes and pixels_ok
 array: rtl $(NETLISTS)
-	signoff sim $(CONFIG) array_scan --corner tt -j $(JOBS) --out build/array/typ
+	signoff sim benches/array_scan.toml array_scan --corner tt -j $(JOBS) --out build/array/typ
 
 # 30 samples of the array's mismatch bench at ss_cold, outside CI
 array-mc: $(NETLISTS)

@@ -18,10 +18,9 @@ save xdut.vbp xdut.vbc xdut.vcm xdut.xchannel.vcm_local xdut.xchannel.xota.bias_
 op
 let vbp_leak_pa = 1e12*abs(@n.xdut.xbias.xvbp_start.nsg13_lv_nmos[ise])
 let vbc_leak_pa = 1e12*abs(@n.xdut.xbias.xvbc_start.nsg13_lv_nmos[ise])
-let vcm_leak_pa = 1e12*abs(@n.xdut.xbias.xvcm_start_n.nsg13_lv_nmos[ise] + @n.xdut.xbias.xvcm_start_p.nsg13_lv_pmos[ise])
 let local_vcm_leak_pa = 1e12*abs(@n.xdut.xchannel.xvcm_start_n.nsg13_lv_nmos[ise] + @n.xdut.xchannel.xvcm_start_p.nsg13_lv_pmos[ise])
 let ota_leak_pa = 1e12*abs(@n.xdut.xchannel.xota.xfilter_start.nsg13_lv_nmos[ise])
-print vbp_leak_pa vbc_leak_pa vcm_leak_pa local_vcm_leak_pa ota_leak_pa
+print vbp_leak_pa vbc_leak_pa local_vcm_leak_pa ota_leak_pa
 
 * OPENING STEP
 * The run starts with start high and the switches closed. start falls through its kit

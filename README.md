@@ -78,13 +78,37 @@ The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal
 
 ## Power-up
 
-From a 10 us ramp of the supply and the 10 uA reference, with reset held, vcm takes 0.35 ms (ff_hot) to 1.15 ms (ss_cold) to come within 0.1 mV of its final value, 0.72 ms at tt, and vbp 0.14 to 0.33 ms (`make powerup` on the extracted blocks). vcm's filter (6 MOhm rhigh and 13.8 pF) sets this. A test scan must therefore start at least 1.2 ms after power-up. The scan bench itself starts from an operating point with every select low, as before the controller's reset selects pixel 0, and requests its scan at 150 us, after vbp has recovered from the open row. It stops with an error unless vbp and vcm have settled. A reset released while vcm still rises lets vcm's movement through to out: released for 10 us at 100 us, out moves 10.1 times as far as vcm at tt and 10.9 and 11.1 times at the slow corners, once the row's own drift is taken off (`make powerup`), where the amplifier's noise gain at 1 MHz is 12.6 (model_check). At the fast corners vcm has nearly settled by then, and the ratio is lost in the other drifts.
+The bias filters are slow on purpose (vbp 1 MOhm on 11.6 pF, vbc 1 MOhm on 1 pF, vcm's isolation in each channel 6 MOhm on 10.1 pF, the OTA's tail bias 2 MOhm on 7.4 pF), so each has a fast-start switch across its resistor, closed while the controller's `start` is high. start is asserted while rst_n is low and for 128 clocks (32 us at 4 MHz) after its release, and the controller holds pixel 0 selected and the amplifier in reset until it falls. A scan may be requested on the first clock after that.
+
+From a 10 us ramp of the supply and the reference, with rst_n released at 12 us, the lines come within 0.1 mV of their final values 26 to 51 us after the release (vcm 26 to 40 us, vdd minus vbp 13 to 50 us and the amplifier's vcm_local 25 to 63 us from the start of the ramp, slowest at tt; `signoff sim signoff/readout.toml powerup`, extracted blocks). The scan bench started from the same ramp (`powerup_scan`) reads 8 of 8 pixels at ss_cold with the last measure window closing 88 us after rst_n's release (`signoff sim signoff/readout.toml powerup_scan --corner ss_cold`), so a whole test scan fits within 100 us of the release. The scan bench proper starts from an operating point with every select low, as at power-up before the controller's reset acts, and requests its scan right after start falls. It stops with an error unless vdd minus vbp stays within 1 mV and vcm and vcm_local within 0.1 mV over the scan.
+
+Each switch leaves a small step on its node when it opens, and leaks little while it is open (`make faststart`):
+
+| Switch | Leakage ff_hot, pA | Leakage ss_cold, pA | Step ff_hot, uV | Step ss_cold, uV |
+|---|---|---|---|---|
+| vbp, across its 1 MOhm filter (NMOS 0.3/0.13 um) | 0.43 | 0.0014 | -22.8 | -15.8 |
+| vbc, across its 1 MOhm filter (NMOS 0.3/0.13 um, 1 pF, back within about 1 us) | 0.19 | 0.0003 | -265.4 | -182.0 |
+| vcm_local, across the channel's 6 MOhm isolation (transmission gate) | 6.07 | 0.078 | 52.1 | 43.8 |
+| the OTA's tail bias, across its 2 MOhm filter (NMOS 0.7/0.13 um) | 0.052 | 0.0028 | -55.2 | -32.5 |
+
+The shared vcm has no switch of its own: its filter is 50 kOhm on 13.8 pF (0.7 us), and the channel's switch steps it by 39.7 uV (ff_hot) and 33.0 uV (ss_cold) when it opens.
 
 The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its three fingers' shares in the noise bench of `make corners`), mostly flicker noise, so the stretch row cannot be met with the specified detector.
 
 ## Model
 
-`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. After reset is released, a vcm that still moves reaches out through the amplifier's noise gain, high-passed by the DC element. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench, except the row current (the design's 14.5 uA), the power-up time (720 us, `make powerup` at tt) and eta (1). The bench model's n is the one that gives the detector's own curvature I''/(2 I') on the kit's model at its bias, 3.41 at tt, not an assumed weak-inversion figure.
+`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. After reset is released, a vcm that still moves reaches out through the amplifier's noise gain, high-passed by the DC element. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench, except the row current (the design's 14.5 uA), the power-up time (65.2 us, the amplifier's vcm_local at tt in `make powerup`) and eta (1). The model has no vcm isolation, so a vcm that moves reaches its amplifier at once, where the chip's passes the channel's 6 MOhm and 10 pF first. The bench model's n is the one that gives the detector's own curvature I''/(2 I') on the kit's model at its bias, 3.41 at tt, not an assumed weak-inversion figure.
+
+`model/array_model.sv` is four slice models on one bias, each with its own injector gate and noise seed and the column selects and reset shared, as in the array. The controller's testbench and `make scan-sim` run the parallel scan on it.
+
+Devices are silent in an ngspice transient, so the transistor benches judge a noiseless read. On a chip each read carries the readout's and the detector's noise. With its noise on, the model's scan of the slice (`make repeatability`, seeds 1 to 8) gives the spread below over the eight amplitudes of one scan, sigma over mean. These are model figures, with the detector's noise white at its 1 MHz density.
+
+| Read | Measured periods a pixel | Spread over seeds 1 to 8, % | Mean, % | Worst, % (seed) |
+|---|---|---|---|---|
+| short | 3 | 2.30 to 4.50 | 3.68 | 4.50 (7) |
+| long | 64 | 0.55 to 1.33 | 0.84 | 1.33 (5) |
+
+A production tester that compares pixels against each other should therefore use the long read, which brings the noise of one read under the 5 % spread limit by a wide margin at the cost of 544 us a scan.
 
 The `model_check` bench takes the parameters from block runs of the transistor slice at each corner (operating point, `.ac` for R_j, row capacitance, gain, bandwidth and the noise gain from vcm to out, `.noise` for the input noise with the detector removed and for the detector's own share, and a DC sweep of the row sink for the detector's curvature), runs the model in Icarus with them, and compares it with a transient of the transistor slice in test mode, read by the same amplitude extractor. The transient does not feed the model, so the comparison is not circular. Three comparisons are printed:
 
@@ -106,25 +130,43 @@ The specification allows 0.5 dB on the gain. Both gains are the magnitude of out
 
 ## Controller
 
-`tests/rtl/scan_ctrl_tb.sv` drives the controller with the slice model on its outputs and reads each pixel's 1 MHz amplitude from the model's output with `model/lockin.sv`, a SystemVerilog copy of the extractor's fit. It checks the outputs at every clock through imaging address changes, two whole test scans with a scan request in the middle of one, and a reset at every clock of the first slot, the first two clocks of every later slot and every clock of the return to imaging and of an imaging reset. `tests/rtl/scan_ctrl_reset_tb.sv` starts the controller with unknown registers and unknown inputs, asserts rst_n, and counts the output bits that are unknown at any falling clock edge from then on, through a whole scan. `make logic` runs both (18,215 checks, no failure, no unknown output).
+The controller (`rtl/scan_ctrl.sv`) serves the slice and the array alike. Its ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 4 MHz tester clock |
+| rst_n | input | asynchronous reset: pixel 0 selected, amplifier reset held, start asserted |
+| scan | input | starts a test scan, ignored while busy or while start is high |
+| long_read | input | 64 measured injector periods a pixel in place of 3, taken at the scan request |
+| inj_rows[3:0] | input | which rows' injectors the scan gates, taken at the scan request (1111 parallel scan, one bit an isolation scan, 0001 the slice) |
+| addr[2:0] | input | pixel address in imaging mode |
+| sel[7:0] | output | column selects, one-hot |
+| amp_rst | output | amplifier reset, held 8 clocks after every select change |
+| inj[3:0] | output | each row's injector gate, the 1 MHz phase masked by inj_rows (the slice takes inj[0]) |
+| start | output | fast start, high while rst_n is low and for 128 clocks after |
+| pixel[2:0], measure, busy | output | pixel under test, the measure window (the last 3 or 64 injector periods), scan in progress |
+
+A short slot is 28 clocks (8 of reset, 4 of wait, 16 of injector) and a long one 272, so a parallel scan of 32 pixels takes 56 us, or 544 us with the long read.
+
+`tests/rtl/scan_ctrl_tb.sv` drives the controller with the array model (four slice models, `model/array_model.sv`) on its outputs and reads every row's 1 MHz amplitude with `model/lockin.sv`, a SystemVerilog copy of the extractor's fit. It checks the outputs at every clock through imaging address changes, the start after a reset, a parallel scan (inj_rows = 1111, 32 amplitudes in their window), two isolation scans (one row in its window, the three others near zero) with the mask and read length changed during the scan, and a long parallel scan requested on the first clock after start. `tests/rtl/scan_ctrl_reset_tb.sv` runs without the model: it starts the controller with unknown registers and inputs, asserts rst_n, counts the output bits that are unknown at any falling clock edge, and checks every injector mask, a reset at every clock of start, at every state of a short and of a long scan and at every clock of an imaging reset. `make logic` runs both (86,884 checks, no failure, no unknown output, `signoff sim signoff/readout.toml logic`). The model runs at a 5 ns step there, because four models at 1 ns with a long read took several minutes.
 
 `flow/run.sh` takes `rtl/scan_ctrl.sv` through the stock OpenROAD flow for ihp-sg13g2 (Yosys with read_slang, repair at the slow and fast Liberty corners at once), and `scripts/flow_figures.py` reads the routed design. Each Liberty corner is timed in its own OpenROAD session with the flow's parasitics and a 5 % derate. Figures from `make flow`:
 
 | Figure | Value |
 |---|---|
 | Route DRC, antenna violations, unrouted nets | 0, 0, 0 |
-| Setup and hold slack, slow corner (1.08 V, 125 C) | 198.00 ns, 0.389 ns |
-| Setup and hold slack, fast corner (1.32 V, -40 C) | 199.05 ns, 0.136 ns |
-| Standard-cell area, die | 2820 um2, 16,283 um2 |
-| Power at 4 MHz, typical Liberty, 0.1 input toggles per clock | 13.5 uW |
+| Setup and hold slack, slow corner (1.08 V, 125 C) | 198.22 ns, 0.372 ns |
+| Setup and hold slack, fast corner (1.32 V, -40 C) | 199.16 ns, 0.128 ns |
+| Standard-cell area, die | 4667 um2, 23,759 um2 (44 flip-flops) |
+| Power at 4 MHz, typical Liberty, 0.1 input toggles per clock | 12.42 uW |
 
-The flow takes about 100 s on two cores. Its `make lvs` fails as installed and is not run.
+The flow takes about 3 minutes on two cores. Its `make lvs` fails as installed and is not run.
 
 ## Crossed corners
 
 The five locked corners pair slow transistors with the low supply and fast ones with the high supply, and take the passives with them. `benches/crossings.toml` adds the 14 crossings that the specification's ranges allow: fast transistors at 1.08 V, slow ones at 1.32 V, both skewed processes at every pairing of supply and temperature end (with typical passives), and the resistor and capacitor corners crossed against the transistors. It includes the sign-off configuration, so the cells, benches and rows are those of CI. `make crossings` runs the gain, stability, noise and settling benches there, outside CI, which covers every block: bias and core through the gain bench's operating point and R_j, the OTA and feedback network through stability, gain and noise, and the injector through settling.
 
-Every figure below is from `make crossings` on the extracted core with the amplifier path still as schematics, before the OTA, the feedback network and the injector were drawn, with the settling bench rerun at every crossing after its search was mended (see the design notes). The crossings have not been run again on the drawn amplifier path.
+Every figure below is from `make crossings` on the extracted core with the amplifier path still as schematics, before the OTA, the feedback network and the injector were drawn, with the settling bench rerun at every crossing after its search was mended (see the design notes). The crossings have not been run again since, neither on the drawn amplifier path nor after the bias split, the fast start and the channel's vcm isolation.
 
 | Crossing | gain dB | Phase margin deg (amplifying, reset) | settling ns | noise_in nV/rtHz | R_j kOhm | out - vcm mV |
 |---|---|---|---|---|---|---|
@@ -155,7 +197,7 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the eleven rows of the 4 by 8 array stand in `signoff/pending` until the array is built, and the four blocks end in SIGNOFF PASS.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the array's four mismatch rows stand in `signoff/pending`: their bench runs outside CI (`make array-mc`) to keep CI within its CPU budget. The four drawn blocks end in SIGNOFF PASS. `signoff/pending` also lists the bias block, the legs and the channel, whose locked files wait for their layouts.
 
 ## CPU time of CI
 

@@ -106,7 +106,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The split moved the transient figures in their last digits.** Moving the three current legs out of the bias block and the four row blocks into the channel changes no device, and the `.op`, `.ac` and `.noise` figures at tt stayed the same to every printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt`). The transients did not: settle_ns read 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes moved by up to 0.6 uV. The unsplit slice with only the leg lines moved to the end of the bias subcircuit gives the split's scan amplitudes to the last digit and 136.911 ns, so the devices' order in the matrix makes the difference, well inside the settling deck's own convergence check (0.23 ns).
 - **The power-up bench never ramped from zero.** `vector(4)` holds 0, 1, 2 and 3, so the supply's PWL started at 1 V and the reference's at 1 A, which pulled iref to -14 V at t = 0. The figures it gave (vcm within 0.1 mV after 0.35 to 1.15 ms) were therefore wrong. The ramps are now built with `compose`.
 - **The OTA's tail-bias filter set the power-up time.** With switches across the bias block's filters only, the channel's local vcm needed 131 us (ff_hot) to 447 us (ss_cold) after rst_n's release to stay within 0.1 mV, because the OTA's tail filter (2 MOhm onto 7.4 pF and the tail and sink gates) settles with 40 to 60 us time constants and the tail couples about 1 mV onto vcm_local through inp's gate capacitance. The drawn OTA now has its own switch (0.7/0.13 um NMOS, gated by start) across that filter, and power-up takes 39 to 63 us after the release. At 0.5 um the kit's PCell draws one contact a side, so the switch is 0.7 um wide. It sits about 40 um from the tail's substrate ring, beyond the 20 um of the latch-up rule LU.b, so it has its own ptap.
-- **A PMOS switch alone could not charge vcm at ss_cold.** While the array's four local vcm capacitors are still low, a PMOS across the vcm filter is below threshold. Both vcm switches are transmission gates (1 um NMOS, 2 um PMOS), and a smaller 1 um PMOS left a 108 uV step at ff_hot.
+- **A PMOS switch alone could not charge vcm at ss_cold.** While the array's four local vcm capacitors are still low, a PMOS across the vcm filter is below threshold. The vcm switches became transmission gates (1 um NMOS, 2 um PMOS), and a smaller 1 um PMOS left a 108 uV step at ff_hot. Only the channel's is left (see the array scan below).
 - **The shared 6 MOhm vcm filter was too slow in the array.** It carried the four input pairs' gate leakage, which settled again for about 320 us after start fell (array vcm within 0.1 mV only at 866 us at ss_cold). Each channel now has its own 6 MOhm and 10.1 pF isolation filter, which also sets the noise, so the shared filter was cut to 0.5 MOhm. Its share of noise_in fell from 0.67 to 0.005 nV/rtHz at tt, and the isolation resistor's share is 0.84 to 1.33 nV/rtHz at the row (ss_hot to ff_hot).
 - **vbp looked unsettled because vdd moved.** As the OTA currents come up, the 0.5 Ohm supply fixture drops by up to about 1 mV in the array, and vbp follows vdd. The power-up bench judges vdd minus vbp.
 - **The planted vcm fault was no longer caught.** `vcm_filter_caps` typed the bias block's vcm filter capacitors 4.8 um for 48 um. Behind each channel's isolation it moved noise_in at ss_hot only from 6.651 to 6.649 nV/rtHz, so it would have passed. The same slip now sits on the channel's isolation capacitors (5.8 um for 58 um), and noise_in reads 18.2 to 29.7 nV/rtHz at the five corners.
@@ -118,3 +118,8 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The array settling deck's convergence check failed its operating point** at the slice's check tolerance (reltol 1e-7, gmin and source stepping both failed). The array's run is at reltol 1e-5 and its check at 1e-6, ten times tighter as in the slice, and the check moved settle_ns by 0.40 ns at tt.
 - **The array's sink search took 17 `.ac` runs a row.** It is a secant on 1/R_j, which needs 2 to 3.
 - **ngspice parsing in the array decks.** An `if` on `v(row{$channel})` is misparsed, so the value goes into a vector first. `ac lin 2` gives one point, so the decks use `lin 3`. `$x[k]` is read as an index into a list variable, so `{$x}[k]` is used. A current source refuses the PWL `r=` option, so the repeated injector waveform of the mismatch deck is a pulse.
+- **The array scan stops on its own checks, and its rows stay open.** Every run reads 32 of 32 pixels, but the bench's check that the bias lines have settled (vdd minus vbp within 1 mV, vcm and each vcm_local within 100 uV over the scan) stops it at three corners. A transient that saved the bias lines (tt) showed the cause: when start falls, the switches' charge lands on cm_raw and vcm (cm_raw jumped 110 uV, vcm 185 uV), and the leakage drops across the filter resistors build up again, the four row mirrors' gate leakage across the vbp filter above all. Three attempts, each `signoff sim signoff/readout.toml array_scan`:
+  1. Shared vcm filter 0.5 MOhm with its own switch, vbp filter 2 MOhm on 5.8 pF: vcm moved 131 uV at tt, vbp 0.83 mV at tt and 1.38 mV at ff_hot.
+  2. Shared vcm filter 50 kOhm (0.7 us on 13.8 pF), which the channels' isolation allows: vcm 101.3 uV at tt and 97 uV at ss_cold, vbp still 1.38 mV at ff_hot. The vcm movement is now the switch charge still decaying in the first 2 us after the request, inside slot 0's reset.
+  3. As 2, with the vbp filter at 1 MOhm on 11.6 pF (the same corner, half the leakage drop) and the shared vcm's own switch removed: vbp 0.24 to 0.68 mV at every corner, but vcm 113.5 uV at tt, 189.4 uV at ss_cold and 169.3 uV at ss_hot, and vcm_local 105.1 uV at ss_cold. The ff corners pass.
+  The third is what stands. A charge-balanced switch or a check that starts at the first measure window would be the next steps; neither was tried. A 20 ns maximum step in place of 5 ns gave the same vcm, vcm_local and vbp to 0.1 uV over the whole array scan, in 5.5 against 8.2 minutes, so the array scan runs at 20 ns. The scan benches judge vbp against vdd, as the power-up bench does, because the row mirror's source follows vdd.
