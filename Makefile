@@ -138,7 +138,8 @@ repeatability: build/model/scan_sim.vvp
 	cat build/repeatability/repeatability.txt
 
 # DATASHEET
-# Each run that the datasheet reads is made only when its folder is missing.
+# Each run that the datasheet reads is made only when its folder is missing. The isolation
+# scan of `make crosstalk` is read where it has been run.
 build/signoff/readout/spec/values.csv: | rtl $(NETLISTS)
 	signoff run $(CONFIG)
 
@@ -151,13 +152,10 @@ build/schematic/spec/values.csv: | rtl
 build/powerup/spec/values.csv: | rtl $(NETLISTS)
 	signoff sim $(CONFIG) powerup powerup_scan -j $(JOBS) --out build/powerup
 
-build/array/crosstalk/spec/values.csv: | rtl $(NETLISTS)
-	signoff sim benches/crosstalk.toml array_gain array_isolation -j $(JOBS) --out build/array/crosstalk
-
 build/repeatability/repeatability.txt:
 	$(MAKE) repeatability
 
-datasheet: build/python.stamp build/signoff/readout/spec/values.csv $(DRAWN:%=build/signoff/%/report.json) build/schematic/spec/values.csv build/powerup/spec/values.csv build/array/crosstalk/spec/values.csv build/repeatability/repeatability.txt | $(NETLISTS)
+datasheet: build/python.stamp build/signoff/readout/spec/values.csv $(DRAWN:%=build/signoff/%/report.json) build/schematic/spec/values.csv build/powerup/spec/values.csv build/repeatability/repeatability.txt | $(NETLISTS)
 	$(PYTHON) scripts/datasheet.py
 
 clean:

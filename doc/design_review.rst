@@ -237,3 +237,38 @@ The plan for the drawn amplifier path, the 4 by 8 array and the CPU budget of CI
      - medium
      - Sink 4u/40u and diode 40u/40u, W/L unchanged: 0.87 % over 30 samples at ss_cold on the schematic and 0.83 % on the drawn injector (3.13 % before); the steering glitch and the settling were checked again at every corner and moved by under 0.01 fC and 1 ns on the schematic.
      - ``make injector-mc`` (30 samples, outside CI); ``settling`` at every corner in ``signoff/readout.toml`` and ``signoff/injector.toml``.
+
+Findings taken up with the array
+--------------------------------
+
+Findings 29, 34 and 35, and the supply drop of finding 33, were left for the 4 by 8 array. Each is taken up below with what the array's runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A test read of three periods carries the readout's and the detector's noise, about 0.1 mV rms against 2.7 mV, so one scan of a good chip spreads by several percent, near the 5 % that the tester judges.
+     - medium
+     - The controller's ``long_read`` measures 64 periods a pixel. With its noise on, the model's scan spreads by 2.30 to 4.50 % with the short read and 0.55 to 1.33 % with the long one over seeds 1 to 8. The transistor benches keep the short read, because their devices are silent.
+     - ``make repeatability`` (model, outside CI); the long read in ``tests/rtl/scan_ctrl_tb.sv`` and ``tests/rtl/scan_ctrl_reset_tb.sv`` (``logic`` bench).
+   * - 33
+     - A 3 mV drop on a row mirror's vdd against the shared vbp moved that row's R_j by 0.8 %.
+     - medium
+     - A TopMetal2 trunk 25 um wide and a TopMetal1 branch to each mirror: 0.66 mV to the far mirror at 70 C by hand, 0.56 mV simulated at ss_cold, and the spread over three samples moved by under 0.03 %.
+     - ``make array-rail``; the hand figure in the README.
+   * - 34
+     - At a bench's operating point every row is open, so selecting pixel 0 kicks vbp, by 187 mV in the array, and the scan then waits 130 us at ss_cold.
+     - low
+     - Fast-start switches across the vbp, vbc and vcm_local filters and the OTA's tail-bias filter, closed while the controller's ``start`` is high (rst_n low and 128 clocks after). The scan is requested right after start falls, and from a supply ramp the lines settle within 26 to 51 us of rst_n's release. In the array the bench's own check still finds the shared vcm moving 114 to 189 uV over the scan at tt and the ss corners, so the array's scan rows stay open.
+     - ``scan`` (slice) and ``powerup`` at every corner; ``powerup_scan``; ``make faststart``; ``make array`` (open, ``signoff/pending``).
+   * - 35
+     - Each OTA couples its 1 MHz signal into the shared vcm through its inp gate capacitance, and the other rows amplify it: -44 dB from an injected row, each row of a parallel scan 1.9 % low.
+     - medium
+     - Each channel takes vcm through its own 6 MOhm rhigh onto 10.1 pF, with a start switch across the resistor. The resistor adds 0.84 to 1.33 nV/rtHz at the row. The ``.ac`` crosstalk reads -83.8 to -86.7 dB at the five corners against the -60 dB target (clean-clone CI run of fea6d02), against -46.9 dB without the isolation.
+     - ``array_gain`` prints ``crosstalk_db`` at every corner in CI; ``make crosstalk``; ``noise_in`` and ``array_noise_in``.

@@ -168,7 +168,7 @@ SLICE_PORTS = [
     ("vdd", "supply", "power", "input", "1.08 to 1.32 V"),
     ("vss", "ground", "ground", "input", "0 V"),
     ("iref", "reference current, drawn from the pin to vss by the imager's bias chip", "signal", "input", "10 uA, about 10 MOhm source resistance"),
-    ("start", "fast start, high to bypass the bias, vcm and OTA bias filters", "signal", "input", "CMOS, 0 and vdd"),
+    ("start", "fast start, high to bypass the vbp, vbc, vcm_local and OTA bias filters", "signal", "input", "CMOS, 0 and vdd"),
     ("row", "row bus, brought out for the antenna feed and probing", "signal", "inout", "0.42 to 0.57 V DC with a pixel selected"),
     ("sel0 to sel7", "column selects, one high at a time", "signal", "input", "CMOS, 0 and vdd"),
     ("rst", "amplifier reset, high to reset", "signal", "input", "CMOS, 0 and vdd"),
@@ -613,7 +613,7 @@ CHANNELS = 4
 ARRAY_PORTS = [
     ("vdd, vss", "supply and ground", "power", "input", "1.08 to 1.32 V"),
     ("iref", "reference current of the shared bias column", "signal", "input", "10 uA"),
-    ("start", "fast start, high to bypass the bias and vcm filters", "signal", "input", "CMOS, from the controller"),
+    ("start", "fast start, high to bypass the vbp, vbc, vcm_local and OTA bias filters", "signal", "input", "CMOS, from the controller"),
     ("row0 to row3", "the four row buses", "signal", "inout", "as the slice's row"),
     ("sel0 to sel7", "column selects, each buffered once and run across the four rows", "signal", "input", "CMOS, one high at a time"),
     ("rst", "amplifier reset of the four channels, buffered once", "signal", "input", "CMOS"),
@@ -712,7 +712,7 @@ Each channel's figure at each corner, from run {extracted.tag} ({extracted.netli
 
 {table(header, lines)}
 
-The parallel test scan with the controller in the loop (run {extracted.tag}) reads the pixels below, of 32, with each channel's eight amplitudes in mV peak. The array draws {number(power[0]) if power else NOT_RUN} mW at tt in imaging mode (limit 4.0 mW, run {extracted.tag}, array_power bench).
+The parallel test scan with the controller in the loop reads the pixels below, of 32, with each channel's eight amplitudes in mV peak, where run {extracted.tag} holds it. The scan and the array's mismatch bench run outside CI (`make array`, `make array-mc`), and their rows stand open in `signoff/pending` with their reasons. The array draws {number(power[0]) if power else NOT_RUN} mW at tt in imaging mode (limit 4.0 mW, run {extracted.tag}, array_power bench).
 
 {table(["Corner", "Read correctly"] + [f"channel {channel}, mV" for channel in range(CHANNELS)], scan_lines)}
 

@@ -22,38 +22,84 @@ The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs
 
 In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 153 kV/W at tt (148 to 157 kV/W over the corners) and an NEP of at most 0.63 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
 
-The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block as a transistor schematic with estimated wire loads on its lines. The extracted column comes from `make signoff` (the figures of the CI run of bd895c2): the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The schematic column comes from the same benches with `--schematic` (`signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`, the run that `make datasheet` reads), where the drawn blocks carry no wire load. The schematic mismatch samples were not run again after the amplifier path changed.
+The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice and array bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block and the current legs as transistor schematics with estimated wire loads on their lines. The extracted column comes from the clean-clone CI run of fea6d02: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The last column is the same figure in the CI run of bd895c2, before the bias split, the fast start and the channel's vcm isolation. The schematic runs (`--schematic`) were not repeated for this change.
 
-| Row | Limit | Extracted, worst (at) | Extracted, over the corners | Schematic, worst (at) | Schematic, over the corners |
-|---|---|---|---|---|---|
-| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.75 nV/rtHz (ff_hot) | 5.49 to 6.75 | 6.82 (ff_hot) | 5.54 to 6.82 |
-| gain, row to output at 1 MHz | 19 to 21 dB | 19.87 dB (ss_hot) | 19.87 to 20.09 | 20.27 (ff_cold) | 20.00 to 20.27 |
-| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.5 ns (ss_hot) | 121.6 to 158.5 | 153.0 (ss_hot) | 112.5 to 153.0 |
-| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.3 deg (ff_cold) | 66.3 to 80.8 | 69.7 (ff_hot) | 69.7 to 82.2 |
-| pixel_spread, 30 samples | at most 5 % | 0.377 % (ss_cold, 1.08 V) | 0.082 to 0.377 over the samples | not run | |
-| pixel_worst, 30 samples | at most 20 % | 0.865 % (ss_cold, 1.08 V) | 0.133 to 0.865 over the samples | not run | |
-| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.040 to 4.105 kOhm (ss_cold, 1.08 V) | | not run | |
-| power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 (tt) | |
-| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.56 to 2.85 mV per pixel | 8 (every corner) | 2.61 to 2.92 mV |
-| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ff_hot) | 0.026 to 0.028 | | |
-| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 18,215 checks failed, 0 unknown output bits | | | |
-| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.136 ns (hold, fast) | | | |
-| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.21 nV/rtHz, unmet (ss_hot) | 16.22 to 19.21 | 19.26 (ss_hot) | 16.25 to 19.26 |
+| Row | Limit | Extracted, worst (at) | Extracted, over the corners | bd895c2, worst |
+|---|---|---|---|---|
+| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.81 nV/rtHz (ff_hot) | 5.52 to 6.81 | 6.75 |
+| gain, row to output at 1 MHz | 19 to 21 dB | 19.85 dB (ss_hot) | 19.85 to 20.07 | 19.87 |
+| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.9 ns (ss_hot) | 121.7 to 158.9 | 158.5 |
+| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 deg (ff_cold) | 66.8 to 81.1 | 66.3 |
+| pixel_spread, 30 samples | at most 5 % | 0.348 % (ss_cold, 1.08 V) | 0.130 to 0.348 over the samples | 0.377 |
+| pixel_worst, 30 samples | at most 20 % | 0.642 % (ss_cold, 1.08 V) | 0.181 to 0.642 over the samples | 0.865 |
+| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.042 to 4.102 kOhm (ss_cold, 1.08 V) | | 4.040 to 4.105 |
+| power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 |
+| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.555 to 2.844 mV per pixel | 8 |
+| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ff_hot) | 0.026 to 0.028 | 0.028 |
+| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 86,884 checks failed, 0 unknown output bits | | 0 of 18,215 |
+| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.128 ns (hold, fast) | | 0.136 ns |
+| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.22 nV/rtHz, unmet (ss_hot) | 16.23 to 19.22 | 19.21 |
 
-Against the schematic, the extracted slice keeps the margin of noise_in and power at every corner. The gain stays at least 0.87 dB from each limit, but at ss_hot its margin is 0.13 dB smaller than the schematic's, because the extracted capacitance across Cin and Cf and the drawn OTA's lower input capacitance move the gain down by about 0.15 dB while the schematic has no wire load left. The settling takes 5 to 9 ns longer at every corner, because the extraction adds about 420 fF to the row (325 fF in the core, 93 fF in the feedback network), and the phase margin is 2.5 to 3.6 degrees lower, because the drawn OTA's input capacitance is 450 fF against 563 fF, which raises the loop's crossover. The settling keeps 92 ns and the phase margin 11 degrees to their limits.
+The split into bias, legs and channel changed no device, and every `.op`, `.ac` and `.noise` figure at tt stayed the same to its printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt` before and after). The transients moved in their last digits with the order in which the devices reach ngspice (design notes): settle_ns 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes by up to 0.6 uV. The fast start and the channel's vcm isolation then moved the slice by little: the isolation resistor adds 0.84 to 1.33 nV/rtHz in quadrature at the row (noise_in 6.81 against 6.75 nV/rtHz at ff_hot), the gain falls by 0.01 to 0.02 dB, and the phase margin rises by up to 0.5 degrees. The mismatch samples draw other values, because the devices are listed in another order (spread 0.130 to 0.348 % against 0.082 to 0.377 %). The scan bench now requests its scan right after start falls, and over the scan vdd minus vbp moves 66 to 177 uV, vcm 24 to 26 uV and vcm_local 6 to 56 uV.
 
-The drawn blocks meet at the core's left end: the injector's row pin sits at its right edge, the feedback network's row pin at its right edge and its inm and out pins at its left edge, facing the OTA's pins on its own left edge. The slice is not yet assembled as one layout, so the short wires between the blocks' pins are in no extraction, and the slice keeps only the estimated loads of the bias lines (vbp, vbc and vcm), because the bias block is still a schematic.
+The drawn blocks meet at the core's left end: the injector's row pin sits at its right edge, the feedback network's row pin at its right edge and its inm and out pins at its left edge, facing the OTA's pins on its own left edge. The slice is not yet assembled as one layout, so the short wires between the blocks' pins are in no extraction, and the slice keeps only the estimated loads of the bias lines (vbp, vbc and vcm), because the bias block and the legs are still schematics.
+
+## 4 by 8 array
+
+The array is `circuits/array.spice`: one bias block (the reference side of the row mirror, the cascode bias and vcm with their filters and fast-start switches), four current legs (one set of OTA, feedback and injector currents for each channel, gated by the reference node) and four channels (`circuits/channel.spice`: core, injector, feedback network and OTA, with the channel's own vcm isolation), stacked at the 170 um antenna pitch with the bias column at the rows' pin end. The column selects and the reset are buffered once at the column foot (sg13g2_buf_4) and run across the four rows on Metal4, each with 72 fF of estimated load and 0.1 to 0.4 fF to each bias line. vbp, vbc and vcm reach the four channels as voltages, with the estimated loads of the branches and of the trunk to the far channel.
+
+| Port | Direction | Function |
+|---|---|---|
+| iref | input | 10 uA reference of the shared bias column |
+| start | input | fast start, from the controller |
+| row0 to row3 | inout | the four row buses |
+| sel0 to sel7 | input | column selects, each reaching the same pixel of every row |
+| rst | input | amplifier reset of the four channels |
+| inj0 to inj3 | input | each row's injector gate |
+| out0 to out3 | output | the four amplifier outputs, 1 pF load each |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+| Mode | Controller | Analog |
+|---|---|---|
+| Parallel imaging | addr selects the same column in every row, reset held for 8 clocks after every change | four channels read four pixels at once |
+| Parallel test scan | scan with inj_rows = 1111, short or long read | 32 pixels in eight slots, 56 us |
+| Isolation test | scan with one bit of inj_rows set | the three rows without an injector read what leaks across |
+| Start | start high while rst_n is low and for 128 clocks after | filter resistors bypassed |
+
+Each bench prints its figure once per channel, and every channel must meet the slice's limit. Figures from the clean-clone CI run of fea6d02 (`signoff run signoff/readout.toml`), with the core, OTA, feedback network and injector extracted and merged and the bias block and legs as schematics:
+
+| Row | Limit | Over the four channels and five corners | Worst (corner) |
+|---|---|---|---|
+| array_noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 5.52 to 6.81 | 6.81 (ff_hot) |
+| array_gain, row to output at 1 MHz | 19 to 21 dB | 19.85 to 20.07 | 19.85 (ss_hot) |
+| array_phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 to 81.1 | 66.8 (ff_cold) |
+| array_settling, all four injectors switching, R_j 5.2 kOhm | at most 250 ns | 122.0 to 159.3 | 159.3 (ss_hot) |
+| array_power, imaging mode | at most 4.0 mW (tt) | 3.437 mW | |
+
+The four channels print the same noise and phase margin, and agree within 0.00001 dB of gain and 0.16 ns of settling at every corner, because only their place on the column lines tells them apart. The settling deck's own check, ten times tighter, moved settle_ns by 0.07 to 0.43 ns.
+
+The parallel test scan (`make array`, `benches/array_scan.toml`) reads all 32 pixels correctly at every corner (2.570 to 2.863 mV), but its own check that the bias lines have settled stops the run at tt, ss_cold and ss_hot (`signoff sim benches/array_scan.toml array_scan`, the amplitudes read from those runs' waveforms by `scripts/scan_check.py`). After start falls, the switches' charge and the leakage drops across the filter resistors build up again, and the shared vcm moves 113.5 uV (tt) to 189.4 uV (ss_cold) over the scan against the bench's 100 uV. The ff corners pass. Both scan rows therefore stand in `signoff/pending` with the three attempts in the design notes, and the bench runs outside CI, where it would cost about 5 CPU-minutes a corner.
+
+The array's mismatch bench reads the 32 pixels in one transient a sample (eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods). Against a 3.8 us slot with one more period the amplitudes agree within 0.01 %. One sample still takes about 6 CPU-minutes at ss_cold, so the ten samples that the rows ask for would take CI past its budget, and the bench runs outside CI (`make array-mc`, `benches/array_mc.toml`). Over 30 samples at ss_cold: ARRAY_MC. The four mismatch rows stand in `signoff/pending` until the bench fits in CI.
+
+Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI run of fea6d02 (`signoff run signoff/readout.toml`)): -86.7 dB at tt, -84.6 at ss_cold, -83.8 at ss_hot, -86.5 at ff_cold and -85.4 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target. Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
+
+The vdd rail from the bias column to the far channel's mirror is a TopMetal2 trunk 25 um wide (99 mOhm for each 170 um pitch at 14.5 mOhm/sq) and a TopMetal1 branch of 20 by 200 um (210 mOhm), from the sheet resistances of the SG13G2 process specification, section 2.13. At 0.71 mA a channel and 70 C the far mirror's supply drops 0.66 mV (0.75 mV at 0.8 mA a channel), under the 1 mV that keeps its R_j within about 0.25 %. `make array-rail` writes those resistances into the array and runs the mismatch bench at ss_cold against the same samples without them: the far drop reads 0.555 to 0.563 mV, and the spread moves from 0.570, 0.832 and 0.709 % to 0.581, 0.823 and 0.695 % over three samples (a run before the vbp and vcm filters took their final values).
+
+The array draws 3.437 mW at tt in imaging mode (limit 4.0 mW, four channels at the specification's 1.0 mW).
 
 ## Drawn blocks
 
-Each analog block but the bias is drawn by its own klayout.db script in `layout/`, with the kit's PCells and the drawing primitives of `layout/draw.py`, within a strip 170 um tall so that the array can stack four rows at the antenna pitch. Every change of layer on a current path has at least two cuts, except at the ends of the reset rhigh in the feedback network, where the kit's PCell draws one contact, and on the DC element's 60 replica fingers, where one void loses one finger of 60. Each block has its own configuration (`signoff/BLOCK.toml`, kind analog, with its locked limits): DRC in the kit's deck, LVS by Magic and netgen, and one row at the five corners from a slice deck that holds the drawn block extracted and every other block as schematic. Figures from `make signoff` (the same runs as CI):
+Each analog block but the bias is drawn by its own klayout.db script in `layout/`, with the kit's PCells and the drawing primitives of `layout/draw.py`, within a strip 170 um tall so that the array can stack four rows at the antenna pitch. Every change of layer on a current path has at least two cuts, except at the ends of the reset rhigh in the feedback network, where the kit's PCell draws one contact, and on the DC element's 60 replica fingers, where one void loses one finger of 60. Each block has its own configuration (`signoff/BLOCK.toml`, kind analog, with its locked limits): DRC in the kit's deck, LVS by Magic and netgen, and one row at the five corners from a slice deck that holds the drawn block extracted and every other block as schematic. Figures from the clean-clone CI run of fea6d02:
 
 | Block | Script | Size um | Area um2 | Wiring fF | Row on the block alone | Over the five corners |
 |---|---|---|---|---|---|---|
-| core | `layout/core.py` | 1310 by 52 | 68,120 | 457 | rj, 2.8 to 5.2 kOhm | 4.061 to 4.454 kOhm |
-| OTA | `layout/ota.py` | 153 by 162 | 24,729 | 790 | phase_margin, at least 55 deg | 68.5 (ff_cold) to 82.4 deg |
-| feedback network | `layout/feedback.py` | 213 by 127 | 27,051 | 464 | gain, 19 to 21 dB | 19.857 (ss_hot) to 20.089 dB |
-| injector | `layout/injector.py` | 412 by 38 | 15,477 | 424 | settling, at most 250 ns | 115.1 to 154.2 ns (ss_hot) |
+| core | `layout/core.py` | 1310 by 52 | 68,120 | 457 | rj, 2.8 to 5.2 kOhm | 4.061 to 4.451 kOhm |
+| OTA | `layout/ota.py` | 153 by 162 | 24,729 | 792 | phase_margin, at least 55 deg | 69.0 (ff_cold) to 82.6 deg |
+| feedback network | `layout/feedback.py` | 213 by 127 | 27,051 | 464 | gain, 19 to 21 dB | 19.838 (ss_hot) to 20.069 dB |
+| injector | `layout/injector.py` | 412 by 38 | 15,477 | 424 | settling, at most 250 ns | 115.6 to 154.7 ns (ss_hot) |
+
+The OTA has a fast-start switch (0.7/0.13 um NMOS) across its tail-bias filter, with its own `start` pin on the pin edge and a substrate tie beside it. Its loop row moved by under 0.5 degrees with the channel's vcm isolation and not at all with the switch.
 
 Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one device with the summed width, finger count and junction areas, keeps every capacitor, and joins resistor pieces drawn in series into one resistor (design notes). signoff takes the result through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws. With only the core drawn (before the amplifier path was), the merged netlist gave the figures below against Magic's split one, from `signoff sim signoff/readout.toml noise gain settling --corner tt` and `mismatch --corner ss_cold --samples 3`, each run once as configured and once from a copy of the configuration without the core's `extracted` key:
 
@@ -116,15 +162,15 @@ The `model_check` bench takes the parameters from block runs of the transistor s
 - `out_error_db` and `out_phase_error_deg`: the model's 1 MHz output phasor, driven by the injector current that the transistors sink, against the transistors' own. R_j, the row capacitance and the injector do not cancel here, so a model with R_j 6 % high reads 0.50 dB (`tests/test_model_check.py`).
 - `thz_error_db` and `thz_phase_error_deg`: the model run once more with the terahertz bench model on the selected pixel, at a power that gives 100 nA, against its own injector run, per unit of current.
 
-Figures from the model_check bench on the extracted core, OTA, feedback network and injector at each corner (`make signoff`, the same figures as `signoff sim signoff/readout.toml model_check`):
+Figures from the model_check bench on the extracted core, OTA, feedback network and injector at each corner (the clean-clone CI run of fea6d02, the same figures as `signoff sim signoff/readout.toml model_check`):
 
 | Corner | R_j kOhm | Row pF | Mid-band gain dB | Bandwidth MHz | Input noise nV/rtHz (detector's share) | Curvature A/W (n) | Gain at 1 MHz dB, model / transistors | Phase deg, model / transistors | gain_error_db | out_error_db (phase deg) | thz_error_db (phase deg) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.267 | 4.01 | 20.04 | 17.4 | 5.97 (16.37) | 5.66 (3.41) | 20.007 / 20.033 | -2.9 / -5.3 | 0.026 | 0.009 (2.3) | -0.0004 (0.37) |
-| ss_cold | 4.061 | 4.35 | 20.02 | 15.8 | 5.49 (16.27) | 5.80 (3.66) | 19.982 / 20.009 | -3.2 / -5.5 | 0.027 | 0.008 (1.8) | -0.0002 (0.37) |
-| ss_hot | 4.410 | 4.32 | 19.90 | 11.6 | 6.62 (18.04) | 5.41 (3.13) | 19.841 / 19.869 | -4.5 / -7.1 | 0.028 | 0.020 (2.2) | -0.0002 (0.37) |
-| ff_cold | 4.116 | 3.67 | 20.09 | 24.0 | 5.65 (15.20) | 5.91 (3.60) | 20.059 / 20.086 | -1.9 / -4.1 | 0.027 | 0.000 (2.4) | -0.0006 (0.37) |
-| ff_hot | 4.453 | 3.69 | 20.02 | 18.8 | 6.75 (16.94) | 5.56 (3.04) | 19.983 / 20.011 | -2.6 / -5.2 | 0.028 | 0.009 (3.0) | -0.0006 (0.37) |
+| tt | 4.266 | 4.01 | 20.03 | 17.2 | 6.00 (16.37) | 5.66 (3.41) | 19.994 / 20.020 | -2.9 / -5.3 | 0.026 | 0.009 (2.3) | -0.0004 (0.37) |
+| ss_cold | 4.061 | 4.35 | 20.01 | 15.6 | 5.52 (16.27) | 5.80 (3.66) | 19.969 / 19.996 | -3.2 / -5.5 | 0.027 | 0.008 (1.8) | -0.0002 (0.37) |
+| ss_hot | 4.410 | 4.32 | 19.88 | 11.5 | 6.65 (18.04) | 5.41 (3.13) | 19.827 / 19.855 | -4.6 / -7.2 | 0.028 | 0.021 (2.2) | -0.0002 (0.37) |
+| ff_cold | 4.114 | 3.67 | 20.08 | 23.7 | 5.69 (15.20) | 5.91 (3.60) | 20.045 / 20.072 | -2.0 / -4.2 | 0.027 | 0.000 (2.4) | -0.0006 (0.37) |
+| ff_hot | 4.450 | 3.69 | 20.00 | 18.6 | 6.81 (16.94) | 5.56 (3.04) | 19.969 / 19.997 | -2.6 / -5.2 | 0.028 | 0.009 (3.0) | -0.0006 (0.37) |
 
 The specification allows 0.5 dB on the gain. Both gains are the magnitude of out over row from the 1 MHz phasors of the same fit, and the phase is that of out against the inverted row. The model reads 0.026 to 0.028 dB low at every corner because every corner draws the same noise sequence (seed 1). Its phase lags 2.3 to 2.6 degrees less than the transistors', because its roll-off is first order, and the same lead shows in `out_error_db`'s phase. The terahertz run agrees with the injector run within 0.001 dB, because both are squares of current on the same row. `make scan-sim` runs the whole test scan on the model with the controller in Icarus in about 7 s and prints each pixel's amplitude as `make typ` does (2.50 to 2.87 mV at the tt defaults, the spread being the model's noise alone, mostly the detector's).
 
@@ -201,23 +247,24 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 
 ## CPU time of CI
 
-CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of d55c7df with an empty HOME took 19 min 44 s on 8 cores and 111 CPU-minutes. The table gives each bench's time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, so this is close to its CPU time. On f084418, where the merged netlists keep the extraction's 1e15 Ohm ties of floating resistor bodies rather than 1 TOhm, the same CI took 25 min 20 s and 151 CPU-minutes with the mismatch bench at 78 minutes. Two mismatch samples run back to back took 3.6 CPU-minutes with the ties at 1 TOhm and 4.1 with them at 1e15 Ohm, so the ties cost about 13 % and the machine's speed varied by the rest.
+CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of fea6d02 with an empty HOME took 29 min 52 s on 8 cores and 152.0 CPU-minutes (user 9035.7 s and sys 86.3 s, from `/usr/bin/time`), against the budget of 200. The machine ran other simulations beside it for most of that time, so the wall time is longer than CI alone would take. The table gives each bench's wall time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, but with more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| readout | mismatch | 30 | 50.5 |
-| readout | scan | 5 | 18.5 |
-| readout | model_check | 5 | 8.0 |
-| injector | settling | 5 | 7.8 |
-| readout | settling | 5 | 7.6 |
-| readout | flow (two cores) | 1 | 2.8 |
-| readout | gain | 5 | 2.6 |
-| feedback | gain | 5 | 2.3 |
-| readout | logic | 1 | 1.5 |
-| readout | noise, stability, power | 11 | 1.1 |
-| ota, core | loop, row | 10 | 0.8 |
+| readout | mismatch | 30 | 67.2 |
+| readout | array_settling | 5 | 16.3 |
+| injector | settling | 5 | 14.0 |
+| readout | scan | 5 | 10.1 |
+| readout | settling | 5 | 10.1 |
+| readout | array_noise | 5 | 5.8 |
+| readout | array_stability | 5 | 5.7 |
+| feedback | gain | 5 | 4.8 |
+| readout | gain | 5 | 4.0 |
+| readout | array_gain | 5 | 2.1 |
+| readout | noise, stability, power, array_power | 12 | 2.2 |
+| core, ota | row, loop | 10 | 1.5 |
 
-The benches sum to about 103 minutes. DRC, LVS, extraction, the faults' reruns and the unit tests take the rest.
+model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. The slice's scan fell from 18.5 to about 10 minutes, because it is requested right after start falls rather than at 150 us. The array's mismatch bench (about 6 CPU-minutes a sample, 62 for the ten samples of its rows) would take CI past 200 CPU-minutes, so it runs outside CI (`make array-mc`). The array's scan (about 5 CPU-minutes a corner) would fit, but its own checks stop it at three corners, so it runs outside CI too (`make array`) until they pass.
 
 ## Make targets
 

@@ -122,4 +122,4 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
   1. Shared vcm filter 0.5 MOhm with its own switch, vbp filter 2 MOhm on 5.8 pF: vcm moved 131 uV at tt, vbp 0.83 mV at tt and 1.38 mV at ff_hot.
   2. Shared vcm filter 50 kOhm (0.7 us on 13.8 pF), which the channels' isolation allows: vcm 101.3 uV at tt and 97 uV at ss_cold, vbp still 1.38 mV at ff_hot. The vcm movement is now the switch charge still decaying in the first 2 us after the request, inside slot 0's reset.
   3. As 2, with the vbp filter at 1 MOhm on 11.6 pF (the same corner, half the leakage drop) and the shared vcm's own switch removed: vbp 0.24 to 0.68 mV at every corner, but vcm 113.5 uV at tt, 189.4 uV at ss_cold and 169.3 uV at ss_hot, and vcm_local 105.1 uV at ss_cold. The ff corners pass.
-  The third is what stands. A charge-balanced switch or a check that starts at the first measure window would be the next steps; neither was tried. A 20 ns maximum step in place of 5 ns gave the same vcm, vcm_local and vbp to 0.1 uV over the whole array scan, in 5.5 against 8.2 minutes, so the array scan runs at 20 ns. The scan benches judge vbp against vdd, as the power-up bench does, because the row mirror's source follows vdd.
+  The third is what stands. A transient at ss_cold that saved the lines (the same bench with more vectors written, not kept) shows why the slow corners fail: vcm is still 280 uV above its final value when start falls and relaxes with about 3.5 us, and cm_raw moves with it, because the vcm leg's own output resistance (its rppd and diode) adds to the 50 kOhm. vcm_local then drifts 105 uV over the scan with the isolation's 60 us. A stiffer vcm leg, a charge-balanced switch or a check that starts at the first measure window would be the next steps. None was tried. A 20 ns maximum step in place of 5 ns gave the same vcm, vcm_local and vbp to 0.1 uV over the whole array scan, in 5.5 against 8.2 minutes, so the array scan runs at 20 ns. The scan benches judge vbp against vdd, as the power-up bench does, because the row mirror's source follows vdd.
