@@ -20,9 +20,9 @@ The 4 by 8 array (`circuits/array.spice`) holds four such channels on one bias c
 
 The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs at every corner with their plots, the imaging-mode responsivity and noise-equivalent power, and the controller's figures. `make datasheet` writes it again from the runs in `build/`, making those that are missing first.
 
-In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 153 kV/W at tt (148 to 157 kV/W over the corners) and an NEP of at most 0.63 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
+In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 152.7 kV/W at tt (147.4 kV/W at ss_hot, the lowest) and an NEP of at most 0.628 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
 
-The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice and array bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block and the current legs as transistor schematics with estimated wire loads on their lines. The extracted column comes from the clean-clone CI run of fea6d02: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The last column is the same figure in the CI run of bd895c2, before the bias split, the fast start and the channel's vcm isolation. The schematic runs (`--schematic`) were not repeated for this change.
+The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice and array bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block and the current legs as transistor schematics with estimated wire loads on their lines. The extracted column comes from the clean-clone CI run of fea6d02: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The last column is the same figure in the CI run of bd895c2, before the bias split, the fast start and the channel's vcm isolation. The datasheet's schematic column (run S, `signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`) was made in the same clone after CI by `make datasheet`.
 
 | Row | Limit | Extracted, worst (at) | Extracted, over the corners | bd895c2, worst |
 |---|---|---|---|---|
@@ -126,7 +126,7 @@ The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal
 
 The bias filters are slow on purpose (vbp 1 MOhm on 11.6 pF, vbc 1 MOhm on 1 pF, vcm's isolation in each channel 6 MOhm on 10.1 pF, the OTA's tail bias 2 MOhm on 7.4 pF), so each has a fast-start switch across its resistor, closed while the controller's `start` is high. start is asserted while rst_n is low and for 128 clocks (32 us at 4 MHz) after its release, and the controller holds pixel 0 selected and the amplifier in reset until it falls. A scan may be requested on the first clock after that.
 
-From a 10 us ramp of the supply and the reference, with rst_n released at 12 us, the lines come within 0.1 mV of their final values 26 to 51 us after the release (vcm 26 to 40 us, vdd minus vbp 13 to 50 us and the amplifier's vcm_local 25 to 63 us from the start of the ramp, slowest at tt; `signoff sim signoff/readout.toml powerup`, extracted blocks). The scan bench started from the same ramp (`powerup_scan`) reads 8 of 8 pixels at ss_cold with the last measure window closing 88 us after rst_n's release (`signoff sim signoff/readout.toml powerup_scan --corner ss_cold`), so a whole test scan fits within 100 us of the release. The scan bench proper starts from an operating point with every select low, as at power-up before the controller's reset acts, and requests its scan right after start falls. It stops with an error unless vdd minus vbp stays within 1 mV and vcm and vcm_local within 0.1 mV over the scan.
+From a 10 us ramp of the supply and the reference, with rst_n released at 12 us, the lines come within 0.1 mV of their final values 26 to 51 us after the release (vcm 26 to 40 us, vdd minus vbp 13 to 50 us and the amplifier's vcm_local 25 to 63 us from the start of the ramp, slowest at tt; `signoff sim signoff/readout.toml powerup`, extracted blocks). The scan bench started from the same ramp (`powerup_scan`) reads 8 of 8 pixels at every corner with the last measure window closing 88.4 us after rst_n's release (`make powerup`), so a whole test scan fits within 100 us of the release. The scan bench proper starts from an operating point with every select low, as at power-up before the controller's reset acts, and requests its scan right after start falls. It stops with an error unless vdd minus vbp stays within 1 mV and vcm and vcm_local within 0.1 mV over the scan.
 
 Each switch leaves a small step on its node when it opens, and leaks little while it is open (`make faststart`):
 

@@ -52,7 +52,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The gain bench was void on the extracted core.** It printed the row current from the detector's drain current by instance name, and the extracted devices are renumbered. It now measures through nets only: the row voltage, and R_j from the row impedance. The switch's V_DS moved to the core's own `row` bench, because signoff rewrites a probe of a net inside the core (`xdut.xpixel3.foot` to `xdut.xpixel3_foot`) only where the core is the bench's top instance, and the slice benches reach it as `xdut.xcore`.
 - **A post-reset ramp was read as lost amplitude.** A demodulation over whole periods reads a slope s as an in-phase error of -2 s / omega. The extractor now fits an offset, a slope and the whole periodic part by least squares. A fit of the 1 MHz terms alone read the square test case (`tests/cases/square_in_phase.txt`) 1.7 % low over three periods, because its odd harmonics leaked through the slope. The window must now hold two whole periods at least.
 - **The detector's noise was only partly removed on the extracted core.** Magic writes each detector finger as its own transistor, some source first, and the script took only those with the drain on the row. It now takes the devices with the gate and one channel terminal on the row, grouped by the other terminal, and fails unless the removed widths add up to 3 um. A noisier device of another width with its gate and drain on the row now stops the run rather than being passed over.
-- **The scan's 150 us start is not a power-up time.** From a supply ramp of 10 us, vcm takes 0.35 to 1.15 ms to come within 0.1 mV of its final value and vbp 0.14 to 0.33 ms (`make powerup`, every corner, slowest at ss_cold), because the vcm filter is 6 MOhm of rhigh and 13.8 pF. A fast-start switch across the filter resistors would need a start signal on the slice's ports, so the power-up time is stated in the README instead.
+- **The scan's 150 us start is not a power-up time.** From a supply ramp of 10 us (a bench whose ramps, it turned out later, did not start from zero), vcm takes 0.35 to 1.15 ms to come within 0.1 mV of its final value and vbp 0.14 to 0.33 ms (`make powerup`, every corner, slowest at ss_cold), because the vcm filter is 6 MOhm of rhigh and 13.8 pF. A fast-start switch across the filter resistors would need a start signal on the slice's ports, so the power-up time is stated in the README instead.
 
 ## Core layout
 
