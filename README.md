@@ -243,7 +243,7 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the array's four mismatch rows stand in `signoff/pending`: their bench runs outside CI (`make array-mc`) to keep CI within its CPU budget. The four drawn blocks end in SIGNOFF PASS. `signoff/pending` also lists the bias block, the legs and the channel, whose locked files wait for their layouts.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because six of the array's rows stand in `signoff/pending`: the two scan rows, whose bench's own check on the bias lines does not pass yet at tt and the slow corners, and the four mismatch rows, whose bench runs outside CI (`make array-mc`) to keep CI within its CPU budget. The four drawn blocks end in SIGNOFF PASS. `signoff/pending` also lists the bias block, the legs and the channel, whose locked files wait for their layouts.
 
 ## CPU time of CI
 
