@@ -80,7 +80,7 @@ The four channels print the same noise and phase margin, and agree within 0.0000
 
 The parallel test scan (`make array`, `benches/array_scan.toml`) reads all 32 pixels correctly at every corner (2.570 to 2.863 mV), but its own check that the bias lines have settled stops the run at tt, ss_cold and ss_hot (`signoff sim benches/array_scan.toml array_scan`, the amplitudes read from those runs' waveforms by `scripts/scan_check.py`). After start falls, the switches' charge and the leakage drops across the filter resistors build up again, and the shared vcm moves 113.5 uV (tt) to 189.4 uV (ss_cold) over the scan against the bench's 100 uV. The ff corners pass. Both scan rows therefore stand in `signoff/pending` with the three attempts in the design notes, and the bench runs outside CI, where it would cost about 5 CPU-minutes a corner.
 
-The array's mismatch bench reads the 32 pixels in one transient a sample (eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods). Against a 3.8 us slot with one more period the amplitudes agree within 0.01 %. One sample still takes about 6 CPU-minutes at ss_cold, so the ten samples that the rows ask for would take CI past its budget, and the bench runs outside CI (`make array-mc`, `benches/array_mc.toml`). Over 30 samples at ss_cold: ARRAY_MC. The four mismatch rows stand in `signoff/pending` until the bench fits in CI.
+The array's mismatch bench reads the 32 pixels in one transient a sample (eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods). Against a 3.8 us slot with one more period the amplitudes agree within 0.01 %. One sample still takes 6 to 9 CPU-minutes at ss_cold, so the ten samples that the rows ask for would take CI past its budget, and the bench runs outside CI (`make array-mc`, `benches/array_mc.toml`). Over 30 samples at ss_cold and 1.08 V (`make array-mc`, 257 CPU-minutes) every sample meets the specification's limits: the spread over the 32 pixels is 0.280 to 1.283 % (limit 5 %), the largest deviation 0.496 to 2.559 % (limit 20 %), and R_j 3.998 to 4.125 kOhm (2.8 to 5.2 kOhm). The four mismatch rows stand in `signoff/pending` until the bench fits in CI.
 
 Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI run of fea6d02 (`signoff run signoff/readout.toml`)): -86.7 dB at tt, -84.6 at ss_cold, -83.8 at ss_hot, -86.5 at ff_cold and -85.4 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target. Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
 
@@ -264,7 +264,7 @@ CI runs the unit tests, the controller's testbench and every sign-off configurat
 | readout | noise, stability, power, array_power | 12 | 2.2 |
 | core, ota | row, loop | 10 | 1.5 |
 
-model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. The slice's scan fell from 18.5 to about 10 minutes, because it is requested right after start falls rather than at 150 us. The array's mismatch bench (about 6 CPU-minutes a sample, 62 for the ten samples of its rows) would take CI past 200 CPU-minutes, so it runs outside CI (`make array-mc`). The array's scan (about 5 CPU-minutes a corner) would fit, but its own checks stop it at three corners, so it runs outside CI too (`make array`) until they pass.
+model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. The slice's scan fell from 18.5 to about 10 minutes, because it is requested right after start falls rather than at 150 us. The array's mismatch bench (6 to 9 CPU-minutes a sample, 60 to 90 for the ten samples of its rows) would take CI past 200 CPU-minutes, so it runs outside CI (`make array-mc`). The array's scan (about 5 CPU-minutes a corner) would fit, but its own checks stop it at three corners, so it runs outside CI too (`make array`) until they pass.
 
 ## Make targets
 
