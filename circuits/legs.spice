@@ -10,6 +10,6 @@ Xfb_mos ibias_fb iref fb_top vdd sg13_lv_pmos w=6.6u l=2u ng=2 as=1.91p ad=1.91p
 
 * INJECTOR LEG
 Xinj_res vdd inj_top vss rppd w=0.5u l=348.5u
-Xinj_mos ibias_inj iref inj_top vdd sg13_lv_pmos w=6.6u l=2u ng=2 as=1.91p ad=1.91p ps=14.4u pd=14.4u ; 1 uA, a tenth of the injector
+Xinj_mos ibias_inj iref inj_top vdd sg13_lv_pmos w=6.6u l=2u ng=2 as=1.91p ad=1.91p ps=14.4u pd=14.4u ; 1 uA, ten times the injector's 100 nA
 
 .ends legs

@@ -34,7 +34,7 @@ module readout_model #(
     real reset_step_mv = -1.9173; // out step when amp_rst falls
     real inj_na        = 102.74;  // injector sink at iref = 10 uA
     real noise_gain    = 12.574;  // vcm to out at 1 MHz
-    real powerup_us    = 65.2;    // the amplifier's vcm within 0.1 mV of the ramp's start, with start, make powerup
+    real powerup_us    = 62.5;    // the amplifier's vcm within 0.1 mV of the ramp's start, with start, make powerup
     real temp_c        = 27.0;
     real step_ps       = 1000.0;  // fixed time step
     integer seed       = 1;

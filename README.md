@@ -40,7 +40,7 @@ The core, the OTA, the feedback network and the injector are drawn, and each is 
 | route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.128 ns (hold, fast) | | 0.136 ns |
 | noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.22 nV/rtHz, unmet (ss_hot) | 16.23 to 19.22 | 19.21 |
 
-The split into bias, legs and channel changed no device, and every `.op`, `.ac` and `.noise` figure at tt stayed the same to its printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt` before and after). The transients moved in their last digits with the order in which the devices reach ngspice (design notes): settle_ns 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes by up to 0.6 uV. The fast start and the channel's vcm isolation then moved the slice by little: the isolation resistor adds 0.84 to 1.33 nV/rtHz in quadrature at the row (noise_in 6.81 against 6.75 nV/rtHz at ff_hot), the gain falls by 0.01 to 0.02 dB, and the phase margin rises by up to 0.5 degrees. The mismatch samples draw other values, because the devices are listed in another order (spread 0.130 to 0.348 % against 0.082 to 0.377 %). The scan bench now requests its scan right after start falls, and over the scan vdd minus vbp moves 66 to 177 uV, vcm 24 to 26 uV and vcm_local 6 to 56 uV.
+The split into bias, legs and channel changed no device, and every `.op`, `.ac` and `.noise` figure at tt stayed the same to its printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt` before and after). The transients moved in their last digits with the order in which the devices reach ngspice (design notes): settle_ns 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes by up to 0.6 uV. The fast start and the channel's vcm isolation then moved the slice by little: the isolation resistor adds 0.84 to 1.33 nV/rtHz in quadrature at the row (noise_in 6.81 against 6.75 nV/rtHz at ff_hot), the gain falls by 0.01 to 0.02 dB, and the phase margin rises by up to 0.5 degrees. The mismatch samples draw other values, because the netlist now holds other devices in another order (spread 0.130 to 0.348 % against 0.082 to 0.377 %). The scan bench now requests its scan right after start falls, and over the scan vdd minus vbp moves 66 to 177 uV, vcm 24 to 26 uV and vcm_local 6 to 56 uV.
 
 The drawn blocks meet at the core's left end: the injector's row pin sits at its right edge, the feedback network's row pin at its right edge and its inm and out pins at its left edge, facing the OTA's pins on its own left edge. The slice is not yet assembled as one layout, so the short wires between the blocks' pins are in no extraction, and the slice keeps only the estimated loads of the bias lines (vbp, vbc and vcm), because the bias block and the legs are still schematics.
 
@@ -143,7 +143,7 @@ The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its thr
 
 ## Model
 
-`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. After reset is released, a vcm that still moves reaches out through the amplifier's noise gain, high-passed by the DC element. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench, except the row current (the design's 14.5 uA), the power-up time (65.2 us, the amplifier's vcm_local at tt in `make powerup`) and eta (1). The model has no vcm isolation, so a vcm that moves reaches its amplifier at once, where the chip's passes the channel's 6 MOhm and 10 pF first. The bench model's n is the one that gives the detector's own curvature I''/(2 I') on the kit's model at its bias, 3.41 at tt, not an assumed weak-inversion figure.
+`model/readout_model.sv` is a real-number SystemVerilog model of the slice with the slice's ports (`real` for iref, row, out, vdd and vss). The selected detector is R_j in parallel with the row capacitance, driven by the injector or by the terahertz bench model (a current eta Pin/(2 n VT), square-modulated at 1 MHz, from Design and Demonstration of 820-GHz Array Using Diode-Connected NMOS Transistors in 130-nm CMOS for Active Imaging, Section III.A). The amplifier is its mid-band gain with a first-order closed-loop bandwidth, the DC element's high-pass and the reset. Its input noise is a fixed-seed Gaussian sequence at the `.noise` densities of the amplifier and of the selected detector (white at their 1 MHz values, although the detector's is mostly flicker noise), and the power-up time of the bias is a parameter. After reset is released, a vcm that still moves reaches out through the amplifier's noise gain, high-passed by the DC element. Every parameter can be given as a plusarg (`+rj_kohm=4.27`). The defaults are the tt figures of the model_check bench, except the row current (the design's 14.5 uA), the power-up time (62.5 us, the amplifier's vcm_local at tt in `make powerup` in the CI clone of fea6d02) and eta (1). The model has no vcm isolation, so a vcm that moves reaches its amplifier at once, where the chip's passes the channel's 6 MOhm and 10 pF first. The bench model's n is the one that gives the detector's own curvature I''/(2 I') on the kit's model at its bias, 3.41 at tt, not an assumed weak-inversion figure.
 
 `model/array_model.sv` is four slice models on one bias, each with its own injector gate and noise seed and the column selects and reset shared, as in the array. The controller's testbench and `make scan-sim` run the parallel scan on it.
 
