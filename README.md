@@ -247,7 +247,7 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 
 ## CPU time of CI
 
-CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of fea6d02 with an empty HOME took 29 min 52 s on 8 cores and 152.0 CPU-minutes (user 9035.7 s and sys 86.3 s, from `/usr/bin/time`), against the budget of 200. The machine ran other simulations beside it for most of that time, so the wall time is longer than CI alone would take. The table gives each bench's wall time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, but with more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
+CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of fea6d02 with an empty HOME took 29 min 52 s on 8 cores and 152.0 CPU-minutes (user 9035.7 s and sys 86.3 s, from `/usr/bin/time`), against the budget of 200. The machine ran other simulations beside it for most of that time, so the wall time is longer than CI alone would take. A second clean-clone CI of e1eaca5, with only comments, the model's power-up default and documents changed, took 26 min 8 s on the otherwise idle machine and 152.7 CPU-minutes, with every figure the same. The table gives each bench's wall time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, but with more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
