@@ -59,7 +59,7 @@ array: rtl $(NETLISTS)
 
 # 30 samples of the array's mismatch bench at ss_cold, outside CI
 array-mc: $(NETLISTS)
-	signoff sim benches/array_mc.toml array_mismatch --corner ss_cold --samples 30 -j $(JOBS) --out build/array/mc
+	signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 30 -j $(JOBS) --out build/array/mc
 
 # Crosstalk at the five corners from the .ac run and from the isolation scan, outside CI
 crosstalk: rtl $(NETLISTS)
@@ -68,7 +68,7 @@ crosstalk: rtl $(NETLISTS)
 # The vdd rail's resistance against the same 3 samples without it, outside CI
 array-rail: $(NETLISTS)
 	signoff sim benches/array_rail.toml array_mismatch_rail --corner ss_cold --samples 3 -j $(JOBS) --out build/array/rail/with
-	signoff sim benches/array_mc.toml array_mismatch --corner ss_cold --samples 3 -j $(JOBS) --out build/array/rail/without
+	signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 3 -j $(JOBS) --out build/array/rail/without
 
 # PYTHON PACKAGES
 build/python.stamp:

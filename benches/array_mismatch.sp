@@ -28,15 +28,17 @@ vinj2 inj2_in 0 pwl(0 0 0.8u 0 0.801u {vdd} 1.3u {vdd} 1.301u 0 1.8u 0 1.801u {v
 vinj3 inj3_in 0 pwl(0 0 0.8u 0 0.801u {vdd} 1.3u {vdd} 1.301u 0 1.8u 0 1.801u {vdd} 2.3u {vdd}
 + 2.301u 0 {slot} 0) r=0
 
-* The signal is a few mV on a 0.6 V node, below the default tolerances.
-.options reltol=1e-6 vntol=1e-9
+* The signal is a few mV on a 0.6 V node, below the default tolerances. Against reltol
+* 1e-6 and a 2 ns step, these move the amplitudes by about 1 uV, the same in every
+* pixel, and R_j by under 15 Ohm, at half the CPU time (README, mismatch benches).
+.options reltol=1e-5 vntol=1e-9
 .csparam slot={slot}
 
 .control
 save out out1 out2 out3 inj0 inj1 inj2 inj3 row0 row1 row2 row3 xdut.vcm
 let frame = 8*slot
 let stop = frame + 0.1u
-tran 1n $&stop 0 2n
+tran 1n $&stop 0 5n
 
 * R_J, VCM AND WINDOWS
 * The select change kicks the bias lines, and the row drifts for a few us after it. The

@@ -1,45 +1,70 @@
 * untrimmed test-mode output of the eight pixels of one row
 .include slice.spice
-.include drive.spice
+.include columns.spice
 .include ../circuits/readout.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* R_J STEP
-* R_j comes from a 100 nA step of the terahertz bench source after the injector stops,
-* inside the same transient. A separate .ac would solve its own operating point from
-* scratch, and in some samples that fell back to a transient op with vbp unsettled.
-ithz row 0 dc 0 pwl(0 0 5.7u 0 5.71u 100n)
-
 * TEST MODE
-* Reset for 1 us, wait 0.5 us, then four injector periods, measured over the last three.
-vrst rst_in 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vinj inj_in 0 dc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u 4)
+* One transient reads the eight columns in turn, each in a slot of 2.8 us, as the array's
+* mismatch bench does. Reset is held for the first 0.6 us of a slot, while a 100 nA step
+* of the terahertz bench source reads R_j. The injector then runs two periods from 0.8 us,
+* both measured. The operating point has column 0 selected, so the row never starts open.
+.param column_slot=2.8u
+.param slot={column_slot}
+ithz row 0 pulse(0 100n 0.2u 1n 1n {0.2u - 2n} {slot})
+vrst rst_in 0 pulse({vdd} 0 0.6u 1n 1n {slot - 0.6u - 2n} {slot})
+vinj inj_in 0 pwl(0 0 0.8u 0 0.801u {vdd} 1.3u {vdd} 1.301u 0 1.8u 0 1.801u {vdd} 2.3u {vdd}
++ 2.301u 0 {slot} 0) r=0
+xbrst rst rst_in vdd 0 sg13g2_buf_2
+xbinj inj inj_in vdd 0 sg13g2_buf_2
+vstart start_in 0 0
+xbstart start start_in vdd 0 sg13g2_buf_2
 
-* The signal is a few mV on a 0.6 V node, below the default tolerances.
-.options reltol=1e-6 vntol=1e-9
-.csparam supply={vdd}
+* The signal is a few mV on a 0.6 V node, below the default tolerances. Against reltol
+* 1e-6 and a 2 ns step, these move the amplitudes by about 1 uV, the same in every
+* pixel, and R_j by under 15 Ohm, at half the CPU time (README, mismatch benches).
+.options reltol=1e-5 vntol=1e-9
+.csparam slot={slot}
 
 .control
 save out inj row xdut.vcm
-set wr_singlescale
-set wr_vecnames
-set supply = "$&supply"
-set previous = 3
+let frame = 8*slot
+let stop = frame + 0.1u
+tran 1n $&stop 0 5n
+
+* R_J, VCM AND WINDOWS
+* The select change kicks the bias lines, and the row drifts for a few us after it. The
+* row is therefore read before, during and after the step at equal spacing, so that a
+* linear drift cancels.
+set numdgt = 10
 foreach pixel 0 1 2 3 4 5 6 7
-  alter vsel{$previous} dc=0
-  alter vsel{$pixel} dc=$supply
-  set previous = $pixel
-  tran 1n 6.6u 0 2n
-  meas tran row_before avg v(row) from=5.55u to=5.7u
-  meas tran row_after avg v(row) from=6.4u to=6.6u
-  let rj = (row_before - row_after)/100n
-  echo "$pixel $&rj" >> mismatch_rj.txt
-  meas tran vcm_start find v(xdut.vcm) at=2.5u
-  meas tran vcm_end find v(xdut.vcm) at=5.6u
+  let begin = $pixel*slot
+  let before_from = begin + 0.15u
+  let before_to = begin + 0.2u
+  let on_from = begin + 0.35u
+  let on_to = begin + 0.4u
+  let after_from = begin + 0.55u
+  let after_to = begin + 0.6u
+  let window_start = begin + 0.75u
+  let window_stop = begin + 2.85u
+  meas tran vcm_start find v(xdut.vcm) at=$&window_start
+  meas tran vcm_end find v(xdut.vcm) at=$&window_stop
   let vcm_drift_uv = 1e6*abs(vcm_end - vcm_start)
   if vcm_drift_uv > 100
     echo "ERROR: vcm moved $&vcm_drift_uv uV during pixel $pixel's measurement"
   end
-  wrdata mismatch{$pixel}.txt v(out) v(inj)
+  meas tran row_before avg v(row) from=$&before_from to=$&before_to
+  meas tran row_on avg v(row) from=$&on_from to=$&on_to
+  meas tran row_after avg v(row) from=$&after_from to=$&after_to
+  let rj = ((row_before + row_after)/2 - row_on)/100n
+  echo "$pixel 0 $&rj $&window_start $&window_stop" >> mismatch_rj.txt
 end
+unset numdgt
+
+* Coincident breakpoints at the slot edges give time points closer than wrdata prints,
+* so the waveforms are written on the transient's own 1 ns grid.
+linearize out inj
+set wr_singlescale
+set wr_vecnames
+wrdata mismatch.txt v(out) v(inj)
 .endc

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Any corner: the 1 % band is 52 uV, below the default tolerance, so settle_ns follows the solver.
      - medium
      - reltol = 1e-6 and vntol = 1e-9 with a short maximum step.
-     - ``settling`` reruns its edge ten times tighter and stops with an error if settle_ns moves by more than 2 ns; ``mismatch`` runs at the same tolerances.
+     - ``settling`` reruns its edge ten times tighter and stops with an error if settle_ns moves by more than 2 ns. ``mismatch`` and ``array_mismatch`` run at reltol 1e-5 with a 5 ns step, which moved the amplitudes by under 2 uV against 1e-6 and 2 ns on the same samples (README, section 4 by 8 array).
    * - 7
      - vcm reaches the output with a gain of 14, so it must be filtered to 1.0 nV/rtHz, a filter with a time constant of tens of us.
      - low

@@ -413,7 +413,7 @@ def mismatch_section(rows, extracted, schematic):
     note = "" if schematic.has("mismatch") else f" Run {schematic.tag} did not include the mismatch bench, so these rows have no schematic figures."
     return f"""## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} ({extracted.netlist}), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} ({extracted.netlist}), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
 
 {table(header, lines)}
 """
@@ -712,7 +712,7 @@ Each channel's figure at each corner, from run {extracted.tag} ({extracted.netli
 
 {table(header, lines)}
 
-The parallel test scan with the controller in the loop reads the pixels below, of 32, with each channel's eight amplitudes in mV peak, where run {extracted.tag} holds it. The scan and the array's mismatch bench run outside CI (`make array`, `make array-mc`), and their rows stand open in `signoff/pending` with their reasons. The array draws {number(power[0]) if power else NOT_RUN} mW at tt in imaging mode (limit 4.0 mW, run {extracted.tag}, array_power bench).
+The parallel test scan with the controller in the loop reads the pixels below, of 32, with each channel's eight amplitudes in mV peak, where run {extracted.tag} holds it. The scan runs outside CI (`make array`), and its rows stand open in `signoff/pending` with their reasons. The array's mismatch rows are in the section Mismatch. The array draws {number(power[0]) if power else NOT_RUN} mW at tt in imaging mode (limit 4.0 mW, run {extracted.tag}, array_power bench).
 
 {table(["Corner", "Read correctly"] + [f"channel {channel}, mV" for channel in range(CHANNELS)], scan_lines)}
 

@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from amplitude import amplitude, read_table  # noqa: E402
 
 PIXELS = 8
-WINDOW = (2.4e-6, 5.6e-6)
 
 
 class SpreadError(Exception):
@@ -29,27 +28,8 @@ def spread(amplitudes):
     return 100 * sigma / abs(mean), 100 * worst / abs(mean)
 
 
-def read_rj(path):
-    """{pixel: R_j in Ohm} from the deck's lines 'pixel value'."""
-    if not path.is_file():
-        raise SpreadError(f"{path} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        try:
-            pixel, value = int(words[0]), float(words[1])
-        except (ValueError, IndexError) as error:
-            raise SpreadError(f"{path}: unreadable line '{line}'") from error
-        if not value > 0:
-            raise SpreadError(f"{path}: R_j of pixel {pixel} is {value}")
-        found[pixel] = value
-    return found
-
-
-def read_array_rows(path, channels):
-    """{(pixel, channel): (R_j in Ohm, window start, window stop)} from the array deck's lines
+def read_rows(path, channels):
+    """{(pixel, channel): (R_j in Ohm, window start, window stop)} from the deck's lines
     'pixel channel R_j start stop', one for every pixel of every channel."""
     if not path.is_file():
         raise SpreadError(f"{path} is missing")
@@ -83,49 +63,45 @@ def output_column(channel):
     return "v(out)" if channel == 0 else f"v(out{channel})"
 
 
-def array_figures(folder, channels):
-    rows = read_array_rows(folder / "array_mismatch_rj.txt", channels)
-    table = read_table(folder / "array_mismatch.txt")
+def injector_column(channel, channels):
+    """The slice's one injector gate is inj; the array's are inj0 to inj3."""
+    return "v(inj)" if channels == 1 else f"v(inj{channel})"
+
+
+def figures(folder, channels, name):
+    """Each pixel's amplitude and R_j from the deck's one transient, NAME.txt, and its lines
+    in NAME_rj.txt."""
+    rows = read_rows(folder / f"{name}_rj.txt", channels)
+    table = read_table(folder / f"{name}.txt")
     for channel in range(channels):
-        for name in (output_column(channel), f"v(inj{channel})"):
-            if name not in table:
-                raise SpreadError(f"array_mismatch.txt lacks {name}")
+        for column in (output_column(channel), injector_column(channel, channels)):
+            if column not in table:
+                raise SpreadError(f"{name}.txt lacks {column}")
     amplitudes = {}
     for (pixel, channel), (_, start, stop) in sorted(rows.items()):
         amplitudes[(pixel, channel)] = amplitude(table["time"], table[output_column(channel)],
-                                                 table[f"v(inj{channel})"], start, stop)
+                                                 table[injector_column(channel, channels)], start, stop)
     rj = {key: value[0] for key, value in rows.items()}
-    return amplitudes, rj
-
-
-def row_figures(folder):
-    rj = read_rj(folder / "mismatch_rj.txt")
-    if sorted(rj) != list(range(PIXELS)):
-        raise SpreadError(f"R_j is given for pixels {sorted(rj)}, not 0 to {PIXELS - 1}")
-    amplitudes = {}
-    for pixel in range(PIXELS):
-        table = read_table(folder / f"mismatch{pixel}.txt")
-        if "v(out)" not in table or "v(inj)" not in table:
-            raise SpreadError(f"mismatch{pixel}.txt lacks v(out) or v(inj)")
-        amplitudes[pixel] = amplitude(table["time"], table["v(out)"], table["v(inj)"], *WINDOW)
     return amplitudes, rj
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Test-mode spread across the pixels of one row or of the array.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
-    parser.add_argument("--channels", type=int, default=0,
-                        help="the array's channel count, read from array_mismatch.txt; 0 for one row")
+    parser.add_argument("--channels", type=int, default=1, help="1 for the slice's row, 4 for the array")
+    parser.add_argument("--name", default="mismatch", help="the deck's file stem: NAME.txt and NAME_rj.txt")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
-        amplitudes, rj = array_figures(folder, args.channels) if args.channels else row_figures(folder)
+        if args.channels < 1:
+            raise SpreadError(f"--channels is {args.channels}")
+        amplitudes, rj = figures(folder, args.channels, args.name)
         spread_pct, worst_pct = spread(list(amplitudes.values()))
     except Exception as error:  # every failure to read or measure voids the run
         print(f"error: {error}")
         return 1
     for key, value in amplitudes.items():
-        label = f"pixel {key[0]} of channel {key[1]}" if args.channels else f"pixel {key}"
+        label = f"pixel {key[0]} of channel {key[1]}" if args.channels > 1 else f"pixel {key[0]}"
         print(f"{label}: {value * 1e3:.4f} mV, R_j {rj[key] / 1e3:.4f} kOhm")
     print(f"spread_pct = {spread_pct:.4f}")
     print(f"worst_dev_pct = {worst_pct:.4f}")

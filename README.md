@@ -30,9 +30,9 @@ The core, the OTA, the feedback network and the injector are drawn, and each is 
 | gain, row to output at 1 MHz | 19 to 21 dB | 19.85 dB (ss_hot) | 19.85 to 20.07 | 19.87 |
 | settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.9 ns (ss_hot) | 121.7 to 158.9 | 158.5 |
 | phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 deg (ff_cold) | 66.8 to 81.1 | 66.3 |
-| pixel_spread, 30 samples | at most 5 % | 0.348 % (ss_cold, 1.08 V) | 0.130 to 0.348 over the samples | 0.377 |
-| pixel_worst, 30 samples | at most 20 % | 0.642 % (ss_cold, 1.08 V) | 0.181 to 0.642 over the samples | 0.865 |
-| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.042 to 4.102 kOhm (ss_cold, 1.08 V) | | 4.040 to 4.105 |
+| pixel_spread, 30 samples | at most 5 % | 0.344 % (ss_cold, 1.08 V) | 0.131 to 0.344 over the samples | 0.377 |
+| pixel_worst, 30 samples | at most 20 % | 0.634 % (ss_cold, 1.08 V) | 0.182 to 0.634 over the samples | 0.865 |
+| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.012 to 4.107 kOhm (ss_cold, 1.08 V) | | 4.040 to 4.105 |
 | power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 |
 | scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.555 to 2.844 mV per pixel | 8 |
 | model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ff_hot) | 0.026 to 0.028 | 0.028 |
@@ -40,7 +40,7 @@ The core, the OTA, the feedback network and the injector are drawn, and each is 
 | route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.128 ns (hold, fast) | | 0.136 ns |
 | noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.22 nV/rtHz, unmet (ss_hot) | 16.23 to 19.22 | 19.21 |
 
-The split into bias, legs and channel changed no device, and every `.op`, `.ac` and `.noise` figure at tt stayed the same to its printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt` before and after). The transients moved in their last digits with the order in which the devices reach ngspice (design notes): settle_ns 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes by up to 0.6 uV. The fast start and the channel's vcm isolation then moved the slice by little: the isolation resistor adds 0.84 to 1.33 nV/rtHz in quadrature at the row (noise_in 6.81 against 6.75 nV/rtHz at ff_hot), the gain falls by 0.01 to 0.02 dB, and the phase margin rises by up to 0.5 degrees. The mismatch samples draw other values, because the netlist now holds other devices in another order (spread 0.130 to 0.348 % against 0.082 to 0.377 %). The scan bench now requests its scan right after start falls, and over the scan vdd minus vbp moves 66 to 177 uV, vcm 24 to 26 uV and vcm_local 6 to 56 uV.
+The split into bias, legs and channel changed no device, and every `.op`, `.ac` and `.noise` figure at tt stayed the same to its printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt` before and after). The transients moved in their last digits with the order in which the devices reach ngspice (design notes): settle_ns 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes by up to 0.6 uV. The fast start and the channel's vcm isolation then moved the slice by little: the isolation resistor adds 0.84 to 1.33 nV/rtHz in quadrature at the row (noise_in 6.81 against 6.75 nV/rtHz at ff_hot), the gain falls by 0.01 to 0.02 dB, and the phase margin rises by up to 0.5 degrees. The mismatch samples draw other values, because the netlist now holds other devices in another order (spread 0.130 to 0.348 % against 0.082 to 0.377 % in the CI run of fea6d02). The mismatch rows above come from the slice's bench in its one-transient form (section 4 by 8 array). The scan bench now requests its scan right after start falls, and over the scan vdd minus vbp moves 66 to 177 uV, vcm 24 to 26 uV and vcm_local 6 to 56 uV.
 
 The drawn blocks meet at the core's left end: the injector's row pin sits at its right edge, the feedback network's row pin at its right edge and its inm and out pins at its left edge, facing the OTA's pins on its own left edge. The slice is not yet assembled as one layout, so the short wires between the blocks' pins are in no extraction, and the slice keeps only the estimated loads of the bias lines (vbp, vbc and vcm), because the bias block and the legs are still schematics.
 
@@ -75,12 +75,16 @@ Each bench prints its figure once per channel, and every channel must meet the s
 | array_phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 to 81.1 | 66.8 (ff_cold) |
 | array_settling, all four injectors switching, R_j 5.2 kOhm | at most 250 ns | 122.0 to 159.3 | 159.3 (ss_hot) |
 | array_power, imaging mode | at most 4.0 mW (tt) | 3.437 mW | |
+| array_spread and array_worst, 10 samples (CIRUN) | at most 5 and 20 % | 0.291 to 1.112 and 0.621 to 1.853 % | 1.112 and 1.853 % (ss_cold, 1.08 V) |
+| array_rj_low and array_rj_high, 10 samples (CIRUN) | 2.8 to 5.2 kOhm | 4.014 to 4.117 kOhm | (ss_cold, 1.08 V) |
 
 The four channels print the same noise and phase margin, and agree within 0.00001 dB of gain and 0.16 ns of settling at every corner, because only their place on the column lines tells them apart. The settling deck's own check, ten times tighter, moved settle_ns by 0.07 to 0.43 ns.
 
 The parallel test scan (`make array`, `benches/array_scan.toml`) reads all 32 pixels correctly at every corner (2.570 to 2.863 mV), but its own check that the bias lines have settled stops the run at tt, ss_cold and ss_hot (`signoff sim benches/array_scan.toml array_scan`, the amplitudes read from those runs' waveforms by `scripts/scan_check.py`). After start falls, the switches' charge and the leakage drops across the filter resistors build up again, and the shared vcm moves 113.5 uV (tt) to 189.4 uV (ss_cold) over the scan against the bench's 100 uV. The ff corners pass. Both scan rows therefore stand in `signoff/pending` with the three attempts in the design notes, and the bench runs outside CI, where it would cost about 5 CPU-minutes a corner.
 
-The array's mismatch bench reads the 32 pixels in one transient a sample (eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods). Against a 3.8 us slot with one more period the amplitudes agree within 0.01 %. One sample still takes 6 to 9 CPU-minutes at ss_cold, so the ten samples that the rows ask for would take CI past its budget, and the bench runs outside CI (`make array-mc`, `benches/array_mc.toml`). Over 30 samples at ss_cold and 1.08 V (`make array-mc`, 257 CPU-minutes) every sample meets the specification's limits: the spread over the 32 pixels is 0.280 to 1.283 % (limit 5 %), the largest deviation 0.496 to 2.559 % (limit 20 %), and R_j 3.998 to 4.125 kOhm (2.8 to 5.2 kOhm). The four mismatch rows stand in `signoff/pending` until the bench fits in CI.
+The mismatch benches read every pixel of a sample in one transient. The eight columns are selected in turn in slots of 2.8 us. R_j comes from a 100 nA step of the terahertz bench source during each reset, read before, during and after the step so that the row's drift after the select change cancels, and two injector periods are measured. The slice's bench did the same in eight transients of 6.6 us before. Against a 3.8 us slot with one more period the array's amplitudes agree within 0.01 %. Both benches run at reltol 1e-5 with a 5 ns maximum step. Against reltol 1e-6 and 2 ns on the same two samples at ss_cold (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 2`, and the same for mismatch, each run once with each setting), every amplitude moved by 0 to 1.8 uV of about 2.55 mV, nearly the same in every pixel, R_j by up to 11.5 Ohm, the spread by up to 0.007 and the largest deviation by up to 0.035 percentage points, at 0.54 (array) and 0.60 (slice) of the CPU time. Without mismatch at ss_cold the slice's bench reads R_j 4.0555 to 4.0710 kOhm, the highest in slot 0, against 4.0608 kOhm from the core's `.ac` row bench, with the eight amplitudes within 0.005 % of each other. An array sample takes about 4.6 CPU-minutes at ss_cold and a slice sample 0.7, so the array's ten samples run in CI.
+
+Over the ten samples of CI (CIRUN) every sample meets the specification's limits: the spread over the 32 pixels is 0.291 to 1.112 % (limit 5 %), the largest deviation 0.621 to 1.853 % (limit 20 %), and R_j 4.014 to 4.117 kOhm (2.8 to 5.2 kOhm). `make array-mc` runs 30 samples outside CI. Its last run, made with the deck at reltol 1e-6 and a 2 ns step (257 CPU-minutes), gave a spread of 0.280 to 1.283 %, a largest deviation of 0.496 to 2.559 % and R_j 3.998 to 4.125 kOhm.
 
 Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI run of fea6d02 (`signoff run signoff/readout.toml`)): -86.7 dB at tt, -84.6 at ss_cold, -83.8 at ss_hot, -86.5 at ff_cold and -85.4 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target. Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
 
@@ -243,7 +247,7 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because six of the array's rows stand in `signoff/pending`: the two scan rows, whose bench's own check on the bias lines does not pass yet at tt and the slow corners, and the four mismatch rows, whose bench runs outside CI (`make array-mc`) to keep CI within its CPU budget. The four drawn blocks end in SIGNOFF PASS. `signoff/pending` also lists the bias block, the legs and the channel, whose locked files wait for their layouts.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the array's two scan rows stand in `signoff/pending`: their bench's own check on the bias lines does not pass yet at tt and the slow corners, so it runs outside CI (`make array`). The four drawn blocks end in SIGNOFF PASS. `signoff/pending` also lists the bias block, the legs and the channel, whose locked files wait for their layouts.
 
 ## CPU time of CI
 
@@ -278,7 +282,7 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | `make powerup` | the power-up bench and a test scan from a supply ramp (`powerup_scan`) at the five corners |
 | `make faststart` | each fast-start switch's leakage and the step it leaves on its filter node when it opens, at ff_hot and ss_cold, outside CI |
 | `make array` | the array's parallel test scan at tt: each of the 32 amplitudes and `pixels_ok` |
-| `make array-mc` | 30 samples of the array's mismatch bench at ss_cold (`benches/array_mc.toml`), outside CI |
+| `make array-mc` | 30 samples of the array's mismatch bench at ss_cold, outside CI |
 | `make array-rail` | the array's mismatch bench with the vdd rail's resistance written in, against the same 3 samples without it, outside CI |
 | `make crosstalk` | the array's `.ac` crosstalk and the isolation scan (one row injected, three read) at the five corners, outside CI |
 | `make crossings` | noise, gain, settling and stability at the 14 crossed corners of `benches/crossings.toml`, outside CI |
@@ -300,7 +304,7 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | `rtl/scan_ctrl.sv` | the test-scan controller |
 | `model/` | the real-number model of the slice, the array model of four slices, the lock-in amplitude reader, the model's test-mode and scan tops, and model_check's ngspice decks |
 | `flow/` | the controller's stock OpenROAD flow: script, configuration, SDC and the two timing and layout sessions |
-| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures of the slice and the array, the controller's d_cosim wrapper, and the configurations of the crossed corners, the bus study, the injector's matching, the fast-start switches, the array's mismatch, rail and crosstalk runs |
+| `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures of the slice and the array, the controller's d_cosim wrapper, and the configurations of the crossed corners, the bus study, the injector's matching, the fast-start switches, the array's scan, rail and crosstalk runs |
 | `scripts/` | the 1 MHz amplitude extractor, the measurements that the benches run after ngspice, the finger merge of extracted netlists, and the datasheet's generator and plots |
 | `tests/` | unit tests with their cases, the SystemVerilog testbenches of the controller, model and lock-in reader, and the planted faults |
 | `signoff/` | the sign-off configurations of the slice and of each drawn block, their locked limits and the pending list |
@@ -314,7 +318,7 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | gain | the operating point (row voltage, R_j), the gain at 1 MHz, and a 1 ms imaging dwell that must hold out within 50 mV of vcm |
 | settling | a DC sink found by search brings R_j to 5.2 kOhm, then both injector edges; the rising edge is rerun ten times tighter |
 | stability | Tian's probe between the OTA and the feedback network, with rst low and high |
-| mismatch | one row per sample, all eight pixels in test mode, amplitudes by the extractor |
+| mismatch | one transient a sample: the eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods, amplitudes by the extractor |
 | power | supply power over 5 us of imaging mode |
 | scan | the whole slice with the controller in d_cosim and kit buffers on its outputs, scanning all eight pixels |
 | powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp, rst_n released at 12 us and start high for 32 us after; the time after which vcm, vdd minus vbp and the amplifier's vcm_local stay within 0.1 mV of their final values |
@@ -323,7 +327,7 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | array_noise, array_gain, array_stability, array_power | the slice's benches on the array, every figure once per channel; array_gain also prints the crosstalk from row 0 into each other channel at 1 MHz |
 | array_settling | all four injectors switching in one transient, each row's R_j brought to 5.2 kOhm by its own sink (a secant search), each edge rerun ten times tighter |
 | array_scan | the array with the controller in d_cosim, `inj_rows` = 1111, all 32 pixels read in eight slots |
-| array_mismatch (`benches/array_mc.toml`) | one transient a sample: the eight columns in slots of 2.8 us, R_j from a 100 nA step during each reset, two measured periods |
+| array_mismatch | as mismatch, the 32 pixels of the array in one transient |
 | array_isolation (`benches/crosstalk.toml`) | the array scan with `inj_rows` = 0001, the leak into each other row against row 0's own amplitude |
 | row (core) | the core with the bias block as schematic, each pixel selected in turn through kit buffers; each pixel's R_j and its switch's V_DS |
 | loop (ota), gain (feedback), settling (injector) | the slice's stability, gain and settling decks with the one drawn block extracted and every other block as schematic, in the block's own configuration |

@@ -118,6 +118,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **The array settling deck's convergence check failed its operating point** at the slice's check tolerance (reltol 1e-7, gmin and source stepping both failed). The array's run is at reltol 1e-5 and its check at 1e-6, ten times tighter as in the slice, and the check moved settle_ns by 0.40 ns at tt.
 - **The array's sink search took 17 `.ac` runs a row.** It is a secant on 1/R_j, which needs 2 to 3.
 - **ngspice parsing in the array decks.** An `if` on `v(row{$channel})` is misparsed, so the value goes into a vector first. `ac lin 2` gives one point, so the decks use `lin 3`. `$x[k]` is read as an index into a list variable, so `{$x}[k]` is used. A current source refuses the PWL `r=` option, so the repeated injector waveform of the mismatch deck is a pulse.
+- **The array's mismatch samples did not fit in CI.** One sample took 6 to 9 CPU-minutes at reltol 1e-6 with a 2 ns step, and the slice's 30 samples took 67, so the array's ten would have taken CI past its 200 CPU-minutes. The slice's bench now reads its eight pixels in one transient, as the array's does (20 CPU-minutes for the 30 samples), and both run at reltol 1e-5 with a 5 ns step. On the same samples that moved each amplitude by under 2 uV and the spread by under 0.01 percentage points (README), and the array's ten samples took 46 CPU-minutes.
 - **The array scan stops on its own checks, and its rows stay open.** Every run reads 32 of 32 pixels, but the bench's check that the bias lines have settled (vdd minus vbp within 1 mV, vcm and each vcm_local within 100 uV over the scan) stops it at three corners. A transient that saved the bias lines (tt) showed the cause: when start falls, the switches' charge lands on cm_raw and vcm (cm_raw jumped 110 uV, vcm 185 uV), and the leakage drops across the filter resistors build up again, the four row mirrors' gate leakage across the vbp filter above all. Three attempts, each `signoff sim signoff/readout.toml array_scan`:
   1. Shared vcm filter 0.5 MOhm with its own switch, vbp filter 2 MOhm on 5.8 pF: vcm moved 131 uV at tt, vbp 0.83 mV at tt and 1.38 mV at ff_hot.
   2. Shared vcm filter 50 kOhm (0.7 us on 13.8 pF), which the channels' isolation allows: vcm 101.3 uV at tt and 97 uV at ss_cold, vbp still 1.38 mV at ff_hot. The vcm movement is now the switch charge still decaying in the first 2 us after the request, inside slot 0's reset.
