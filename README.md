@@ -22,7 +22,7 @@ The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs
 
 In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 152.7 kV/W at tt (147.4 kV/W at ss_hot, the lowest) and an NEP of at most 0.628 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
 
-The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice and array bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block and the current legs as transistor schematics with estimated wire loads on their lines. The extracted column comes from the clean-clone CI run of fea6d02: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The last column is the same figure in the CI run of bd895c2, before the bias split, the fast start and the channel's vcm isolation. The datasheet's schematic column (run S, `signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`) was made in the same clone after CI by `make datasheet`.
+The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice and array bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block and the current legs as transistor schematics with estimated wire loads on their lines. The extracted column comes from the clean-clone CI run of 737f8c2: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. Every figure but the mismatch rows is the same as in the CI run of fea6d02. The last column is the same figure in the CI run of bd895c2, before the bias split, the fast start and the channel's vcm isolation. The datasheet's schematic column (run S, `signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`) was made in the same clone after CI by `make datasheet`.
 
 | Row | Limit | Extracted, worst (at) | Extracted, over the corners | bd895c2, worst |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The array is `circuits/array.spice`: one bias block (the reference side of the r
 | Isolation test | scan with one bit of inj_rows set | the three rows without an injector read what leaks across |
 | Start | start high while rst_n is low and for 128 clocks after | filter resistors bypassed |
 
-Each bench prints its figure once per channel, and every channel must meet the slice's limit. Figures from the clean-clone CI run of fea6d02 (`signoff run signoff/readout.toml`), with the core, OTA, feedback network and injector extracted and merged and the bias block and legs as schematics:
+Each bench prints its figure once per channel, and every channel must meet the slice's limit. Figures from the clean-clone CI run of 737f8c2 (`signoff run signoff/readout.toml`), the same as in the CI run of fea6d02 but for the mismatch rows, which were not in CI then, with the core, OTA, feedback network and injector extracted and merged and the bias block and legs as schematics:
 
 | Row | Limit | Over the four channels and five corners | Worst (corner) |
 |---|---|---|---|
@@ -75,8 +75,8 @@ Each bench prints its figure once per channel, and every channel must meet the s
 | array_phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 to 81.1 | 66.8 (ff_cold) |
 | array_settling, all four injectors switching, R_j 5.2 kOhm | at most 250 ns | 122.0 to 159.3 | 159.3 (ss_hot) |
 | array_power, imaging mode | at most 4.0 mW (tt) | 3.437 mW | |
-| array_spread and array_worst, 10 samples (CIRUN) | at most 5 and 20 % | 0.291 to 1.112 and 0.621 to 1.853 % | 1.112 and 1.853 % (ss_cold, 1.08 V) |
-| array_rj_low and array_rj_high, 10 samples (CIRUN) | 2.8 to 5.2 kOhm | 4.014 to 4.117 kOhm | (ss_cold, 1.08 V) |
+| array_spread and array_worst, 10 samples (the clean-clone CI run of 737f8c2) | at most 5 and 20 % | 0.291 to 1.112 and 0.621 to 1.853 % | 1.112 and 1.853 % (ss_cold, 1.08 V) |
+| array_rj_low and array_rj_high, 10 samples (the clean-clone CI run of 737f8c2) | 2.8 to 5.2 kOhm | 4.014 to 4.117 kOhm | (ss_cold, 1.08 V) |
 
 The four channels print the same noise and phase margin, and agree within 0.00001 dB of gain and 0.16 ns of settling at every corner, because only their place on the column lines tells them apart. The settling deck's own check, ten times tighter, moved settle_ns by 0.07 to 0.43 ns.
 
@@ -84,9 +84,9 @@ The parallel test scan (`make array`, `benches/array_scan.toml`) reads all 32 pi
 
 The mismatch benches read every pixel of a sample in one transient. The eight columns are selected in turn in slots of 2.8 us. R_j comes from a 100 nA step of the terahertz bench source during each reset, read before, during and after the step so that the row's drift after the select change cancels, and two injector periods are measured. The slice's bench did the same in eight transients of 6.6 us before. Against a 3.8 us slot with one more period the array's amplitudes agree within 0.01 %. Both benches run at reltol 1e-5 with a 5 ns maximum step. Against reltol 1e-6 and 2 ns on the same two samples at ss_cold (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 2`, and the same for mismatch, each run once with each setting), every amplitude moved by 0 to 1.8 uV of about 2.55 mV, nearly the same in every pixel, R_j by up to 11.5 Ohm, the spread by up to 0.007 and the largest deviation by up to 0.035 percentage points, at 0.54 (array) and 0.60 (slice) of the CPU time. Without mismatch at ss_cold the slice's bench reads R_j 4.0555 to 4.0710 kOhm, the highest in slot 0, against 4.0608 kOhm from the core's `.ac` row bench, with the eight amplitudes within 0.005 % of each other. An array sample takes about 4.6 CPU-minutes at ss_cold and a slice sample 0.7, so the array's ten samples run in CI.
 
-Over the ten samples of CI (CIRUN) every sample meets the specification's limits: the spread over the 32 pixels is 0.291 to 1.112 % (limit 5 %), the largest deviation 0.621 to 1.853 % (limit 20 %), and R_j 4.014 to 4.117 kOhm (2.8 to 5.2 kOhm). `make array-mc` runs 30 samples outside CI. Its last run, made with the deck at reltol 1e-6 and a 2 ns step (257 CPU-minutes), gave a spread of 0.280 to 1.283 %, a largest deviation of 0.496 to 2.559 % and R_j 3.998 to 4.125 kOhm.
+Over the ten samples of the clean-clone CI run of 737f8c2 every sample meets the specification's limits: the spread over the 32 pixels is 0.291 to 1.112 % (limit 5 %), the largest deviation 0.621 to 1.853 % (limit 20 %), and R_j 4.014 to 4.117 kOhm (2.8 to 5.2 kOhm). `make array-mc` runs 30 samples outside CI. Its last run, made with the deck at reltol 1e-6 and a 2 ns step (257 CPU-minutes), gave a spread of 0.280 to 1.283 %, a largest deviation of 0.496 to 2.559 % and R_j 3.998 to 4.125 kOhm.
 
-Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI run of fea6d02 (`signoff run signoff/readout.toml`)): -86.7 dB at tt, -84.6 at ss_cold, -83.8 at ss_hot, -86.5 at ff_cold and -85.4 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target. Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
+Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI runs of fea6d02 and 737f8c2, `signoff run signoff/readout.toml`): -86.7 dB at tt, -84.6 at ss_cold, -83.8 at ss_hot, -86.5 at ff_cold and -85.4 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target. Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
 
 The vdd rail from the bias column to the far channel's mirror is a TopMetal2 trunk 25 um wide (99 mOhm for each 170 um pitch at 14.5 mOhm/sq) and a TopMetal1 branch of 20 by 200 um (210 mOhm), from the sheet resistances of the SG13G2 process specification, section 2.13. At 0.71 mA a channel and 70 C the far mirror's supply drops 0.66 mV (0.75 mV at 0.8 mA a channel), under the 1 mV that keeps its R_j within about 0.25 %. `make array-rail` writes those resistances into the array and runs the mismatch bench at ss_cold against the same samples without them: the far drop reads 0.555 to 0.563 mV, and the spread moves from 0.570, 0.832 and 0.709 % to 0.581, 0.823 and 0.695 % over three samples (a run before the vbp and vcm filters took their final values).
 
@@ -251,24 +251,25 @@ The project needs these tools, which the machine image provides: ngspice 45 with
 
 ## CPU time of CI
 
-CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of fea6d02 with an empty HOME took 29 min 52 s on 8 cores and 152.0 CPU-minutes (user 9035.7 s and sys 86.3 s, from `/usr/bin/time`), against the budget of 200. The machine ran other simulations beside it for most of that time, so the wall time is longer than CI alone would take. A second clean-clone CI of e1eaca5, with only comments, the model's power-up default and documents changed, took 26 min 8 s on the otherwise idle machine and 152.7 CPU-minutes, with every figure the same. The table gives each bench's wall time in that run, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, but with more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
+CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of 737f8c2 with an empty HOME took 40 min 12 s on 8 cores and 176.6 CPU-minutes (user 10,500.5 s and sys 95.9 s, from `/usr/bin/time`), against the budget of 200. Three other workers ran layout and simulation jobs on the same machine for the whole run (load average about 12), so both figures are above what CI alone takes. The clean-clone CI of e1eaca5 on the otherwise idle machine, without the array's mismatch bench and with the slice's mismatch bench in eight transients a sample, took 26 min 8 s and 152.7 CPU-minutes. The table gives each bench's wall time in the run of 737f8c2, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, but with more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| readout | mismatch | 30 | 67.2 |
-| readout | array_settling | 5 | 16.3 |
-| injector | settling | 5 | 14.0 |
-| readout | scan | 5 | 10.1 |
-| readout | settling | 5 | 10.1 |
-| readout | array_noise | 5 | 5.8 |
-| readout | array_stability | 5 | 5.7 |
-| feedback | gain | 5 | 4.8 |
-| readout | gain | 5 | 4.0 |
-| readout | array_gain | 5 | 2.1 |
+| readout | array_mismatch | 10 | 63.8 |
+| readout | mismatch | 30 | 37.8 |
+| readout | array_settling | 5 | 28.1 |
+| readout | scan | 5 | 22.6 |
+| readout | array_noise | 5 | 16.1 |
+| readout | settling | 5 | 13.1 |
+| readout | array_stability | 5 | 11.4 |
+| injector | settling | 5 | 9.6 |
+| readout | array_gain | 5 | 4.9 |
+| readout | gain | 5 | 3.7 |
+| feedback | gain | 5 | 3.0 |
 | readout | noise, stability, power, array_power | 12 | 2.2 |
-| core, ota | row, loop | 10 | 1.5 |
+| core, ota | row, loop | 10 | 1.0 |
 
-model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. The slice's scan fell from 18.5 to about 10 minutes, because it is requested right after start falls rather than at 150 us. The array's mismatch bench (6 to 9 CPU-minutes a sample, 60 to 90 for the ten samples of its rows) would take CI past 200 CPU-minutes, so it runs outside CI (`make array-mc`). The array's scan (about 5 CPU-minutes a corner) would fit, but its own checks stop it at three corners, so it runs outside CI too (`make array`) until they pass.
+model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. Run alone at ss_cold, an array mismatch sample took 4.6 CPU-minutes and a slice sample 0.7 (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 10 -j 5` and `mismatch --samples 30 -j 3`, side by side). The array's scan (about 5 CPU-minutes a corner) would fit, but its own checks stop it at three corners, so it runs outside CI (`make array`) until they pass.
 
 ## Make targets
 

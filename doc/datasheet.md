@@ -221,18 +221,18 @@ The `model_check` bench of run E takes the model's parameters from block runs at
 
 ## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network and injector), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network and injector), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
 
 | Row | Limit | Corner | Nominal | Samples | Mean | Sigma | Least | Greatest | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| pixel_spread | at most 5 % | ss_cold | n/a | 30 | 0.2355 | 0.05490 | 0.1299 | 0.3477 | pass (E) |
-| pixel_worst | at most 20 % | ss_cold | n/a | 30 | 0.4037 | 0.1100 | 0.1806 | 0.6422 | pass (E) |
-| rj_low | at least 2.8 kOhm | ss_cold | 4.061 | 30 | 4.055 | 0.008525 | 4.042 | 4.074 | pass (E) |
-| rj_high | at most 5.2 kOhm | ss_cold | 4.061 | 30 | 4.084 | 0.007625 | 4.070 | 4.102 | pass (E) |
-| array_spread | at most 5 % | ss_cold | n/a | not run |  |  |  |  | not run |
-| array_worst | at most 20 % | ss_cold | n/a | not run |  |  |  |  | not run |
-| array_rj_low | at least 2.8 kOhm | ss_cold | n/a | not run |  |  |  |  | not run |
-| array_rj_high | at most 5.2 kOhm | ss_cold | n/a | not run |  |  |  |  | not run |
+| pixel_spread | at most 5 % | ss_cold | n/a | 30 | 0.2361 | 0.05524 | 0.1306 | 0.3437 | pass (E) |
+| pixel_worst | at most 20 % | ss_cold | n/a | 30 | 0.4062 | 0.1083 | 0.1819 | 0.6340 | pass (E) |
+| rj_low | at least 2.8 kOhm | ss_cold | 4.061 | 30 | 4.036 | 0.01099 | 4.012 | 4.061 | pass (E) |
+| rj_high | at most 5.2 kOhm | ss_cold | 4.061 | 30 | 4.077 | 0.009384 | 4.062 | 4.106 | pass (E) |
+| array_spread | at most 5 % | ss_cold | n/a | 10 | 0.5683 | 0.2385 | 0.2907 | 1.112 | pass (E) |
+| array_worst | at most 20 % | ss_cold | n/a | 10 | 1.130 | 0.3928 | 0.6205 | 1.853 | pass (E) |
+| array_rj_low | at least 2.8 kOhm | ss_cold | n/a | 10 | 4.026 | 0.009361 | 4.013 | 4.042 | pass (E) |
+| array_rj_high | at most 5.2 kOhm | ss_cold | n/a | 10 | 4.094 | 0.01346 | 4.068 | 4.117 | pass (E) |
 
 ## Test scan
 
@@ -328,7 +328,7 @@ Each channel's figure at each corner, from run E (extracted core, OTA, feedback 
 |  |  | ff_cold | 122.2 | 122.2 | 122.0 | 122.2 |  |
 |  |  | ff_hot | 133.7 | 133.7 | 133.7 | 133.8 |  |
 
-The parallel test scan with the controller in the loop reads the pixels below, of 32, with each channel's eight amplitudes in mV peak, where run E holds it. The scan and the array's mismatch bench run outside CI (`make array`, `make array-mc`), and their rows stand open in `signoff/pending` with their reasons. The array draws 3.437 mW at tt in imaging mode (limit 4.0 mW, run E, array_power bench).
+The parallel test scan with the controller in the loop reads the pixels below, of 32, with each channel's eight amplitudes in mV peak, where run E holds it. The scan runs outside CI (`make array`), and its rows stand open in `signoff/pending` with their reasons. The array's mismatch rows are in the section Mismatch. The array draws 3.437 mW at tt in imaging mode (limit 4.0 mW, run E, array_power bench).
 
 | Corner | Read correctly | channel 0, mV | channel 1, mV | channel 2, mV | channel 3, mV |
 |---|---|---|---|---|---|
