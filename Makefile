@@ -2,12 +2,12 @@ CONFIG := signoff/readout.toml
 VDD ?= 1.08
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
-DRAWN := core ota feedback injector
+DRAWN := core ota feedback injector legs bias channel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(DRAWN:%=build/merged/%.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl typ corners mc powerup crossings bus injector-mc faststart array array-mc crosstalk array-rail test unit rtl-test logic flow signoff layout model-check scan-sim repeatability datasheet clean
+.PHONY: all rtl typ corners mc powerup crossings bus injector-mc faststart array array-mc crosstalk array-rail merge-check test unit rtl-test logic flow signoff layout antenna model-check scan-sim repeatability datasheet clean
 
 all: typ
 
@@ -49,8 +49,9 @@ injector-mc: build/merged/injector.spice
 	signoff sim benches/injector_mc.toml current glitch --samples 0 -j $(JOBS) --out build/injector-mc/corners
 
 # Leakage and opening step of every fast-start switch at ff_hot and ss_cold, outside CI
-faststart:
-	signoff sim benches/faststart.toml faststart --corner ff_hot,ss_cold -j $(JOBS) --out build/faststart
+faststart: $(NETLISTS)
+	signoff sim benches/faststart.toml faststart --schematic --corner ff_hot,ss_cold -j $(JOBS) --out build/faststart/leakage
+	signoff sim benches/faststart.toml faststart_step --corner ff_hot,ss_cold -j $(JOBS) --out build/faststart/step
 
 # ARRAY
 # The parallel scan of the 4 by 8 array at tt, each of the 32 amplitudes and pixels_ok
@@ -60,6 +61,12 @@ array: rtl $(NETLISTS)
 # 30 samples of the array's mismatch bench at ss_cold, outside CI
 array-mc: $(NETLISTS)
 	signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 30 -j $(JOBS) --out build/array/mc
+
+# Noise, gain, settling and stability at tt and ss_hot on Magic's own netlists against the
+# merged ones, outside CI
+merge-check: $(NETLISTS)
+	signoff sim benches/split.toml noise gain settling stability --corner tt,ss_hot -j $(JOBS) --out build/merge-check/split
+	signoff sim $(CONFIG) noise gain settling stability --corner tt,ss_hot -j $(JOBS) --out build/merge-check/merged
 
 # Crosstalk at the five corners from the .ac run and from the isolation scan, outside CI
 crosstalk: rtl $(NETLISTS)
@@ -94,7 +101,7 @@ flow:
 signoff: rtl $(NETLISTS)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit rtl-test signoff
+test: unit rtl-test antenna coupling signoff
 
 # LAYOUT
 # Each drawn block is extracted by Magic, and its parallel fingers are merged back into
@@ -110,8 +117,27 @@ build/merged/%.spice: build/layout/%.gds circuits/%.spice layout/extract.toml sc
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
-layout: $(NETLISTS)
+# The channel places the four drawn blocks' layouts and is extracted as one.
+CHANNEL_BLOCKS := core ota feedback injector
+
+.SECONDARY: build/layout/channel.gds
+
+build/layout/channel.gds: $(CHANNEL_BLOCKS:%=build/layout/%.gds)
+
+build/merged/channel.spice: $(CHANNEL_BLOCKS:%=circuits/%.spice) circuits/pixel.spice
+
+# inj and the selects against vbp, vcm and inm in the channel's extraction
+.PHONY: coupling
+coupling: build/merged/channel.spice
+	$(PYTHON) scripts/coupling_check.py build/extracted/channel.spice
+
+layout: $(NETLISTS) antenna coupling
 	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# The kit's antenna deck on every drawn block, which signoff does not run. It fails on a
+# violation and on a deck that wrote no whole report.
+antenna: $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON) scripts/antenna.py $(DRAWN)
 
 # MODEL
 model-check: $(NETLISTS)

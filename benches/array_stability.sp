@@ -93,6 +93,50 @@ xwvcm2 vcm 0 cparasitic c=20f
 xwvbp3 vbp 0 cparasitic c=30f
 xwvbc3 vbc 0 cparasitic c=30f
 xwvcm3 vcm 0 cparasitic c=20f
+xwchannel0_row row0 0 cparasitic c=12f
+xwchannel0_out out 0 cparasitic c=65f
+xwchannel0_inj inj0 0 cparasitic c=140f
+xwchannel0_rst rst_line 0 cparasitic c=26f
+xwchannel0_vbp vbp 0 cparasitic c=41f
+xwchannel0_vbc vbc 0 cparasitic c=40f
+xwchannel0_vcm vcm 0 cparasitic c=16f
+xwchannel0_start start 0 cparasitic c=36f
+xwchannel0_ibias_ota ibias_ota0 0 cparasitic c=21f
+xwchannel0_ibias_fb ibias_fb0 0 cparasitic c=36f
+xwchannel0_ibias_inj ibias_inj0 0 cparasitic c=49f
+xwchannel1_row row1 0 cparasitic c=12f
+xwchannel1_out out1 0 cparasitic c=65f
+xwchannel1_inj inj1 0 cparasitic c=140f
+xwchannel1_rst rst_line 0 cparasitic c=26f
+xwchannel1_vbp vbp 0 cparasitic c=41f
+xwchannel1_vbc vbc 0 cparasitic c=40f
+xwchannel1_vcm vcm 0 cparasitic c=16f
+xwchannel1_start start 0 cparasitic c=36f
+xwchannel1_ibias_ota ibias_ota1 0 cparasitic c=21f
+xwchannel1_ibias_fb ibias_fb1 0 cparasitic c=36f
+xwchannel1_ibias_inj ibias_inj1 0 cparasitic c=49f
+xwchannel2_row row2 0 cparasitic c=12f
+xwchannel2_out out2 0 cparasitic c=65f
+xwchannel2_inj inj2 0 cparasitic c=140f
+xwchannel2_rst rst_line 0 cparasitic c=26f
+xwchannel2_vbp vbp 0 cparasitic c=41f
+xwchannel2_vbc vbc 0 cparasitic c=40f
+xwchannel2_vcm vcm 0 cparasitic c=16f
+xwchannel2_start start 0 cparasitic c=36f
+xwchannel2_ibias_ota ibias_ota2 0 cparasitic c=21f
+xwchannel2_ibias_fb ibias_fb2 0 cparasitic c=36f
+xwchannel2_ibias_inj ibias_inj2 0 cparasitic c=49f
+xwchannel3_row row3 0 cparasitic c=12f
+xwchannel3_out out3 0 cparasitic c=65f
+xwchannel3_inj inj3 0 cparasitic c=140f
+xwchannel3_rst rst_line 0 cparasitic c=26f
+xwchannel3_vbp vbp 0 cparasitic c=41f
+xwchannel3_vbc vbc 0 cparasitic c=40f
+xwchannel3_vcm vcm 0 cparasitic c=16f
+xwchannel3_start start 0 cparasitic c=36f
+xwchannel3_ibias_ota ibias_ota3 0 cparasitic c=21f
+xwchannel3_ibias_fb ibias_fb3 0 cparasitic c=36f
+xwchannel3_ibias_inj ibias_inj3 0 cparasitic c=49f
 xwvbp_column vbp 0 cparasitic c=77f
 xwvbc_column vbc 0 cparasitic c=77f
 xwvcm_column vcm 0 cparasitic c=51f

@@ -22,6 +22,17 @@ Xstart_inverter_p start_n start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p 
 xwvbp vbp 0 cparasitic c=30f
 xwvbc vbc 0 cparasitic c=30f
 xwvcm vcm 0 cparasitic c=20f
+xwchannel_row row 0 cparasitic c=12f
+xwchannel_out out 0 cparasitic c=65f
+xwchannel_inj inj 0 cparasitic c=140f
+xwchannel_rst rst 0 cparasitic c=26f
+xwchannel_vbp vbp 0 cparasitic c=41f
+xwchannel_vbc vbc 0 cparasitic c=40f
+xwchannel_vcm vcm 0 cparasitic c=16f
+xwchannel_start start 0 cparasitic c=36f
+xwchannel_ibias_ota ibias_ota 0 cparasitic c=21f
+xwchannel_ibias_fb ibias_fb 0 cparasitic c=36f
+xwchannel_ibias_inj ibias_inj 0 cparasitic c=49f
 
 * TIAN PROBE
 vprobe out ota_out dc 0 ac 0

@@ -35,6 +35,56 @@ xchannel2 row2 sel0_line sel1_line sel2_line sel3_line sel4_line sel5_line sel6_
 xchannel3 row3 sel0_line sel1_line sel2_line sel3_line sel4_line sel5_line sel6_line sel7_line
 + vbp vbc vcm ibias_ota3 ibias_fb3 ibias_inj3 start rst_line inj3 out3 vdd vss channel
 
+* CHANNEL WIRING
+* Each of the four channels, as in the slice.
+* What the drawn channel's extraction adds on its ports beyond its four blocks' own
+* (scripts/wiring_loads.py), rounded up. inm (1.1 fF) and vcm_local (48 fF) are inside the
+* channel, and a load there would fail the channel's LVS, so they carry none.
+xwchannel0_row row0 vss cparasitic c=12f
+xwchannel0_out out0 vss cparasitic c=65f
+xwchannel0_inj inj0 vss cparasitic c=140f
+xwchannel0_rst rst_line vss cparasitic c=26f
+xwchannel0_vbp vbp vss cparasitic c=41f
+xwchannel0_vbc vbc vss cparasitic c=40f
+xwchannel0_vcm vcm vss cparasitic c=16f
+xwchannel0_start start vss cparasitic c=36f
+xwchannel0_ibias_ota ibias_ota0 vss cparasitic c=21f
+xwchannel0_ibias_fb ibias_fb0 vss cparasitic c=36f
+xwchannel0_ibias_inj ibias_inj0 vss cparasitic c=49f
+xwchannel1_row row1 vss cparasitic c=12f
+xwchannel1_out out1 vss cparasitic c=65f
+xwchannel1_inj inj1 vss cparasitic c=140f
+xwchannel1_rst rst_line vss cparasitic c=26f
+xwchannel1_vbp vbp vss cparasitic c=41f
+xwchannel1_vbc vbc vss cparasitic c=40f
+xwchannel1_vcm vcm vss cparasitic c=16f
+xwchannel1_start start vss cparasitic c=36f
+xwchannel1_ibias_ota ibias_ota1 vss cparasitic c=21f
+xwchannel1_ibias_fb ibias_fb1 vss cparasitic c=36f
+xwchannel1_ibias_inj ibias_inj1 vss cparasitic c=49f
+xwchannel2_row row2 vss cparasitic c=12f
+xwchannel2_out out2 vss cparasitic c=65f
+xwchannel2_inj inj2 vss cparasitic c=140f
+xwchannel2_rst rst_line vss cparasitic c=26f
+xwchannel2_vbp vbp vss cparasitic c=41f
+xwchannel2_vbc vbc vss cparasitic c=40f
+xwchannel2_vcm vcm vss cparasitic c=16f
+xwchannel2_start start vss cparasitic c=36f
+xwchannel2_ibias_ota ibias_ota2 vss cparasitic c=21f
+xwchannel2_ibias_fb ibias_fb2 vss cparasitic c=36f
+xwchannel2_ibias_inj ibias_inj2 vss cparasitic c=49f
+xwchannel3_row row3 vss cparasitic c=12f
+xwchannel3_out out3 vss cparasitic c=65f
+xwchannel3_inj inj3 vss cparasitic c=140f
+xwchannel3_rst rst_line vss cparasitic c=26f
+xwchannel3_vbp vbp vss cparasitic c=41f
+xwchannel3_vbc vbc vss cparasitic c=40f
+xwchannel3_vcm vcm vss cparasitic c=16f
+xwchannel3_start start vss cparasitic c=36f
+xwchannel3_ibias_ota ibias_ota3 vss cparasitic c=21f
+xwchannel3_ibias_fb ibias_fb3 vss cparasitic c=36f
+xwchannel3_ibias_inj ibias_inj3 vss cparasitic c=49f
+
 * BIAS LINE LOADS
 * Each channel keeps the slice's 200 um branch from the column to its row mirror.
 xwvbp0 vbp vss cparasitic c=30f
@@ -78,6 +128,8 @@ xwrst rst_line vss cparasitic c=72f
 * Metal4 over Metal3 crossing is 0.03 fF of area plus about 0.07 fF of fringe.
 * rst also crosses the three branches of every channel on its way to the feedback
 * networks, four crossings, 0.4 fF to each bias line.
+* Inside a row the drawn channel's extraction holds no capacitor at all between a select
+* line and vbp, vbc or vcm (make coupling), so no more is added per unit length.
 xcsel0_vbp sel0_line vbp cparasitic c=0.1f
 xcsel0_vbc sel0_line vbc cparasitic c=0.1f
 xcsel0_vcm sel0_line vcm cparasitic c=0.1f

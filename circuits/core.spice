@@ -15,4 +15,15 @@ Xpixel5 row sel5 vss pixel
 Xpixel6 row sel6 vss pixel
 Xpixel7 row sel7 vss pixel
 
+* ANTENNA DIODES
+* Each select reaches only gates in the block.
+Xantenna0 sel0 vdd dpantenna w=0.78u l=0.78u
+Xantenna1 sel1 vdd dpantenna w=0.78u l=0.78u
+Xantenna2 sel2 vdd dpantenna w=0.78u l=0.78u
+Xantenna3 sel3 vdd dpantenna w=0.78u l=0.78u
+Xantenna4 sel4 vdd dpantenna w=0.78u l=0.78u
+Xantenna5 sel5 vdd dpantenna w=0.78u l=0.78u
+Xantenna6 sel6 vdd dpantenna w=0.78u l=0.78u
+Xantenna7 sel7 vdd dpantenna w=0.78u l=0.78u
+
 .ends core

@@ -24,6 +24,7 @@ Xswitch_n reset rst out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=
 Xswitch_p reset rst_b out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xinverter_n rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xinverter_p rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xantenna rst vdd dpantenna w=0.78u l=0.78u ; rst reaches only gates
 
 * DC PATH ACROSS CF
 Xdiode ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u

@@ -5,6 +5,7 @@ Xinvert_p inj_inverted inj vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.
 Xinvert_n inj_inverted inj vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xbuffer_p inj_buffered inj_inverted vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xbuffer_n inj_buffered inj_inverted vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xantenna inj vdd dpantenna w=0.78u l=0.78u ; inj reaches only gates
 
 * CASCODED 10 TO 1 SINK
 * Diode and sink are of one 2u/40u finger, so the ratio holds at W/L = 0.1. Their area

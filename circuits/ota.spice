@@ -11,6 +11,7 @@ Xfilter_cap bias_filtered vss cap_cmim w=70u l=70u ; about 7.4 pF, a MIM because
 * leaves when it opens steps bias_filtered by at most 55 uV (0.06 % of the tail current).
 * ibias sits at 0.26 to 0.37 V, so an NMOS alone conducts at every corner.
 Xfilter_start ibias start bias_filtered vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u ; narrowest with two contacts a side
+Xantenna start vdd dpantenna w=0.78u l=0.78u ; start reaches only this gate
 Xtail tail bias_filtered vss vss sg13_lv_nmos w=380u l=2u ng=38 as=110.2p ad=110.2p ps=782u pd=782u
 
 * INPUT PAIR

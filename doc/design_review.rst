@@ -272,3 +272,68 @@ Findings 29, 34 and 35, and the supply drop of finding 33, were left for the 4 b
      - medium
      - Each channel takes vcm through its own 6 MOhm rhigh onto 10.1 pF, with a start switch across the resistor. The resistor adds 0.84 to 1.33 nV/rtHz at the row. The ``.ac`` crosstalk reads -83.8 to -86.7 dB at the five corners against the -60 dB target (clean-clone CI run of fea6d02), against -46.9 dB without the isolation.
      - ``array_gain`` prints ``crosstalk_db`` at every corner in CI; ``make crosstalk``; ``noise_in`` and ``array_noise_in``.
+
+Findings on the drawn amplifier path and the plan for every block drawn
+-----------------------------------------------------------------------
+
+Findings 36 to 45 came from the review of the drawn amplifier path and of the plan for drawing the bias block and the legs and assembling the channel. Rows 39, 41 and 42 wait for the drawn channel, which is not built yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The merged netlist wrote the fingers of a device as one device with ng fingers, and the kit's model divides its outer fringe by ng, so the OTA's input read 428 fF at tt against 598 fF on Magic's own netlist, and noise_in came out about 3 % low at ss_hot.
+     - medium
+     - ``scripts/merge_fingers.py`` writes fingers of equal width as m copies of one finger with the mean junction areas, and keeps the summed form only where widths differ. The OTA's input then reads 598 fF, as on Magic's netlist.
+     - ``tests/test_merge_fingers.py`` (m copies, unequal widths, multi-finger pieces, copies of copies); ``make merge-check`` (outside CI, README).
+   * - 37
+     - make deleted every layout as an intermediate file, so the single-bench commands that the README quotes stopped on a missing layout.
+     - medium
+     - The layouts are ``.SECONDARY``, and ``.ci/run`` fails if a drawn block's layout or merged netlist is gone after ``make test``.
+     - ``.ci/run``.
+   * - 38
+     - The feedback network failed the kit's antenna rules on rst (Ant.b, cumulative ratio 367 against 200), and signoff runs no antenna check.
+     - medium
+     - A p+ antenna diode of the kit (``dpantenna``) to vdd at every input that reaches only gates, in the schematic and the layout: rst, inj, sel0 to sel7 and both start inputs. The n+ diode is not used, because its model stalls ngspice's transient (design notes). The kit's antenna deck runs on every drawn block.
+     - ``make antenna`` (``scripts/antenna.py``, with its tests) in ``make layout`` and ``make test``, so in CI.
+   * - 39
+     - The wires between the drawn blocks are in no netlist.
+     - low
+     - Open: the drawn channel, from whose extraction the estimated loads on row, inm, out, inj, rst and the bias lines come, is not built yet.
+     - ``signoff/pending`` (channel).
+   * - 40
+     - One contact at each end of the reset rhigh, so one void opens the reset path.
+     - low
+     - The kit's PCell never draws two head contacts (rhigh, rppd and rsil draw one bar at any width from 0.48 um). The reset rhigh is 1.42 um wide, so its bar is as long as four contacts, in three pieces of 502.7 kOhm in all. This is one longer cut, not two, and is not the redundancy that the finding asks for. Two resistors in parallel, or a second row of contacts beyond each head as the legs have, would be.
+     - DRC, LVS and the gain row of ``signoff/feedback.toml``.
+   * - 41
+     - Listing the drawn channel in the slice's configuration would hide the leaves that sixteen locked rows name.
+     - high
+     - ``signoff/readout.toml`` keeps the six leaf blocks, all drawn now. The channel will be signed off alone in ``signoff/channel.toml``.
+     - The slice's rows in ``signoff/readout.toml``; the channel's own configuration is open.
+   * - 42
+     - inj runs beside vbp, vcm and inm in the channel, and no row would see 1 fF of coupling.
+     - high
+     - Open with the drawn channel: inj shielded by vss and a coupling check on the channel's extraction.
+     - ``signoff/pending`` (channel).
+   * - 43
+     - CI would run past its CPU budget with the array's benches.
+     - medium
+     - Both mismatch benches read a sample in one transient at reltol 1e-5 and a 5 ns step, so the array's ten samples run in CI. Each configuration's and bench's CPU time is in the README.
+     - The README's table of bench times from the last clean-clone CI.
+   * - 44
+     - The circuit faults that patched the bias block's schematic would void once it is drawn.
+     - medium
+     - ``vcm_filter_caps`` patches the channel's isolation capacitors, which stay schematic. ``ota_leg_resistor`` patches ``layout/legs.py`` and ``circuits/legs.spice`` together and rebuilds the legs' merged netlist (``build`` key). The bias block has a layout fault of its own, ``bias_field_net`` (a resistor end on the wrong line), caught by LVS.
+     - ``faults`` in ``signoff/readout.toml`` and ``signoff/bias.toml``.
+   * - 45
+     - The rows first chosen for the new blocks did not depend on them.
+     - medium
+     - The bias block's row is the test scan requested right after start falls, the legs' row is noise_in, and the channel's is gain. The scan found the bias block's first layout wrong: its start line beside iref moved vcm by up to 118 uV over the scan (design notes).
+     - ``signoff/bias.toml``, ``signoff/legs.toml``; ``signoff/channel.toml`` is open.

@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN,  # noqa: E402
                   METAL3_TEXT, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, Mos,
-                  box, label, layout, place, tap_ring, vias, write)
+                  antenna_pdiode, box, label, layout, place, tap_ring, vias, write)
 
 import pya  # noqa: E402
 
@@ -150,8 +150,27 @@ for index in range(PIXELS):
     box(core, METAL2_PIN, x + 7.35, 0.0, x + 7.85, 0.5)
     label(core, f"sel{index}", x + 7.6, 0.25, (METAL2_PIN, METAL2_TEXT))
 
+    # A select reaches only gates, so it gets an antenna diode beside its line, whose well
+    # tie is stacked up to the vdd line
+    diode, tie = antenna_pdiode(core, x + 8.5, 1.5)
+    box(core, METAL1, x + 7.25, diode[1] - 0.1, diode[2], diode[3] + 0.1)
+    for y in (diode[1], diode[3] - 0.19):
+        box(core, VIA1, x + 7.505, y, x + 7.695, y + 0.19)
+    for metal, cut in ((METAL2, VIA1), (METAL3, VIA2), (METAL4, VIA3)):
+        box(core, metal, *tie)
+        vias(core, cut, *tie)
+
     # The foot is named as the extraction names it, so a bench can probe it on a faulty layout too.
     core.shapes(layout.layer(*METAL1_TEXT)).insert(pya.DText(f"xpixel{index}_foot", x + 6.5, 28.35))
+
+# vdd of the diodes' wells on Metal4 along the bottom edge, up to the mirror's vdd at the left end
+VDD_LINE = (1.2, 2.7)
+box(core, METAL4, 0.0, VDD_LINE[0], LENGTH, VDD_LINE[1])
+box(core, METAL4, 1.0, VDD_LINE[0], 2.0, 32.1)
+box(core, METAL3, 1.0, 31.5, 2.0, 32.1)
+for cut in (VIA2, VIA3):
+    for x in (1.1, 1.51):
+        box(core, cut, x, 31.705, x + 0.19, 31.895)
 
 # Ports on the left edge
 for name, y1, y2 in (("row", *ROW_BUS), ("vss", *VSS_BUS)):

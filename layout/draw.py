@@ -145,6 +145,20 @@ def tap_ring(cell, kind, x1, y1, x2, y2, gap):
     box(cell, METAL1, x2 - 0.92, y1 + 0.5, x2 - 0.08, y2 - 0.5)
 
 
+def antenna_pdiode(cell, x, y):
+    # The kit's dpantenna, 0.78 um square at (x, y), in an nwell of its own with a 1 um ntap1
+    # to its right, for vdd. Its PCell draws Metal1 flush with the contacts, so Metal1 is
+    # grown around them (M1.c1). The kit's n+ dantenna is not used, because ngspice's
+    # transient stalls on its model once its line falls to 0 V. Returns the diode's and the
+    # tie's Metal1.
+    place(cell, pcell("dpantenna", w="0.78u", l="0.78u"), x, y)
+    place(cell, pcell("ntap1", w="1u", l="1u"), x + 1.5, y - 0.11)
+    box(cell, NWELL, x - 0.5, y - 0.5, x + 3.0, y + 1.28)
+    diode = (x + 0.09, y + 0.09, x + 0.69, y + 0.69)
+    box(cell, METAL1, *diode)
+    return diode, (x + 1.58, y - 0.08, x + 2.42, y + 0.86)
+
+
 def write(path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)

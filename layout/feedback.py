@@ -3,7 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1,  # noqa: E402
-                  VIA1, VIA2, VIA3, VIA4, Mos, box, layout, pcell, pin, place, tap_ring, vias, write)
+                  VIA1, VIA2, VIA3, VIA4, Mos, antenna_pdiode, box, layout, pcell, pin, place, tap_ring, vias,
+                  write)
 
 OUTPUT = "build/layout/feedback.gds"
 
@@ -293,6 +294,14 @@ box(top, METAL2, SWITCH_X - 1.4, RST_BUS[0], SWITCH_X - 0.4, N_Y - 0.1)
 cuts(top, VIA2, SWITCH_X - 1.4, RST_BUS[0], SWITCH_X - 0.4, RST_BUS[1], margin=0.05)
 box(top, METAL3, 0.0, RST_BUS[0], SWITCH_X - 0.4, RST_BUS[1])
 pin(top, "rst", "metal3", 0.0, RST_BUS[0], 1.0, RST_BUS[1])
+
+# rst reaches only gates, so an antenna diode sits under its pin, its well tie dropping
+# to the vdd bus
+_, tie = antenna_pdiode(top, 2.11, RST_BUS[0] - 0.09)
+stack(top, 2.0, RST_BUS[0], 3.0, RST_BUS[1], 1, 3)
+box(top, METAL2, tie[0], VDD_BUS[0], tie[2], tie[3])
+cuts(top, VIA1, *tie)
+cuts(top, VIA2, tie[0], VDD_BUS[0], tie[2], VDD_BUS[1])
 
 # Drains joined between the NMOS and PMOS rows
 switch_n.extend([0, 1], N_Y + 1.0, P_Y)

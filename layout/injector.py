@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Mos,  # noqa: E402
-                  box, layout, pcell, pin, place, tap_ring, vias, write)
+                  antenna_pdiode, box, layout, pcell, pin, place, tap_ring, vias, write)
 
 OUTPUT = "build/layout/injector.gds"
 
@@ -245,6 +245,17 @@ box(injector, METAL3, buffered_x, BUFFERED_LINE[0], buffer + 1.3, BUFFERED_LINE[
 box(injector, METAL1, invert - 0.65, GATE_PAD, invert + 0.33, GATE_PAD + 0.3)
 stack(injector, invert - 0.65, GATE_PAD, invert + 0.07, GATE_PAD + 0.3, 1, 2)
 box(injector, METAL2, invert - 0.65, GATE_PAD, invert + 0.07, y_top)
+
+# inj reaches only gates, so an antenna diode sits beside its line, with its well tie
+# strapped to the drive's
+diode, tie = antenna_pdiode(injector, 399.9, 33.2)
+box(injector, METAL1, tie[2] - 0.1, 33.2, 404.7, 33.9)
+pad = (diode[0] - 0.1, diode[1] - 0.1, diode[2] + 0.1, diode[3] + 0.1)
+box(injector, METAL1, *pad)
+middle = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+for x in (middle[0] - 0.3, middle[0] + 0.11):
+    box(injector, VIA1, x, middle[1] - 0.095, x + 0.19, middle[1] + 0.095)
+box(injector, METAL2, pad[0], pad[1], invert - 0.5, pad[3])
 
 # vdd: well tie to the top edge, and the dump pad's line
 stack(injector, 409.0, 33.1, 409.7, 33.9, 1, 2)

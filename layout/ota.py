@@ -3,7 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1,  # noqa: E402
-                  VIA1, VIA2, VIA3, VIA4, Mos, box, layout, pcell, pin, place, tap_ring, vias, write)
+                  VIA1, VIA2, VIA3, VIA4, Mos, antenna_pdiode, box, layout, pcell, pin, place, tap_ring, vias,
+                  write)
 
 OUTPUT = "build/layout/ota.gds"
 
@@ -302,6 +303,18 @@ box(ota, METAL2, 0.0, 77.8, 6.45, 78.3)  # start
 box(ota, METAL2, 6.95, RHIGH_Y - 0.1, 7.3, 77.75)  # ibias
 box(ota, METAL2, 7.53, 77.0, 7.95, last + 0.6)  # bias_filtered
 box(ota, METAL2, 7.53, last - 0.1, left_head[0] - 1.2, last + 0.6)
+
+# start reaches only the switch's gate, so an antenna diode sits above its line, with its
+# well tie on a Metal3 riser from the vdd rail
+diode, tie = antenna_pdiode(ota, 3.3, 78.75)
+box(ota, METAL1, diode[0] - 0.1, 77.7, diode[2] + 0.1, diode[3])
+for x in (3.385, 3.795):
+    box(ota, VIA1, x, 77.955, x + 0.19, 78.145)
+land(VIA1, (tie[0] + tie[2]) / 2, (tie[1] + tie[3]) / 2, width=0.84, height=0.94)
+box(ota, METAL2, tie[0], tie[1], 6.8, tie[3])
+box(ota, METAL3, 6.0, 67.4, 6.8, tie[3])
+land(VIA2, 6.4, (tie[1] + tie[3]) / 2, width=0.8, height=0.94)
+land(VIA2, 6.4, 67.9, width=0.8)
 
 place(ota, pcell("ptap1", w="1u", l="1u"), 1.25, 79.0)
 land(VIA1, 1.75, 79.5)

@@ -257,7 +257,7 @@ def runs_section(sources):
             lines.append((source.tag, NOT_RUN, f"`{relative(source.folder)}`", ""))
     return f"""## Runs
 
-Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network and the injector are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`, and the bias block and the current legs are transistor schematics with estimated wire loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
+Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network, the injector, the bias block and the current legs are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into m copies of one finger by `scripts/merge_fingers.py`, and the wiring that the drawn channel adds between its blocks is written in as estimated loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
 
 {table(["Tag", "Command", "Folder", "Netlist"], lines)}
 """
@@ -572,7 +572,8 @@ def drawn_size(gds, report):
     return box.width(), box.height()
 
 
-ROWS_OF_BLOCKS = {"core": "rj", "ota": "phase_margin", "feedback": "gain", "injector": "settling"}
+ROWS_OF_BLOCKS = {"core": "rj", "ota": "phase_margin", "feedback": "gain", "injector": "settling",
+                  "legs": "noise_in", "bias": "scan", "channel": "gain"}
 
 
 def layout_section(blocks):
@@ -785,7 +786,7 @@ def build(args):
     crosstalk = Source("X", Path(args.crosstalk), "benches/crosstalk.toml", "crosstalk", "build/array/crosstalk", needs_values=False).load()
     blocks = [("core", "core", core)] + [
         (cell, name, Source(tag, Path(args.blocks) / cell, f"signoff/{cell}.toml", "layout", f"build/signoff/{cell}").load())
-        for (cell, name), tag in zip(DRAWN[1:], ("A", "F", "I"))]
+        for (cell, name), tag in zip(DRAWN[1:], ("A", "F", "I", "L", "B", "H"))]
     sources = [extracted, schematic, powerup, crosstalk] + [source for _, _, source in blocks]
     reruns = []
     for option in ("gain_run", "noise_run", "settling_run"):

@@ -94,19 +94,35 @@ def micro(number, unit):
     return f"{scaled:.6g}{unit}"
 
 
-def format_device(first, total, present):
+def alike(devices):
+    """True when every finger has the first one's width and finger count."""
+    first = devices[0]["numbers"]
+    return all(abs(device["numbers"]["w"] - first["w"]) <= 1e-3 * first["w"]
+               and device["numbers"]["ng"] == first["ng"] for device in devices)
+
+
+def format_device(devices):
+    """One instance for a group of fingers. Alike fingers become m copies of one finger, with
+    the mean junction areas, because the kit's model divides its outer fringe by ng and only
+    m copies keep Magic's gate capacitance. Fingers of unequal width keep the summed form."""
+    first, total, _ = merge(devices)
     units = {"w": "u", "ad": "p", "as": "p", "pd": "u", "ps": "u"}
+    copies = len(devices) if alike(devices) else 1
+    own = {"w": first["numbers"]["w"], "ng": first["numbers"]["ng"]} if copies > 1 else {}
     fields = [first["name"], first["drain"], first["gate"], first["source"], first["bulk"], first["model"]]
     others = dict(first["others"])
+    multiplier = value(others.pop("m", "1")) * copies
     for key in first["order"]:
         if key in units:
-            fields.append(f"{key}={micro(total[key], units[key])}")
+            fields.append(f"{key}={micro(own.get(key, total[key] / copies), units[key])}")
         elif key == "ng":
-            fields.append(f"ng={int(round(total['ng']))}")
-        else:
+            fields.append(f"ng={int(round(own.get('ng', total['ng'])))}")
+        elif key in others:
             fields.append(f"{key}={others[key]}")
     if "ng" not in first["order"]:
-        fields.append(f"ng={int(round(total['ng']))}")
+        fields.append(f"ng={int(round(own.get('ng', total['ng'])))}")
+    if multiplier != 1:
+        fields.append(f"m={multiplier:g}")
     return " ".join(fields)
 
 
@@ -182,9 +198,9 @@ def split_capacitors(lines, net, ends):
 
 
 def merge_netlist(text):
-    """Magic's netlist with the fingers of each MOS merged into one device (summed width,
-    finger count and junction areas) and resistor pieces in series joined; every other
-    line, the capacitors among them, is kept."""
+    """Magic's netlist with the fingers of each MOS merged into one instance (m copies of
+    alike fingers, otherwise the summed width, finger count and junction areas) and resistor
+    pieces in series joined. Every other line, the capacitors among them, is kept."""
     lines = join_series(logical_lines(text))
     lines = "\n".join(lines).splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
@@ -210,7 +226,7 @@ def merge_netlist(text):
         if isinstance(slot, str):
             output.append(slot)
         else:
-            output.append(format_device(*merge(groups[slot])))
+            output.append(format_device(groups[slot]))
     fingers = sum(len(group) for group in groups.values())
     return "\n".join(output) + "\n", fingers, len(groups)
 

@@ -34,7 +34,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 SAMPLE = re.compile(r"^(?P<corner>.+?)[ _]sample[ _](?P<index>\d+)$")   # "ss_cold sample 3" in values.csv, with _ in folders
 NOT_RUN = "not run"
-DRAWN = [("core", "core"), ("ota", "OTA"), ("feedback", "feedback network"), ("injector", "injector")]
+DRAWN = [("core", "core"), ("ota", "OTA"), ("feedback", "feedback network"), ("injector", "injector"),
+         ("legs", "current legs"), ("bias", "bias block"), ("channel", "channel")]
 
 
 class PlotError(Exception):

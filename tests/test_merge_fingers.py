@@ -30,18 +30,19 @@ def test_fingers_in_either_terminal_order_merge():
     assert fingers == 7 and count == 4
     nodes, parameters = found["X0"]
     assert nodes == ["a", "g", "out", "vss", "sg13_lv_nmos"]
-    assert parameters["w"] == "3u" and parameters["ng"] == "3" and parameters["l"] == "0.13u"
-    assert "X1" not in found and "X2" not in found
+    assert parameters["w"] == "1u" and parameters["ng"] == "1" and parameters["m"] == "3"
+    assert parameters["l"] == "0.13u" and "X1" not in found and "X2" not in found
 
 
 def test_areas_follow_the_terminal_they_belong_to():
-    # X1 is written source first, so its as joins X0's ad and its ad joins X0's as.
+    # X1 is written source first, so its as joins X0's ad and its ad joins X0's as. Each of
+    # the m copies carries the mean of the three.
     found, *_ = merged_case()
     _, parameters = found["X0"]
-    assert merge_fingers.value(parameters["ad"]) == pytest.approx((0.19 + 0.21 + 0.19) * 1e-12)
-    assert merge_fingers.value(parameters["as"]) == pytest.approx((0.34 + 0.29 + 0.19) * 1e-12)
-    assert merge_fingers.value(parameters["pd"]) == pytest.approx((1.38 + 1.42 + 1.38) * 1e-6)
-    assert merge_fingers.value(parameters["ps"]) == pytest.approx((2.68 + 2.18 + 1.38) * 1e-6)
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx((0.19 + 0.21 + 0.19) / 3 * 1e-12, rel=1e-5)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx((0.34 + 0.29 + 0.19) / 3 * 1e-12, rel=1e-5)
+    assert merge_fingers.value(parameters["pd"]) == pytest.approx((1.38 + 1.42 + 1.38) / 3 * 1e-6, rel=1e-5)
+    assert merge_fingers.value(parameters["ps"]) == pytest.approx((2.68 + 2.18 + 1.38) / 3 * 1e-6, rel=1e-5)
 
 
 def test_another_length_or_net_does_not_merge():
@@ -53,7 +54,7 @@ def test_another_length_or_net_does_not_merge():
 def test_pmos_fingers_merge_apart_from_nmos():
     found, *_ = merged_case()
     nodes, parameters = found["X5"]
-    assert nodes[-1] == "sg13_lv_pmos" and parameters["w"] == "4u" and parameters["ng"] == "2"
+    assert nodes[-1] == "sg13_lv_pmos" and parameters["w"] == "2u" and parameters["m"] == "2"
 
 
 def test_capacitors_and_resistors_are_kept():
@@ -69,14 +70,43 @@ def test_floating_net_keeps_its_tie():
     assert "Rfloat0 net_6_3_34_2 0 1e15" in lines and "Cw2 net_6_3_34_2 vss 1.5e-14" in lines
 
 
-def test_summed_width_of_a_wide_device():
+def test_wide_device_becomes_copies_of_its_finger():
     text = "\n".join([".subckt wide d g s b"] + [
         f"X{k} d g s b sg13_lv_pmos ad=0.627p pd=3.68u as=0.627p ps=3.68u w=3.3u l=2u pre_layout=0"
         for k in range(29)] + [".ends wide"])
     found = devices(merge_fingers.merge_netlist(text)[0])
     assert list(found) == ["X0"]
-    assert merge_fingers.value(found["X0"][1]["w"]) == pytest.approx(95.7e-6)
-    assert merge_fingers.value(found["X0"][1]["ad"]) == pytest.approx(29 * 0.627e-12)
+    parameters = found["X0"][1]
+    assert merge_fingers.value(parameters["w"]) == pytest.approx(3.3e-6)
+    assert parameters["ng"] == "1" and parameters["m"] == "29" and parameters["pre_layout"] == "0"
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(0.627e-12)
+
+
+def test_multi_finger_pieces_keep_their_finger_count():
+    text = "\n".join([".subckt pieces d g s b"] + [
+        f"X{k} d g s b sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.5u ng=2"
+        for k in range(3)] + [".ends pieces"])
+    parameters = devices(merge_fingers.merge_netlist(text)[0])["X0"][1]
+    assert parameters["w"] == "4u" and parameters["ng"] == "2" and parameters["m"] == "3"
+
+
+@pytest.mark.parametrize("widths", [(1.0, 2.0, 1.0), (2.0, 1.0, 1.0)])
+def test_unequal_widths_keep_the_summed_form(widths):
+    text = "\n".join([".subckt mixed d g s b"] + [
+        f"X{k} d g s b sg13_lv_nmos ad={width * 0.29:.3f}p pd=1u as={width * 0.29:.3f}p ps=1u w={width}u l=0.13u"
+        for k, width in enumerate(widths)] + [".ends mixed"])
+    parameters = devices(merge_fingers.merge_netlist(text)[0])["X0"][1]
+    assert merge_fingers.value(parameters["w"]) == pytest.approx(4e-6)
+    assert parameters["ng"] == "3" and "m" not in parameters
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(4 * 0.29e-12)
+
+
+def test_copies_of_a_device_with_m_multiply():
+    text = "\n".join([".subckt copies d g s b",
+                      "X0 d g s b sg13_lv_nmos w=1u l=0.13u m=2", "X1 s g d b sg13_lv_nmos w=1u l=0.13u m=2",
+                      ".ends copies"])
+    parameters = devices(merge_fingers.merge_netlist(text)[0])["X0"][1]
+    assert parameters["w"] == "1u" and parameters["m"] == "4"
 
 
 @pytest.mark.parametrize("case", ["garbled.spice", "no_length.spice", "no_subckt.spice", "missing.spice"])

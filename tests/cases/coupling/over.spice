@@ -1,0 +1,12 @@
+* channel, extracted by Magic
+.subckt channel row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbc vcm ibias_ota ibias_fb ibias_inj start rst inj out vdd vss
+X0 xota_mirror inm xota_tail vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.25u pre_layout=0
+X1 xota_stage1 vcm_local xota_tail vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.25u pre_layout=0
+Cw0 inj vbp 7e-18
+Cw1 vbp inj 5e-18
+Cw2 sel3 vcm 3e-18
+Cw3 vcm sel3 2e-18
+Cw4 inj inm 1.5e-18
+Cw5 inj vss 1.3878e-13
+Cw6 sel6 vbc 4e-17
+.ends channel

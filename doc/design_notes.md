@@ -124,3 +124,12 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
   2. Shared vcm filter 50 kOhm (0.7 us on 13.8 pF), which the channels' isolation allows: vcm 101.3 uV at tt and 97 uV at ss_cold, vbp still 1.38 mV at ff_hot. The vcm movement is now the switch charge still decaying in the first 2 us after the request, inside slot 0's reset.
   3. As 2, with the vbp filter at 1 MOhm on 11.6 pF (the same corner, half the leakage drop) and the shared vcm's own switch removed: vbp 0.24 to 0.68 mV at every corner, but vcm 113.5 uV at tt, 189.4 uV at ss_cold and 169.3 uV at ss_hot, and vcm_local 105.1 uV at ss_cold. The ff corners pass.
   The third is what stands. A transient at ss_cold that saved the lines (the same bench with more vectors written, not kept) shows why the slow corners fail: vcm is still 280 uV above its final value when start falls and relaxes with about 3.5 us, and cm_raw moves with it, because the vcm leg's own output resistance (its rppd and diode) adds to the 50 kOhm. vcm_local then drifts 105 uV over the scan with the isolation's 60 us. A stiffer vcm leg, a charge-balanced switch or a check that starts at the first measure window would be the next steps. None was tried. A 20 ns maximum step in place of 5 ns gave the same vcm, vcm_local and vbp to 0.1 uV over the whole array scan, in 5.5 against 8.2 minutes, so the array scan runs at 20 ns. The scan benches judge vbp against vdd, as the power-up bench does, because the row mirror's source follows vdd.
+
+## Bias block, legs and antennas
+
+- **The kit's n+ antenna diode stalls ngspice.** With `dantenna` on rst, the feedback network's gain row gave no value at ss_hot and ff_hot ("timestep too small" at the internal node of the diode's series resistance, just after rst falls), and a bare `dantenna` on a line driven by a kit buffer stalls at every corner. Taking any one of tt, bv, ibv or rs out of the model's `darea` (700 ns transit time, 219 kOhm, soft breakdown) removes the stall; trap, reltol, gmin and rshunt do not. Every input that reaches only gates (sel0 to sel7 in the core, inj, rst, the OTA's start and the bias block's start) now has the kit's p+ diode, `dpantenna`, to vdd in a well of its own. Its model has a 1 ps transit time, and the scan and settling runs pass with it.
+- **The kit's resistor PCells never draw two head contacts.** rhigh, rppd and rsil draw one contact bar, w minus 0.14 um long, at any width from 0.48 um. The reset rhigh is now 1.42 um wide, so its bar is as long as four contacts, in three 170 um pieces (502.7 kOhm at tt). That added about 74 fF on the reset path: the gain fell by 0.013 to 0.019 dB and the reset loop's phase margin by 0.5 to 0.9 degrees. The legs' rppd heads have a second row of contacts on poly beyond each head. Its first draft failed CntB.b2 and Rppd.c, because it sat inside the PCell's EXTBlock, and it now sits 0.33 um outside it. The bias block's resistors are 1 um wide with the bar alone.
+- **The bias block's first layout failed DRC and LVS.** A Via2 on the vss bus had no Metal2 under it (V2.c1), a riser that ran downward drew its Via3 outside its own Metal3 (V3.c1), which also left the vbc capacitor's top plate open (LVS), and two switch wires sat 0.23 um apart (M2.e). All three were fixed in `layout/bias.py`.
+- **The fast-start switches grew.** At 0.3 um the PCell draws one contact a side, so the bias block's two switches are 0.64 um wide. Their opening steps grew about threefold (vbp -80.8 uV and vbc -1.16 mV at ff_hot against -22.8 uV and -265 uV), and the scan still reads 8 of 8 with vdd minus vbp moving at most 266 uV.
+- **start beside iref stopped the scan.** In the first drawn bias block the start line ran on Metal4 beside iref for 47 um (6.2 fF). When start fell, its edge on iref moved the vcm leg's current, and 0.6 us later vcm still stood 90 uV above its final value, so the scan's own check stopped the run at ff_cold and ff_hot (vcm moved 107.6 and 118.3 uV over the scan against 100). start now runs beside the vdd bus, with 0.59 fF to iref, and vcm moves 1.8 to 7.2 uV over the scan at the five corners (`signoff run signoff/bias.toml`).
+- **An antenna diode's well tie broke NBL.b in the injector.** The diode's tie sat under 1.5 um from the drive's, and the diode moved 1 um to the left.

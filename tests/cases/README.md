@@ -9,3 +9,7 @@ The route reports, slack tables and layout logs in `flow/` are excerpts written 
 The netlists in `merge/` are written by hand in the form of Magic's extraction (terminal order drain, gate, source, bulk, some fingers source first, areas per finger). `series.spice` holds resistors drawn as pieces in series, with joints that may or may not be merged. Their expected merged devices are in `tests/test_merge_fingers.py`.
 
 The scan logs in `repeatability/` follow the format of `model/scan_sim.sv` under Icarus, with round amplitudes. Their expected figures are in `tests/test_repeatability.py`.
+
+The reports in `antenna/` are result databases of the kit's antenna deck on the feedback network. `clean.lyrdb` is the block with its antenna diode. `violations.lyrdb` is an excerpt of the block without it, with one ratio lowered so that the worst is not the first item. `partial.lyrdb` lacks the rules after Metal2, as a deck that stopped would leave it, and `garbled.lyrdb` is cut off in the middle. `deck.py` stands in for the deck's `run_drc.py` and copies one of them into its run folder. Their expected figures are in `tests/test_antenna.py`.
+
+The netlists in `coupling/` are written by hand in the form of Magic's extraction of the channel: `under.spice` holds couplings just under each limit, written in both node orders, `over.spice` one over each, `missing.spice` lacks a judged net and `garbled.spice` has a capacitor line without its value. Their expected figures are in `tests/test_coupling_check.py`.
