@@ -325,7 +325,7 @@ Findings 36 to 45 came from the review of the drawn amplifier path and of the pl
    * - 43
      - CI would run past its CPU budget with the array's benches.
      - medium
-     - Both mismatch benches read a sample in one transient at reltol 1e-5 and a 5 ns step, so the array's ten samples run in CI. Each configuration's and bench's CPU time is in the README.
+     - Both mismatch benches read a sample in one transient at reltol 1e-5 and a 5 ns step, so the array's ten samples run in CI (176.6 CPU-minutes for CI of 737f8c2). With every block drawn CI took 284.6 CPU-minutes (840dbe6), over the 200: the drawn bias block's and legs' extractions make the array's transients about 40 % dearer. Open.
      - The README's table of bench times from the last clean-clone CI.
    * - 44
      - The circuit faults that patched the bias block's schematic would void once it is drawn.

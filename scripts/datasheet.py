@@ -603,7 +603,7 @@ def layout_section(blocks):
                       f"{source.tag} ({source.report.get('verdict', MISSING)})"))
     return f"""## Layout
 
-The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network and the injector are drawn, each by its own klayout.db script, and each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
+The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network, the injector, the current legs and the bias block are drawn, each by its own klayout.db script, and the channel places the first four and is extracted as one. Each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
 
 {table(["Block", "Area um2", "Size um", "DRC", "LVS", "Wiring fF", "Row on the block alone, over the corners", "Run (verdict)"], lines)}
 """

@@ -22,27 +22,27 @@ The datasheet, `doc/datasheet.md`, gathers the figures of the last sign-off runs
 
 In imaging mode the current responsivity is the selected detector's own curvature I''/(2 I') on the kit's model at its bias, 5.4 to 5.9 A/W over the corners (an n of 3.0 to 3.7 in eta Pin / (2 n VT)), taken by the noise bench. At eta = 1 that gives 152.7 kV/W at tt (147.4 kV/W at ss_hot, the lowest) and an NEP of at most 0.628 pW/rtHz for the readout alone and 1.81 pW/rtHz with the detector's own noise, at ss_hot. The NEPs are estimates from `.noise` (run E of the datasheet).
 
-The core, the OTA, the feedback network and the injector are drawn, and each is signed off on its own configuration (section Drawn blocks). Every slice and array bench simulates their extracted netlists (Magic, capacitance only, with parallel fingers merged), with the bias block and the current legs as transistor schematics with estimated wire loads on their lines. The extracted column comes from the clean-clone CI run of 737f8c2: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. Every figure but the mismatch rows is the same as in the CI run of fea6d02. The last column is the same figure in the CI run of bd895c2, before the bias split, the fast start and the channel's vcm isolation. The datasheet's schematic column (run S, `signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`) was made in the same clone after CI by `make datasheet`.
+Every block is drawn. The core, the OTA, the feedback network, the injector, the bias block and the current legs are each signed off on their own configuration, and the channel is assembled from the first four and signed off as one layout (section Drawn blocks). Every slice and array bench simulates the six leaf blocks' extracted netlists (Magic, capacitance only, with the fingers of each device merged into m copies of one finger), with the wiring that the channel's assembly adds written in as estimated loads. The extracted column comes from the clean-clone CI run of 840dbe6: the benches at the five corners, the 30 mismatch samples at ss_cold and 1.08 V, model_check, the logic bench and the flow. The last column is the same figure in the CI run of 737f8c2, with the bias block and the legs as schematics, the fingers merged in the summed form and no channel wiring. The datasheet's schematic column (run S, `signoff sim signoff/readout.toml noise gain settling stability power scan --schematic`) was made in the same clone after CI by `make datasheet`.
 
-| Row | Limit | Extracted, worst (at) | Extracted, over the corners | bd895c2, worst |
+| Row | Limit | Extracted, worst (at) | Extracted, over the corners | 737f8c2, worst |
 |---|---|---|---|---|
-| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 6.81 nV/rtHz (ff_hot) | 5.52 to 6.81 | 6.75 |
-| gain, row to output at 1 MHz | 19 to 21 dB | 19.85 dB (ss_hot) | 19.85 to 20.07 | 19.87 |
-| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 158.9 ns (ss_hot) | 121.7 to 158.9 | 158.5 |
-| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 deg (ff_cold) | 66.8 to 81.1 | 66.3 |
-| pixel_spread, 30 samples | at most 5 % | 0.344 % (ss_cold, 1.08 V) | 0.131 to 0.344 over the samples | 0.377 |
-| pixel_worst, 30 samples | at most 20 % | 0.634 % (ss_cold, 1.08 V) | 0.182 to 0.634 over the samples | 0.865 |
-| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.012 to 4.107 kOhm (ss_cold, 1.08 V) | | 4.040 to 4.105 |
+| noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 7.00 nV/rtHz (ff_hot) | 5.67 to 7.00 | 6.81 |
+| gain, row to output at 1 MHz | 19 to 21 dB | 19.84 dB (ss_hot) | 19.84 to 20.08 | 19.85 |
+| settling to 1 % at R_j = 5.2 kOhm | at most 250 ns | 165.3 ns (ss_hot) | 126.2 to 165.3 | 158.9 |
+| phase_margin, lower of the amplifying and reset loops | at least 55 deg | 68.5 deg (ff_hot) | 68.5 to 80.9 | 66.8 |
+| pixel_spread, 30 samples | at most 5 % | 0.507 % (ss_cold, 1.08 V) | 0.121 to 0.507 over the samples | 0.344 |
+| pixel_worst, 30 samples | at most 20 % | 0.736 % (ss_cold, 1.08 V) | 0.139 to 0.736 over the samples | 0.634 |
+| rj_low and rj_high, 30 samples | 2.8 to 5.2 kOhm | 4.000 to 4.134 kOhm (ss_cold, 1.08 V) | | 4.012 to 4.107 |
 | power in imaging mode | at most 1.0 mW | 0.880 mW (tt) | | 0.880 |
-| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.555 to 2.844 mV per pixel | 8 |
-| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ff_hot) | 0.026 to 0.028 | 0.028 |
-| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 86,884 checks failed, 0 unknown output bits | | 0 of 18,215 |
-| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.128 ns (hold, fast) | | 0.136 ns |
-| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.22 nV/rtHz, unmet (ss_hot) | 16.23 to 19.22 | 19.21 |
+| scan_typ and scan_corners, pixels read correctly | 8 of 8 | 8 (every corner) | 2.548 to 2.834 mV per pixel | 8 |
+| model_gain, model against a transistor transient at 1 MHz | at most 0.5 dB | 0.028 dB (ss_hot) | 0.026 to 0.028 | 0.028 |
+| logic_failures, logic_checks, logic_reset (no corners) | 0 failures, 8 checks at least, 0 unknown | 0 of 86,884 checks failed, 0 unknown output bits | | 0 of 86,884 |
+| route_violations, setup and hold slack at slow and fast (no corners) | 0, and at least 0 ns | 0 violations, worst slack 0.128 ns (hold, fast) | | 0.128 ns |
+| noise_total, detector included (stretch) | at most 12 nV/rtHz | 19.29 nV/rtHz, unmet (ss_hot) | 16.29 to 19.29 | 19.22 |
 
 The split into bias, legs and channel changed no device, and every `.op`, `.ac` and `.noise` figure at tt stayed the same to its printed digit (`signoff sim signoff/readout.toml noise gain settling stability power scan model_check --corner tt` before and after). The transients moved in their last digits with the order in which the devices reach ngspice (design notes): settle_ns 136.936 against 136.915 ns, gain_error_db 0.026111 against 0.026108, and the scan's amplitudes by up to 0.6 uV. The fast start and the channel's vcm isolation then moved the slice by little: the isolation resistor adds 0.84 to 1.33 nV/rtHz in quadrature at the row (noise_in 6.81 against 6.75 nV/rtHz at ff_hot), the gain falls by 0.01 to 0.02 dB, and the phase margin rises by up to 0.5 degrees. The mismatch samples draw other values, because the netlist now holds other devices in another order (spread 0.130 to 0.348 % against 0.082 to 0.377 % in the CI run of fea6d02). The mismatch rows above come from the slice's bench in its one-transient form (section 4 by 8 array). The scan bench now requests its scan right after start falls, and over the scan vdd minus vbp moves 66 to 177 uV, vcm 24 to 26 uV and vcm_local 6 to 56 uV.
 
-The drawn blocks meet at the core's left end: the injector's row pin sits at its right edge, the feedback network's row pin at its right edge and its inm and out pins at its left edge, facing the OTA's pins on its own left edge. The slice is not yet assembled as one layout, so the short wires between the blocks' pins are in no extraction, and the slice keeps only the estimated loads of the bias lines (vbp, vbc and vcm), because the bias block and the legs are still schematics.
+Drawing the bias block and the legs, writing the merged fingers as m copies and adding the channel's wiring moved the slice as follows (the CI runs of 737f8c2 and 840dbe6). noise_in rose by 0.15 to 0.19 nV/rtHz, about 3 %, mostly because the OTA's input pair now carries the gate capacitance of Magic's netlist (section Drawn blocks). The settling time rose by 4.5 to 6.4 ns, with 140 fF on inj and 65 fF on out from the channel's wiring, and the phase margin moved by -0.2 to +2.2 degrees. Over the scan vdd minus vbp moves 102 to 236 uV, vcm 1.6 to 7.4 uV and vcm_local 12 to 52 uV. The mismatch samples draw other values again, because the netlists hold other devices.
 
 ## 4 by 8 array
 
@@ -66,27 +66,27 @@ The array is `circuits/array.spice`: one bias block (the reference side of the r
 | Isolation test | scan with one bit of inj_rows set | the three rows without an injector read what leaks across |
 | Start | start high while rst_n is low and for 128 clocks after | filter resistors bypassed |
 
-Each bench prints its figure once per channel, and every channel must meet the slice's limit. Figures from the clean-clone CI run of 737f8c2 (`signoff run signoff/readout.toml`), the same as in the CI run of fea6d02 but for the mismatch rows, which were not in CI then, with the core, OTA, feedback network and injector extracted and merged and the bias block and legs as schematics:
+Each bench prints its figure once per channel, and every channel must meet the slice's limit. Figures from the clean-clone CI run of 840dbe6 (`signoff run signoff/readout.toml`), with all six leaf blocks extracted and merged and the channels' wiring as estimated loads, beside the CI run of 737f8c2 (bias block and legs as schematics):
 
-| Row | Limit | Over the four channels and five corners | Worst (corner) |
-|---|---|---|---|
-| array_noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 5.52 to 6.81 | 6.81 (ff_hot) |
-| array_gain, row to output at 1 MHz | 19 to 21 dB | 19.85 to 20.07 | 19.85 (ss_hot) |
-| array_phase_margin, lower of the amplifying and reset loops | at least 55 deg | 66.8 to 81.1 | 66.8 (ff_cold) |
-| array_settling, all four injectors switching, R_j 5.2 kOhm | at most 250 ns | 122.0 to 159.3 | 159.3 (ss_hot) |
-| array_power, imaging mode | at most 4.0 mW (tt) | 3.437 mW | |
-| array_spread and array_worst, 10 samples (the clean-clone CI run of 737f8c2) | at most 5 and 20 % | 0.291 to 1.112 and 0.621 to 1.853 % | 1.112 and 1.853 % (ss_cold, 1.08 V) |
-| array_rj_low and array_rj_high, 10 samples (the clean-clone CI run of 737f8c2) | 2.8 to 5.2 kOhm | 4.014 to 4.117 kOhm | (ss_cold, 1.08 V) |
+| Row | Limit | Over the four channels and five corners | Worst (corner) | 737f8c2, worst |
+|---|---|---|---|---|
+| array_noise_in, input noise at 1 MHz, detector removed | at most 8 nV/rtHz | 5.67 to 7.01 | 7.01 (ff_hot) | 6.81 |
+| array_gain, row to output at 1 MHz | 19 to 21 dB | 19.84 to 20.08 | 19.84 (ss_hot) | 19.85 |
+| array_phase_margin, lower of the amplifying and reset loops | at least 55 deg | 68.5 to 80.9 | 68.5 (ff_hot) | 66.8 |
+| array_settling, all four injectors switching, R_j 5.2 kOhm | at most 250 ns | 126.4 to 165.7 | 165.7 (ss_hot) | 159.3 |
+| array_power, imaging mode | at most 4.0 mW (tt) | 3.437 mW | | 3.437 |
+| array_spread and array_worst, 10 samples | at most 5 and 20 % | 0.373 to 1.050 and 0.785 to 1.862 % | 1.050 and 1.862 % (ss_cold, 1.08 V) | 1.112 and 1.853 |
+| array_rj_low and array_rj_high, 10 samples | 2.8 to 5.2 kOhm | 3.989 to 4.145 kOhm | (ss_cold, 1.08 V) | 4.014 to 4.117 |
 
-The four channels print the same noise and phase margin, and agree within 0.00001 dB of gain and 0.16 ns of settling at every corner, because only their place on the column lines tells them apart. The settling deck's own check, ten times tighter, moved settle_ns by 0.07 to 0.43 ns.
+The four channels print the same noise and phase margin, and agree within 0.00001 dB of gain and 0.01 ns of settling at every corner, because only their place on the column lines tells them apart. The settling deck's own check, ten times tighter, moved settle_ns by 0.07 to 0.43 ns.
 
 The parallel test scan (`make array`, `benches/array_scan.toml`) reads all 32 pixels correctly at every corner (2.570 to 2.863 mV), but its own check that the bias lines have settled stops the run at tt, ss_cold and ss_hot (`signoff sim benches/array_scan.toml array_scan`, the amplitudes read from those runs' waveforms by `scripts/scan_check.py`). After start falls, the switches' charge and the leakage drops across the filter resistors build up again, and the shared vcm moves 113.5 uV (tt) to 189.4 uV (ss_cold) over the scan against the bench's 100 uV. The ff corners pass. Both scan rows therefore stand in `signoff/pending` with the three attempts in the design notes, and the bench runs outside CI, where it would cost about 5 CPU-minutes a corner.
 
-The mismatch benches read every pixel of a sample in one transient. The eight columns are selected in turn in slots of 2.8 us. R_j comes from a 100 nA step of the terahertz bench source during each reset, read before, during and after the step so that the row's drift after the select change cancels, and two injector periods are measured. The slice's bench did the same in eight transients of 6.6 us before. Against a 3.8 us slot with one more period the array's amplitudes agree within 0.01 %. Both benches run at reltol 1e-5 with a 5 ns maximum step. Against reltol 1e-6 and 2 ns on the same two samples at ss_cold (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 2`, and the same for mismatch, each run once with each setting), every amplitude moved by 0 to 1.8 uV of about 2.55 mV, nearly the same in every pixel, R_j by up to 11.5 Ohm, the spread by up to 0.007 and the largest deviation by up to 0.035 percentage points, at 0.54 (array) and 0.60 (slice) of the CPU time. Without mismatch at ss_cold the slice's bench reads R_j 4.0555 to 4.0710 kOhm, the highest in slot 0, against 4.0608 kOhm from the core's `.ac` row bench, with the eight amplitudes within 0.005 % of each other. An array sample takes about 4.6 CPU-minutes at ss_cold and a slice sample 0.7, so the array's ten samples run in CI.
+The mismatch benches read every pixel of a sample in one transient. The eight columns are selected in turn in slots of 2.8 us. R_j comes from a 100 nA step of the terahertz bench source during each reset, read before, during and after the step so that the row's drift after the select change cancels, and two injector periods are measured. The slice's bench did the same in eight transients of 6.6 us before. Against a 3.8 us slot with one more period the array's amplitudes agree within 0.01 %. Both benches run at reltol 1e-5 with a 5 ns maximum step. Against reltol 1e-6 and 2 ns on the same two samples at ss_cold (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 2`, and the same for mismatch, each run once with each setting), every amplitude moved by 0 to 1.8 uV of about 2.55 mV, nearly the same in every pixel, R_j by up to 11.5 Ohm, the spread by up to 0.007 and the largest deviation by up to 0.035 percentage points, at 0.54 (array) and 0.60 (slice) of the CPU time. Without mismatch at ss_cold the slice's bench reads R_j 4.0555 to 4.0710 kOhm, the highest in slot 0, against 4.0608 kOhm from the core's `.ac` row bench, with the eight amplitudes within 0.005 % of each other. An array sample took about 4.6 CPU-minutes at ss_cold and a slice sample 0.7 before the bias block and the legs were drawn, so the array's ten samples run in CI. With every block drawn they take longer (section CPU time of CI).
 
-Over the ten samples of the clean-clone CI run of 737f8c2 every sample meets the specification's limits: the spread over the 32 pixels is 0.291 to 1.112 % (limit 5 %), the largest deviation 0.621 to 1.853 % (limit 20 %), and R_j 4.014 to 4.117 kOhm (2.8 to 5.2 kOhm). `make array-mc` runs 30 samples outside CI. Its last run, made with the deck at reltol 1e-6 and a 2 ns step (257 CPU-minutes), gave a spread of 0.280 to 1.283 %, a largest deviation of 0.496 to 2.559 % and R_j 3.998 to 4.125 kOhm.
+Over the ten samples of the clean-clone CI run of 840dbe6 every sample meets the specification's limits: the spread over the 32 pixels is 0.373 to 1.050 % (limit 5 %), the largest deviation 0.785 to 1.862 % (limit 20 %), and R_j 3.989 to 4.145 kOhm (2.8 to 5.2 kOhm). `make array-mc` runs 30 samples outside CI. Its last run, made with the deck at reltol 1e-6 and a 2 ns step (257 CPU-minutes), gave a spread of 0.280 to 1.283 %, a largest deviation of 0.496 to 2.559 % and R_j 3.998 to 4.125 kOhm.
 
-Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI runs of fea6d02 and 737f8c2, `signoff run signoff/readout.toml`): -86.7 dB at tt, -84.6 at ss_cold, -83.8 at ss_hot, -86.5 at ff_cold and -85.4 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target. Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
+Crosstalk from row 0 into the other rows at 1 MHz, from the array_gain bench's `.ac` run with the terahertz bench model on row 0 alone (the clean-clone CI run of 840dbe6, `signoff run signoff/readout.toml`): -87.0 dB at tt, -84.9 at ss_cold, -83.7 at ss_hot, -87.1 at ff_cold and -85.3 dB at ff_hot, the same into each of rows 1 to 3, against the -60 dB target (-86.7 to -83.8 dB in the CI run of 737f8c2). Before each channel took vcm through its own 6 MOhm and 10.1 pF, the same run read -46.9 dB at tt. The isolation scan (`benches/crosstalk.toml`, inj_rows = 0001, two slots) was run at tt only (`signoff sim benches/crosstalk.toml array_isolation --corner tt`). Its own settled-line check voided the run, because vcm moved 1.39 mV over its two slots, which is not explained yet, and `scripts/isolation.py` read -74.1 dB into each other row from that run's waveform. The other corners were not run.
 
 The vdd rail from the bias column to the far channel's mirror is a TopMetal2 trunk 25 um wide (99 mOhm for each 170 um pitch at 14.5 mOhm/sq) and a TopMetal1 branch of 20 by 200 um (210 mOhm), from the sheet resistances of the SG13G2 process specification, section 2.13. At 0.71 mA a channel and 70 C the far mirror's supply drops 0.66 mV (0.75 mV at 0.8 mA a channel), under the 1 mV that keeps its R_j within about 0.25 %. `make array-rail` writes those resistances into the array and runs the mismatch bench at ss_cold against the same samples without them: the far drop reads 0.555 to 0.563 mV, and the spread moves from 0.570, 0.832 and 0.709 % to 0.581, 0.823 and 0.695 % over three samples (a run before the vbp and vcm filters took their final values).
 
@@ -94,33 +94,59 @@ The array draws 3.437 mW at tt in imaging mode (limit 4.0 mW, four channels at t
 
 ## Drawn blocks
 
-Each analog block but the bias is drawn by its own klayout.db script in `layout/`, with the kit's PCells and the drawing primitives of `layout/draw.py`, within a strip 170 um tall so that the array can stack four rows at the antenna pitch. Every change of layer on a current path has at least two cuts, except at the ends of the reset rhigh in the feedback network, where the kit's PCell draws one contact, and on the DC element's 60 replica fingers, where one void loses one finger of 60. Each block has its own configuration (`signoff/BLOCK.toml`, kind analog, with its locked limits): DRC in the kit's deck, LVS by Magic and netgen, and one row at the five corners from a slice deck that holds the drawn block extracted and every other block as schematic. Figures from the clean-clone CI run of fea6d02:
+Every analog block is drawn by its own klayout.db script in `layout/`, with the kit's PCells and the drawing primitives of `layout/draw.py`, within a strip 170 um tall so that the array can stack four rows at the antenna pitch. Each block has its own configuration (`signoff/BLOCK.toml`, kind analog, with its locked limits): DRC in the kit's deck, LVS by Magic and netgen, and one row at the five corners from a slice deck that holds the drawn block extracted and every other block as schematic. The channel places the drawn core, OTA, feedback network and injector as instances, draws the wires between their pins and the channel's own vcm isolation and start switch, and is extracted and signed off as one layout. Figures from the clean-clone CI run of 840dbe6:
 
 | Block | Script | Size um | Area um2 | Wiring fF | Row on the block alone | Over the five corners |
 |---|---|---|---|---|---|---|
-| core | `layout/core.py` | 1310 by 52 | 68,120 | 457 | rj, 2.8 to 5.2 kOhm | 4.061 to 4.451 kOhm |
-| OTA | `layout/ota.py` | 153 by 162 | 24,729 | 792 | phase_margin, at least 55 deg | 69.0 (ff_cold) to 82.6 deg |
-| feedback network | `layout/feedback.py` | 213 by 127 | 27,051 | 464 | gain, 19 to 21 dB | 19.838 (ss_hot) to 20.069 dB |
-| injector | `layout/injector.py` | 412 by 38 | 15,477 | 424 | settling, at most 250 ns | 115.6 to 154.7 ns (ss_hot) |
+| core | `layout/core.py` | 1310 by 52 | 68,120 | 556 | rj, 2.8 to 5.2 kOhm | 4.061 to 4.451 kOhm |
+| OTA | `layout/ota.py` | 153 by 162 | 24,729 | 794 | phase_margin, at least 55 deg | 69.9 (ff_hot) to 82.0 deg |
+| feedback network | `layout/feedback.py` | 213 by 127 | 27,051 | 465 | gain, 19 to 21 dB | 19.838 (ss_hot) to 20.069 dB |
+| injector | `layout/injector.py` | 412 by 38 | 15,477 | 424 | settling, at most 250 ns | 116.0 to 155.6 ns (ss_hot) |
+| current legs | `layout/legs.py` | 138 by 98 | 13,473 | 266 | noise_in, at most 8 nV/rtHz | 5.571 to 6.881 (ff_hot) |
+| bias block | `layout/bias.py` | 229 by 168 | 38,472 | 800 | scan right after start falls, 8 of 8 pixels | 8 at every corner |
+| channel | `layout/channel.py` | 1760 by 170 | 298,496 | 3,084 | gain, 19 to 21 dB | 19.844 (ss_hot) to 20.085 dB |
 
-The OTA has a fast-start switch (0.7/0.13 um NMOS) across its tail-bias filter, with its own `start` pin on the pin edge and a substrate tie beside it. Its loop row moved by under 0.5 degrees with the channel's vcm isolation and not at all with the switch.
+The legs are the OTA's, the feedback network's and the injector's PMOS in one nwell row with the reference's 3.3 um fingers and orientation and a dummy at each end, each degeneration rppd on the substrate under its PMOS. The bias block holds the row mirror's reference side, drawn like the core's output leg, the cascode bias, the common-mode reference, the filter rhigh as folded pieces on the substrate with their MIMs beside them, and the two fast-start switches. The channel has the OTA turned by 180 degrees so that inm is about 8 um long, the feedback network beside it and the core beyond, and the injector over the core's first pixels on the side away from the select edge. inj runs to the pin edge in a vss tube (Metal2 floor, Metal3 walls, Metal4 lid), and vbp and vbc run under the feedback network to the core. The OTA has its own fast-start switch (0.7/0.13 um NMOS) across its tail-bias filter, with a start pin and a substrate tie beside it.
 
-Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one device with the summed width, finger count and junction areas, keeps every capacitor, and joins resistor pieces drawn in series into one resistor (design notes). signoff takes the result through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws. With only the core drawn (before the amplifier path was), the merged netlist gave the figures below against Magic's split one, from `signoff sim signoff/readout.toml noise gain settling --corner tt` and `mismatch --corner ss_cold --samples 3`, each run once as configured and once from a copy of the configuration without the core's `extracted` key:
+Every change of layer on a current path has at least two cuts, with these exceptions. The kit's rhigh, rppd and rsil PCells draw one contact bar at each head at any width from 0.48 um, never two contacts. The legs' rppd heads have a second row of contacts on poly beyond each head. The bias block's resistors are 1 um wide, so each head's bar is as long as two contacts and their space, but it is one cut. The reset rhigh in the feedback network keeps one bar at each end (0.5 um wide). A 1.42 um version, whose bar is as long as four contacts, added 74 fF to the reset node and raised noise_in by about 0.5 nV/rtHz at tt, because the reset resistor's noise then reaches inm through that capacitance, so it was not kept (design notes). The DC element's 60 replica fingers lose one finger of 60 to a void.
 
-| Figure | Split netlist | Merged netlist |
-|---|---|---|
-| noise_in, nV/rtHz | 6.0525 | 6.0532 |
-| gain, dB | 20.039 | 20.039 |
-| settle_ns (moved with tighter tolerances) | 134.75 (0.29) | 134.80 (0.20) |
-| noise, gain and settling at tt, CPU time | 3.9 min | 2.0 min |
-| mismatch at ss_cold, three samples: spread % | 0.229, 0.353, 0.470 | 0.199, 0.299, 0.178 |
-| the same: largest deviation % | 0.321, 0.587, 0.839 | 0.366, 0.487, 0.314 |
-| the same: R_j kOhm | 4.058 to 4.120 | 4.046 to 4.088 |
-| one mismatch sample, CPU time | 4.5 min | 2.1 min |
+Each input that reaches only gates inside its block has one of the kit's antenna diodes at its pin, in the schematic and the layout: sel0 to sel7 in the core, inj in the injector, rst in the feedback network, and start in the OTA and the bias block. The diode is the p+ `dpantenna` to vdd in a well of its own, because ngspice's transient stalls on the model of the n+ `dantenna` once its line falls (design notes). signoff runs no antenna check, so `make antenna` runs the kit's antenna deck on every drawn block and fails on a violation or on a report that is missing or incomplete (`scripts/antenna.py`). It runs in `make layout` and `make test`, and every block passes, the feedback network among them, which failed Ant.b on rst (cumulative ratio 367 against 200) before its diode.
 
-The 146 fingers of the core become 18 devices, the OTA's 206 become 10, the feedback network's 68 become 9 and the injector's 43 become 12. The noise bench still finds the detector on the merged core, now as one 3 um device with three fingers.
+The coupling check (`scripts/coupling_check.py`, `make coupling`, in `make layout` and `make test`) reads the channel's extraction and fails if inj or a select line couples more than 0.01 fF to vbp, 0.004 fF to vcm or 0.001 fF to inm. The extraction holds no capacitor at all between those nets, and Magic writes couplings down to about 0.002 fF here. inj's largest couplings are 138.8 fF to its vss tube, 1.16 fF to vdd and 0.14 fF to the injector's own inverted drive, and each select line's are 3.2 fF to vss, 1.5 fF to row and 0.3 fF to its own pixel's foot.
 
-The capacitance at inm, which sets both the gain and the noise gain, was estimated at 30 fF before the blocks were drawn (20 fF in the feedback network and 10 fF in the slice, all to ground). The extraction gives 76.3 fF (read from `build/merged/feedback.spice` and `build/merged/ota.spice`, which `make layout` writes): 43.5 fF in the feedback network (26.8 fF to vss, 12.8 fF to row beside Cin and 3.7 fF to out beside Cf) and 32.8 fF in the OTA (16.2 fF to vss and 16.6 fF to the pair's own tail, load and output nodes). The drawn OTA's input capacitance at 1 MHz is 450 fF against 563 fF on its schematic (a scratch open-loop deck at tt with inp grounded for AC, not kept), because Magic's netlist leaves out the model's own overlap and fringe estimate. Cf was trimmed from 189 to 186 fF (11.07 um) for the extracted network, so the gain stays centred near 20 dB.
+The slice's and the array's configurations list the six leaf blocks, each with its merged netlist, because the locked rows name them. The wiring that the channel adds between them is written into `circuits/readout.spice` and `circuits/array.spice` as estimated loads on the channel's ports, each at least what the channel's extraction adds on that net beyond the four blocks' own extractions (`python3 scripts/wiring_loads.py` after `make layout`):
+
+| Net | Channel fF | Blocks fF | Added fF | Estimated load fF |
+|---|---|---|---|---|
+| row | 453.5 | 442.3 | 11.2 | 12 |
+| inm | 77.4 | 76.3 | 1.1 | none (inside the channel) |
+| out | 402.0 | 338.1 | 64.0 | 65 |
+| inj | 140.1 | 2.4 | 137.7 | 140 |
+| rst | 41.3 | 16.3 | 25.1 | 26 |
+| vbp | 85.1 | 44.9 | 40.2 | 41 |
+| vbc | 53.7 | 13.8 | 39.9 | 40 |
+| vcm | 15.4 | 0 | 15.4 | 16 |
+| vcm_local | 81.0 | 32.9 | 48.0 | none (inside the channel) |
+| start | 37.3 | 1.6 | 35.6 | 36 |
+| ibias_ota, ibias_fb, ibias_inj | 34.1, 58.3, 55.3 | 13.9, 22.6, 7.0 | 20.2, 35.8, 48.3 | 21, 36, 49 |
+
+A load inside the channel's own schematic would fail the channel's LVS as an element that can't be drawn, so inm and vcm_local carry none. The channel's own gain row, on its whole extraction, reads 19.844 to 20.085 dB against 19.838 to 20.069 dB for the feedback network's row with the other blocks as schematics. Inside a row the extraction holds no capacitor between a select line and vbp, vbc or vcm, so the array keeps only the column foot's crossings (0.1 fF a line, 0.4 fF for rst).
+
+Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one instance, and joins resistor pieces drawn in series into one resistor (design notes). Fingers of equal width become m copies of one finger with the mean junction areas, and fingers of unequal width keep the summed form (summed width, finger count and areas). The m form matters because the kit's MOS model divides its outer-fringe capacitance by the finger count: written as one device with 40 fingers, the OTA's input read 428 fF at 1 MHz and tt, against 598 fF on Magic's own netlist and 598 fF as 40 copies (a scratch open-loop deck with inp held for AC, not kept). The OTA's schematic, one device with ng = 40, reads 530 fF for the same reason. The README's earlier 450 against 563 fF, put down to Magic leaving out an overlap estimate, was this effect. signoff takes the merged netlist through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws.
+
+`make merge-check` runs noise, gain, settling and stability at tt and ss_hot on Magic's own netlists of all six drawn blocks (`benches/split.toml`) and on the merged ones (`make merge-check JOBS=5` on 840dbe6's layouts after its CI, five runs at a time):
+
+| Figure | tt, Magic's netlists | tt, merged | ss_hot, Magic's netlists | ss_hot, merged |
+|---|---|---|---|---|
+| noise_in, nV/rtHz | 6.1706 | 6.1702 | 6.8449 | 6.8439 |
+| gain, dB | 20.0266 | 20.0253 | 19.8452 | 19.8436 |
+| settle_ns | 142.42 | 142.50 | 165.19 | 165.34 |
+| phase margin, deg | 75.26 | 75.31 | 80.83 | 80.85 |
+| noise, gain, settling and stability, summed wall time of the four runs, s | 1101 | 191 | 1317 | 197 |
+
+The core's 146 fingers become 18 instances, the OTA's 207 become 11, the feedback network's 68 become 9, the injector's 43 become 12, the legs' 50 become 6 and the bias block's 71 become 10. The noise bench still finds the detector on the merged core, now as three copies of a 1 um finger.
+
+The capacitance at inm, which sets both the gain and the noise gain, was estimated at 30 fF before the blocks were drawn (20 fF in the feedback network and 10 fF in the slice, all to ground). The extraction gives 76.3 fF (read from `build/merged/feedback.spice` and `build/merged/ota.spice`, which `make layout` writes): 43.5 fF in the feedback network (26.8 fF to vss, 12.8 fF to row beside Cin and 3.7 fF to out beside Cf) and 32.8 fF in the OTA (16.2 fF to vss and 16.6 fF to the pair's own tail, load and output nodes). Cf was trimmed from 189 to 186 fF (11.07 um) for the extracted network, so the gain stays centred near 20 dB.
 
 The injector was resized before it was drawn, because each row of the array will have its own. Its sink is 4u/40u and its input diode 40u/40u, against 1u/10u and 10u/10u before, with the same W/L. Over 30 samples at ss_cold one injector's 100 nA has 0.83 % sigma/mean with the bias block's injector leg on the drawn injector (`make injector-mc`), and 0.87 % on the schematic (the same run with `--schematic`), of which 0.78 % is its own mirror. Before the resize the schematic gave 3.13 %, 3.09 % from the mirror (the leg alone is 0.32 %). Its current is 101.3 to 102.4 nA over the corners. The steering glitch on the schematic moved by under 0.01 fC with the larger sink (0.16 to 0.31 fC over the corners). On the drawn injector it is 0.08 to 0.34 fC (`make injector-mc`), the most at ff_hot, where 15.5 fF of wiring on the sink's drain adds to the tail's charge.
 
@@ -130,18 +156,18 @@ The drawn core is 1310 by 52 um (68,120 um2). Its row and vss buses run on Metal
 
 The bias filters are slow on purpose (vbp 1 MOhm on 11.6 pF, vbc 1 MOhm on 1 pF, vcm's isolation in each channel 6 MOhm on 10.1 pF, the OTA's tail bias 2 MOhm on 7.4 pF), so each has a fast-start switch across its resistor, closed while the controller's `start` is high. start is asserted while rst_n is low and for 128 clocks (32 us at 4 MHz) after its release, and the controller holds pixel 0 selected and the amplifier in reset until it falls. A scan may be requested on the first clock after that.
 
-From a 10 us ramp of the supply and the reference, with rst_n released at 12 us, the lines come within 0.1 mV of their final values 26 to 51 us after the release (vcm 26 to 40 us, vdd minus vbp 13 to 50 us and the amplifier's vcm_local 25 to 63 us from the start of the ramp, slowest at tt; `signoff sim signoff/readout.toml powerup`, extracted blocks). The scan bench started from the same ramp (`powerup_scan`) reads 8 of 8 pixels at every corner with the last measure window closing 88.4 us after rst_n's release (`make powerup`), so a whole test scan fits within 100 us of the release. The scan bench proper starts from an operating point with every select low, as at power-up before the controller's reset acts, and requests its scan right after start falls. It stops with an error unless vdd minus vbp stays within 1 mV and vcm and vcm_local within 0.1 mV over the scan.
+From a 10 us ramp of the supply and the reference, with rst_n released at 12 us, the lines come within 0.1 mV of their final values 33.9 (ss_hot) to 52.6 us (tt) after the release (vcm 26 to 41 us, vdd minus vbp 46 to 54 us and the amplifier's vcm_local 25 to 65 us from the start of the ramp, slowest at tt; `signoff sim signoff/readout.toml powerup`, run P of the datasheet, every block drawn). The scan bench started from the same ramp (`powerup_scan`) reads 8 of 8 pixels at every corner with the last measure window closing 88.4 us after rst_n's release (`make powerup`), so a whole test scan fits within 100 us of the release. Before the bias block and the legs were drawn the lines settled 26.4 to 50.5 us after the release. The scan bench proper starts from an operating point with every select low, as at power-up before the controller's reset acts, and requests its scan right after start falls. It stops with an error unless vdd minus vbp stays within 1 mV and vcm and vcm_local within 0.1 mV over the scan.
 
-Each switch leaves a small step on its node when it opens, and leaks little while it is open (`make faststart`):
+Each switch leaves a small step on its node when it opens, and leaks little while it is open (`make faststart`, the leakage on the schematics, where each switch keeps its name, and the step on the drawn blocks):
 
 | Switch | Leakage ff_hot, pA | Leakage ss_cold, pA | Step ff_hot, uV | Step ss_cold, uV |
 |---|---|---|---|---|
-| vbp, across its 1 MOhm filter (NMOS 0.3/0.13 um) | 0.43 | 0.0014 | -22.8 | -15.8 |
-| vbc, across its 1 MOhm filter (NMOS 0.3/0.13 um, 1 pF, back within about 1 us) | 0.19 | 0.0003 | -265.4 | -182.0 |
-| vcm_local, across the channel's 6 MOhm isolation (transmission gate) | 6.07 | 0.078 | 52.1 | 43.8 |
-| the OTA's tail bias, across its 2 MOhm filter (NMOS 0.7/0.13 um) | 0.052 | 0.0028 | -55.2 | -32.5 |
+| vbp, across its 1 MOhm filter (NMOS 0.64/0.13 um) | 0.89 | 0.0029 | -80.3 | -54.6 |
+| vbc, across its 1 MOhm filter (NMOS 0.64/0.13 um, 1 pF, back within about 1 us) | 0.38 | 0.0007 | -1127 | -792 |
+| vcm_local, across the channel's 6 MOhm isolation (transmission gate) | 6.07 | 0.078 | 51.9 | 43.6 |
+| the OTA's tail bias, across its 2 MOhm filter (NMOS 0.7/0.13 um) | 0.052 | 0.0028 | -46.2 | -27.7 |
 
-The shared vcm has no switch of its own: its filter is 50 kOhm on 13.8 pF (0.7 us), and the channel's switch steps it by 39.7 uV (ff_hot) and 33.0 uV (ss_cold) when it opens.
+The bias block's two switches are 0.64 um wide, where the kit's PCell draws two contacts a side, against 0.3 um on the schematic before it was drawn, which gave leakages of 0.43 and 0.19 pA and steps of -22.8 and -265 uV at ff_hot. The shared vcm has no switch of its own: its filter is 50 kOhm on 13.8 pF (0.7 us), and it steps by -14.2 uV (ff_hot) and 1.9 uV (ss_cold) when start falls.
 
 The detector alone makes 16.4 nV/rtHz at 1 MHz at tt on the kit's model (its three fingers' shares in the noise bench of `make corners`), mostly flicker noise, so the stretch row cannot be met with the specified detector.
 
@@ -247,29 +273,30 @@ make typ     # the whole slice at typical, scanning all eight pixels
 make test    # unit tests, the RTL self-check, then signoff run
 ```
 
-The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, and the four drawn blocks, `core.toml`, `ota.toml`, `feedback.toml` and `injector.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the array's two scan rows stand in `signoff/pending`: their bench's own check on the bias lines does not pass yet at tt and the slow corners, so it runs outside CI (`make array`). The four drawn blocks end in SIGNOFF PASS. `signoff/pending` also lists the bias block, the legs and the channel, whose locked files wait for their layouts.
+The project needs these tools, which the machine image provides: ngspice 45 with d_cosim and Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Magic and netgen, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, and `signoff`, the sign-off command. `make test` and `make datasheet` install the Python packages that the project imports (NumPy, pytest and matplotlib) from PyPI. `make test` runs the unit tests, the controller's testbench, the kit's antenna deck on every drawn layout and the channel's coupling check, and ends with `signoff run` on every configuration in `signoff/` (the slice, `readout.toml`, the six drawn blocks, `core.toml`, `ota.toml`, `feedback.toml`, `injector.toml`, `legs.toml` and `bias.toml`, and the drawn channel, `channel.toml`), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Today the slice ends in SIGNOFF OPEN, because the array's two scan rows stand in `signoff/pending`: their bench's own check on the bias lines does not pass yet at tt and the slow corners, so it runs outside CI (`make array`). The six drawn blocks and the channel end in SIGNOFF PASS. `.ci/run` then checks that every drawn layout and merged netlist is still in `build/`, so that the single-bench commands quoted here run after `make test`.
 
 ## CPU time of CI
 
-CI runs the unit tests, the controller's testbench and every sign-off configuration. `.ci/run` on a clean clone of 737f8c2 with an empty HOME took 40 min 12 s on 8 cores and 176.6 CPU-minutes (user 10,500.5 s and sys 95.9 s, from `/usr/bin/time`), against the budget of 200. Three other workers ran layout and simulation jobs on the same machine for the whole run (load average about 12), so both figures are above what CI alone takes. The clean-clone CI of e1eaca5 on the otherwise idle machine, without the array's mismatch bench and with the slice's mismatch bench in eight transients a sample, took 26 min 8 s and 152.7 CPU-minutes. The table gives each bench's wall time in the run of 737f8c2, summed over its runs and read from the run folders' file times. Each run is one ngspice thread, but with more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
+CI runs the unit tests, the controller's testbench, the antenna deck and the coupling check, and every sign-off configuration. `.ci/run` on a clean clone of 840dbe6 with an empty HOME took 49 min 6 s on 8 cores and 284.6 CPU-minutes (user 16,939.5 s and sys 138.7 s, from `/usr/bin/time`), on a machine that ran nothing else. That is over the budget of 200 CPU-minutes, and CI stays over it until the array's benches are made cheaper again. The clean-clone CI of 737f8c2, with the bias block and the legs as schematics and the fingers merged in the summed form, took 176.6 CPU-minutes beside three other workers' jobs. The table gives each bench's wall time in the run of 840dbe6, summed over its runs and read from the run folders' file times, with the run of 737f8c2 beside it. With more threads than cores these sums run above the runs' CPU time, so they rank the benches rather than add up to the total.
 
-| Configuration | Bench | Runs | Minutes |
-|---|---|---|---|
-| readout | array_mismatch | 10 | 63.8 |
-| readout | mismatch | 30 | 37.8 |
-| readout | array_settling | 5 | 28.1 |
-| readout | scan | 5 | 22.6 |
-| readout | array_noise | 5 | 16.1 |
-| readout | settling | 5 | 13.1 |
-| readout | array_stability | 5 | 11.4 |
-| injector | settling | 5 | 9.6 |
-| readout | array_gain | 5 | 4.9 |
-| readout | gain | 5 | 3.7 |
-| feedback | gain | 5 | 3.0 |
-| readout | noise, stability, power, array_power | 12 | 2.2 |
-| core, ota | row, loop | 10 | 1.0 |
+| Configuration | Bench | Runs | Minutes, 840dbe6 | Minutes, 737f8c2 |
+|---|---|---|---|---|
+| readout | array_mismatch | 10 | 81.4 | 63.8 |
+| readout | array_settling | 5 | 43.4 | 28.1 |
+| readout | mismatch | 30 | 31.4 | 37.8 |
+| bias | scan | 5 | 16.1 | |
+| readout | array_stability | 5 | 13.7 | 11.4 |
+| readout | settling | 5 | 13.4 | 13.1 |
+| readout | scan | 5 | 12.8 | 22.6 |
+| injector | settling | 5 | 11.4 | 9.6 |
+| readout | array_noise | 5 | 8.7 | 16.1 |
+| channel | gain | 5 | 5.7 | |
+| readout | gain, array_gain | 10 | 7.0 | 8.6 |
+| feedback | gain | 5 | 3.5 | 3.0 |
+| readout | noise, stability, power, array_power | 12 | 2.1 | 2.2 |
+| legs, ota, core | noise, loop, row | 15 | 1.8 | 1.0 |
 
-model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. Run alone at ss_cold, an array mismatch sample took 4.6 CPU-minutes and a slice sample 0.7 (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 10 -j 5` and `mismatch --samples 30 -j 3`, side by side). The array's scan (about 5 CPU-minutes a corner) would fit, but its own checks stop it at three corners, so it runs outside CI (`make array`) until they pass.
+model_check, logic and flow leave no start time in their folders. In earlier runs they took about 8, 1 and 3 CPU-minutes. The antenna deck on the seven drawn layouts takes about 1 CPU-minute. Two array mismatch samples at ss_cold took 830 CPU-seconds as CI runs them, 858 with the fingers merged in the summed form and 596 with the bias block and the legs as schematics (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 2` and the same on two scratch copies of the configuration, not kept, run side by side after CI). So the drawn bias block's and legs' extractions make the array's transients about 40 % dearer, and the m copies cost nothing. The array's mismatch and settling benches are where CI has to win its time back.
 
 ## Make targets
 
@@ -278,10 +305,13 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | `make typ` | the scan bench at tt: prints each pixel's 1 MHz amplitude and `pixels_ok` |
 | `make corners` | noise, gain, settling, stability, power and scan at the five corners |
 | `make mc VDD=1.08` | the 30-sample mismatch bench at ss_cold and the given supply |
-| `make layout` | draws the core, the OTA, the feedback network and the injector into `build/layout/`, merges the fingers of each extraction into `build/merged/`, then runs each block's own configuration (DRC, LVS and its row at the five corners) |
+| `make layout` | draws the core, the OTA, the feedback network, the injector, the legs, the bias block and the channel into `build/layout/`, merges the fingers of each extraction into `build/merged/`, runs the antenna deck and the coupling check, then each block's own configuration (DRC, LVS and its row at the five corners) |
+| `make antenna` | the kit's antenna deck on every drawn layout (`scripts/antenna.py`) |
+| `make coupling` | the couplings from inj and the select lines to vbp, vbc, vcm and inm in the channel's extraction (`scripts/coupling_check.py`) |
+| `make merge-check` | noise, gain, settling and stability at tt and ss_hot on Magic's own netlists against the merged ones, outside CI |
 | `make injector-mc` | one injector's current over 30 mismatch samples at ss_cold, and its current and steering glitch at the five corners, on the drawn injector, outside CI |
 | `make powerup` | the power-up bench and a test scan from a supply ramp (`powerup_scan`) at the five corners |
-| `make faststart` | each fast-start switch's leakage and the step it leaves on its filter node when it opens, at ff_hot and ss_cold, outside CI |
+| `make faststart` | each fast-start switch's leakage (on the schematics, where devices keep their names) and the step it leaves on its filter node when it opens (on the drawn blocks), at ff_hot and ss_cold, outside CI |
 | `make array` | the array's parallel test scan at tt: each of the 32 amplitudes and `pixels_ok` |
 | `make array-mc` | 30 samples of the array's mismatch bench at ss_cold, outside CI |
 | `make array-rail` | the array's mismatch bench with the vdd rail's resistance written in, against the same 3 samples without it, outside CI |
@@ -301,12 +331,12 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, legs, core, pixel, injector, ota, feedback, the channel (one row's readout), the slice readout and the 4 by 8 array |
-| `layout/` | one klayout.db script per drawn block (`core.py`, `ota.py`, `feedback.py`, `injector.py`), the drawing primitives that they share (`draw.py`), and the configuration that extracts them for merging (`extract.toml`) |
+| `layout/` | one klayout.db script per drawn block (`core.py`, `ota.py`, `feedback.py`, `injector.py`, `legs.py`, `bias.py`) and for the channel that places four of them (`channel.py`), the drawing primitives that they share (`draw.py`), and the configuration that extracts them for merging (`extract.toml`) |
 | `rtl/scan_ctrl.sv` | the test-scan controller |
 | `model/` | the real-number model of the slice, the array model of four slices, the lock-in amplitude reader, the model's test-mode and scan tops, and model_check's ngspice decks |
 | `flow/` | the controller's stock OpenROAD flow: script, configuration, SDC and the two timing and layout sessions |
 | `benches/` | plain ngspice decks, one per bench, the supply and drive fixtures of the slice and the array, the controller's d_cosim wrapper, and the configurations of the crossed corners, the bus study, the injector's matching, the fast-start switches, the array's scan, rail and crosstalk runs |
-| `scripts/` | the 1 MHz amplitude extractor, the measurements that the benches run after ngspice, the finger merge of extracted netlists, and the datasheet's generator and plots |
+| `scripts/` | the 1 MHz amplitude extractor, the measurements that the benches run after ngspice, the finger merge of extracted netlists, the antenna and coupling checks, the channel's wiring loads, and the datasheet's generator and plots |
 | `tests/` | unit tests with their cases, the SystemVerilog testbenches of the controller, model and lock-in reader, and the planted faults |
 | `signoff/` | the sign-off configurations of the slice and of each drawn block, their locked limits and the pending list |
 | `doc/` | the datasheet and its plots, design notes and the design review |
@@ -324,14 +354,14 @@ model_check, logic and flow leave no start time in their folders. In earlier run
 | scan | the whole slice with the controller in d_cosim and kit buffers on its outputs, scanning all eight pixels |
 | powerup | the slice with reset held and no controller, from a 10 us supply and reference ramp, rst_n released at 12 us and start high for 32 us after; the time after which vcm, vdd minus vbp and the amplifier's vcm_local stay within 0.1 mV of their final values |
 | powerup_scan | the scan bench from the same supply ramp, the scan requested right after start falls |
-| faststart (`benches/faststart.toml`) | each fast-start switch's leakage at the operating point, and the step on its filter node when start falls |
+| faststart, faststart_step (`benches/faststart.toml`) | each fast-start switch's leakage at the operating point, and the step on its filter node when start falls |
 | array_noise, array_gain, array_stability, array_power | the slice's benches on the array, every figure once per channel; array_gain also prints the crosstalk from row 0 into each other channel at 1 MHz |
 | array_settling | all four injectors switching in one transient, each row's R_j brought to 5.2 kOhm by its own sink (a secant search), each edge rerun ten times tighter |
 | array_scan | the array with the controller in d_cosim, `inj_rows` = 1111, all 32 pixels read in eight slots |
 | array_mismatch | as mismatch, the 32 pixels of the array in one transient |
 | array_isolation (`benches/crosstalk.toml`) | the array scan with `inj_rows` = 0001, the leak into each other row against row 0's own amplitude |
 | row (core) | the core with the bias block as schematic, each pixel selected in turn through kit buffers; each pixel's R_j and its switch's V_DS |
-| loop (ota), gain (feedback), settling (injector) | the slice's stability, gain and settling decks with the one drawn block extracted and every other block as schematic, in the block's own configuration |
+| loop (ota), gain (feedback), settling (injector), noise (legs), scan (bias), gain (channel) | the slice's decks with the one drawn block, or the drawn channel, extracted and every other block as schematic, in the block's own configuration |
 | current, glitch (`benches/injector_mc.toml`) | the injector's sink from a row held at 0.55 V, fed by the bias block; the charge and peak that each steering edge puts on a 5.2 kOhm and 4.1 pF row beyond the square's own step |
 | model_check | block runs of the slice for the model's parameters, the model in Icarus, and a transistor transient in test mode; `gain_error_db` between the model's and the transistors' 1 MHz gain; `out_error_db` and its phase between their 1 MHz outputs for the same injector current; `thz_error_db` between the model's output per terahertz bench-model current and per injector current |
 | logic | the controller's testbench around the model and the reset test in Icarus; failures, checks and unknown outputs after reset |

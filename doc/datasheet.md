@@ -75,18 +75,21 @@ The corners are:
 
 ## Runs
 
-Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network and the injector are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`, and the bias block and the current legs are transistor schematics with estimated wire loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
+Every figure names the run that made it by the tag below. In the extracted runs the core, the OTA, the feedback network, the injector, the bias block and the current legs are Magic's extraction of their drawn layouts (capacitance only), with the parallel fingers of each device merged back into m copies of one finger by `scripts/merge_fingers.py`, and the wiring that the drawn channel adds between its blocks is written in as estimated loads. In the schematic runs every block is a transistor schematic, and the drawn blocks carry no wire load.
 
 | Tag | Command | Folder | Netlist |
 |---|---|---|---|
-| E | `signoff run signoff/readout.toml` (`make signoff`) | `build/signoff/readout` | extracted core, OTA, feedback network and injector |
+| E | `signoff run signoff/readout.toml` (`make signoff`) | `build/signoff/readout` | extracted core, OTA, feedback network, injector, current legs and bias block |
 | S | `signoff sim signoff/readout.toml gain noise power scan settling stability --schematic` (`make datasheet`) | `build/schematic` | schematic |
-| P | `signoff sim signoff/readout.toml powerup powerup_scan` (`make powerup`) | `build/powerup` | extracted core, OTA, feedback network and injector |
+| P | `signoff sim signoff/readout.toml powerup powerup_scan` (`make powerup`) | `build/powerup` | extracted core, OTA, feedback network, injector, current legs and bias block |
 | X | not run | `build/array/crosstalk` |  |
 | C | `signoff run signoff/core.toml` (`make layout`) | `build/signoff/core` | extracted core |
 | A | `signoff run signoff/ota.toml` (`make layout`) | `build/signoff/ota` | extracted OTA |
 | F | `signoff run signoff/feedback.toml` (`make layout`) | `build/signoff/feedback` | extracted feedback network |
 | I | `signoff run signoff/injector.toml` (`make layout`) | `build/signoff/injector` | extracted injector |
+| L | `signoff run signoff/legs.toml` (`make layout`) | `build/signoff/legs` | extracted current legs |
+| B | `signoff run signoff/bias.toml` (`make layout`) | `build/signoff/bias` | extracted bias block |
+| H | `signoff run signoff/channel.toml` (`make layout`) | `build/signoff/channel` | extracted channel |
 
 ## Results
 
@@ -94,63 +97,63 @@ Schematic figures are from run S, extracted figures from run E, and model figure
 
 | Row | Limit | Corner | Schematic (S) | Extracted (E) | Model (E) | Result |
 |---|---|---|---|---|---|---|
-| noise_in | at most 8 nV/rtHz | tt | 6.062 | 6.004 | n/a | pass (E) |
-|  |  | ss_cold | 5.571 | 5.519 | n/a |  |
-|  |  | ss_hot | 6.720 | 6.651 | n/a |  |
-|  |  | ff_cold | 5.749 | 5.691 | n/a |  |
-|  |  | ff_hot | 6.882 | 6.809 | n/a |  |
-| gain | 19 to 21 dB | tt | 20.17 | 20.02 | 19.99 | pass (E) |
+| noise_in | at most 8 nV/rtHz | tt | 6.062 | 6.170 | n/a | pass (E) |
+|  |  | ss_cold | 5.571 | 5.670 | n/a |  |
+|  |  | ss_hot | 6.719 | 6.844 | n/a |  |
+|  |  | ff_cold | 5.748 | 5.847 | n/a |  |
+|  |  | ff_hot | 6.881 | 7.001 | n/a |  |
+| gain | 19 to 21 dB | tt | 20.17 | 20.03 | 20.00 | pass (E) |
 |  |  | ss_cold | 20.13 | 20.00 | 19.97 |  |
-|  |  | ss_hot | 19.98 | 19.85 | 19.83 |  |
-|  |  | ff_cold | 20.25 | 20.07 | 20.05 |  |
-|  |  | ff_hot | 20.16 | 20.00 | 19.97 |  |
-| settling | at most 250 ns | tt | 130.1 | 137.3 | n/a | pass (E) |
-|  |  | ss_cold | 138.7 | 145.0 | n/a |  |
-|  |  | ss_hot | 153.6 | 158.9 | n/a |  |
-|  |  | ff_cold | 113.0 | 121.7 | n/a |  |
-|  |  | ff_hot | 124.4 | 132.6 | n/a |  |
-| phase_margin | at least 55 deg | tt | 76.89 | 74.20 | n/a | pass (E) |
-|  |  | ss_cold | 81.59 | 79.08 | n/a |  |
-|  |  | ss_hot | 82.44 | 81.09 | n/a |  |
-|  |  | ff_cold | 70.45 | 66.83 | n/a |  |
-|  |  | ff_hot | 70.14 | 67.64 | n/a |  |
-| power | at most 1 mW | tt | 0.8803 | 0.8804 | n/a | pass (E) |
-| model_gain | at most 0.5 dB | tt | n/a | n/a | 0.02592 | pass (E) |
-|  |  | ss_cold | n/a | n/a | 0.02674 |  |
-|  |  | ss_hot | n/a | n/a | 0.02789 |  |
-|  |  | ff_cold | n/a | n/a | 0.02679 |  |
-|  |  | ff_hot | n/a | n/a | 0.02819 |  |
-| noise_total (stretch) | at most 12 nV/rtHz | tt | 17.47 | 17.43 | n/a | unmet, stretch row (E) |
-|  |  | ss_cold | 17.22 | 17.18 | n/a |  |
-|  |  | ss_hot | 19.27 | 19.22 | n/a |  |
-|  |  | ff_cold | 16.27 | 16.23 | n/a |  |
-|  |  | ff_hot | 18.30 | 18.26 | n/a |  |
+|  |  | ss_hot | 19.98 | 19.84 | 19.82 |  |
+|  |  | ff_cold | 20.25 | 20.08 | 20.06 |  |
+|  |  | ff_hot | 20.16 | 19.99 | 19.97 |  |
+| settling | at most 250 ns | tt | 130.5 | 142.5 | n/a | pass (E) |
+|  |  | ss_cold | 139.3 | 150.1 | n/a |  |
+|  |  | ss_hot | 154.4 | 165.3 | n/a |  |
+|  |  | ff_cold | 113.3 | 126.2 | n/a |  |
+|  |  | ff_hot | 124.8 | 138.4 | n/a |  |
+| phase_margin | at least 55 deg | tt | 76.70 | 75.31 | n/a | pass (E) |
+|  |  | ss_cold | 81.41 | 80.07 | n/a |  |
+|  |  | ss_hot | 82.27 | 80.85 | n/a |  |
+|  |  | ff_cold | 70.24 | 69.03 | n/a |  |
+|  |  | ff_hot | 69.94 | 68.48 | n/a |  |
+| power | at most 1 mW | tt | 0.8804 | 0.8805 | n/a | pass (E) |
+| model_gain | at most 0.5 dB | tt | n/a | n/a | 0.02575 | pass (E) |
+|  |  | ss_cold | n/a | n/a | 0.02699 |  |
+|  |  | ss_hot | n/a | n/a | 0.02841 |  |
+|  |  | ff_cold | n/a | n/a | 0.02635 |  |
+|  |  | ff_hot | n/a | n/a | 0.02800 |  |
+| noise_total (stretch) | at most 12 nV/rtHz | tt | 17.47 | 17.49 | n/a | unmet, stretch row (E) |
+|  |  | ss_cold | 17.22 | 17.23 | n/a |  |
+|  |  | ss_hot | 19.27 | 19.29 | n/a |  |
+|  |  | ff_cold | 16.26 | 16.29 | n/a |  |
+|  |  | ff_hot | 18.30 | 18.32 | n/a |  |
 | scan_typ | at least 8 | tt | 8 | 8 | n/a | pass (E) |
 | scan_corners | at least 8 | tt | 8 | 8 | n/a | pass (E) |
 |  |  | ss_cold | 8 | 8 | n/a |  |
 |  |  | ss_hot | 8 | 8 | n/a |  |
 |  |  | ff_cold | 8 | 8 | n/a |  |
 |  |  | ff_hot | 8 | 8 | n/a |  |
-| array_noise_in | at most 8 nV/rtHz | tt | not run | 6.009 | n/a | pass (E) |
-|  |  | ss_cold | not run | 5.523 | n/a |  |
-|  |  | ss_hot | not run | 6.656 | n/a |  |
-|  |  | ff_cold | not run | 5.696 | n/a |  |
-|  |  | ff_hot | not run | 6.814 | n/a |  |
+| array_noise_in | at most 8 nV/rtHz | tt | not run | 6.175 | n/a | pass (E) |
+|  |  | ss_cold | not run | 5.674 to 5.674 | n/a |  |
+|  |  | ss_hot | not run | 6.849 | n/a |  |
+|  |  | ff_cold | not run | 5.852 | n/a |  |
+|  |  | ff_hot | not run | 7.006 | n/a |  |
 | array_gain | 19 to 21 dB | tt | not run | 20.02 to 20.02 | n/a | pass (E) |
-|  |  | ss_cold | not run | 19.99 to 19.99 | n/a |  |
-|  |  | ss_hot | not run | 19.85 to 19.85 | n/a |  |
-|  |  | ff_cold | not run | 20.07 to 20.07 | n/a |  |
-|  |  | ff_hot | not run | 20.00 to 20.00 | n/a |  |
-| array_phase_margin | at least 55 deg | tt | not run | 74.21 | n/a | pass (E) |
-|  |  | ss_cold | not run | 79.10 | n/a |  |
-|  |  | ss_hot | not run | 81.12 | n/a |  |
-|  |  | ff_cold | not run | 66.83 | n/a |  |
-|  |  | ff_hot | not run | 67.65 | n/a |  |
-| array_settling | at most 250 ns | tt | not run | 137.6 to 137.7 | n/a | pass (E) |
-|  |  | ss_cold | not run | 145.2 to 145.2 | n/a |  |
-|  |  | ss_hot | not run | 159.3 to 159.3 | n/a |  |
-|  |  | ff_cold | not run | 122.0 to 122.2 | n/a |  |
-|  |  | ff_hot | not run | 133.7 to 133.8 | n/a |  |
+|  |  | ss_cold | not run | 20.00 to 20.00 | n/a |  |
+|  |  | ss_hot | not run | 19.84 to 19.84 | n/a |  |
+|  |  | ff_cold | not run | 20.08 to 20.08 | n/a |  |
+|  |  | ff_hot | not run | 19.99 to 19.99 | n/a |  |
+| array_phase_margin | at least 55 deg | tt | not run | 75.32 | n/a | pass (E) |
+|  |  | ss_cold | not run | 80.08 | n/a |  |
+|  |  | ss_hot | not run | 80.88 | n/a |  |
+|  |  | ff_cold | not run | 69.04 | n/a |  |
+|  |  | ff_hot | not run | 68.49 | n/a |  |
+| array_settling | at most 250 ns | tt | not run | 142.6 to 142.6 | n/a | pass (E) |
+|  |  | ss_cold | not run | 150.3 to 150.3 | n/a |  |
+|  |  | ss_hot | not run | 165.7 to 165.7 | n/a |  |
+|  |  | ff_cold | not run | 126.4 to 126.4 | n/a |  |
+|  |  | ff_hot | not run | 139.1 to 139.2 | n/a |  |
 | array_power | at most 4 mW | tt | not run | 3.437 | n/a | pass (E) |
 | array_scan_typ | at least 32 | tt | not run | not run | n/a | not run (E) |
 | array_scan_corners | at least 32 | tt | not run | not run | n/a | not run (E) |
@@ -183,21 +186,21 @@ The same benches print these figures at each corner (runs S and E). The gain ben
 | Figure | Run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | R_j of the selected detector, kOhm | S, schematic | 4.266 | 4.061 | 4.410 | 4.114 | 4.451 |
-|  | E, extracted core, OTA, feedback network and injector | 4.266 | 4.061 | 4.410 | 4.114 | 4.450 |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 4.266 | 4.061 | 4.410 | 4.114 | 4.450 |
 | Row voltage, V | S, schematic | 0.5015 | 0.5743 | 0.5348 | 0.4610 | 0.4188 |
-|  | E, extracted core, OTA, feedback network and injector | 0.5015 | 0.5743 | 0.5348 | 0.4610 | 0.4188 |
-| Output offset from vcm at the operating point, mV | S, schematic | 8.010 | 5.044 | 7.943 | 5.104 | 3.218 |
-|  | E, extracted core, OTA, feedback network and injector | 7.654 | 4.922 | 7.690 | 5.733 | 5.143 |
-| Largest output offset from vcm in a 1 ms imaging dwell, mV | S, schematic | 8.003 | 5.068 | 7.973 | 5.373 | 3.436 |
-|  | E, extracted core, OTA, feedback network and injector | 7.655 | 4.945 | 7.717 | 5.977 | 5.390 |
-| Phase margin of the amplifying loop, deg | S, schematic | 83.86 | 86.51 | 90.12 | 78.27 | 81.53 |
-|  | E, extracted core, OTA, feedback network and injector | 80.24 | 83.34 | 87.86 | 73.53 | 77.57 |
-| Phase margin of the reset loop, deg | S, schematic | 76.89 | 81.59 | 82.44 | 70.45 | 70.14 |
-|  | E, extracted core, OTA, feedback network and injector | 74.20 | 79.08 | 81.09 | 66.83 | 67.64 |
-| Test-mode output step at R_j = 5.2 kOhm, mV | S, schematic | 5.464 | 5.402 | 5.332 | 5.537 | 5.489 |
-|  | E, extracted core, OTA, feedback network and injector | 5.367 | 5.315 | 5.248 | 5.427 | 5.383 |
-| Supply power in imaging mode, mW | S, schematic | 0.8803 | n/a | n/a | n/a | n/a |
-|  | E, extracted core, OTA, feedback network and injector | 0.8804 | n/a | n/a | n/a | n/a |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 0.5015 | 0.5743 | 0.5348 | 0.4610 | 0.4188 |
+| Output offset from vcm at the operating point, mV | S, schematic | 8.009 | 5.049 | 7.944 | 5.098 | 3.228 |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 7.645 | 4.912 | 7.686 | 5.672 | 5.171 |
+| Largest output offset from vcm in a 1 ms imaging dwell, mV | S, schematic | 8.004 | 5.074 | 7.975 | 5.374 | 3.436 |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 7.654 | 4.945 | 7.717 | 5.966 | 5.377 |
+| Phase margin of the amplifying loop, deg | S, schematic | 83.70 | 86.35 | 90.00 | 78.10 | 81.39 |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 82.50 | 85.09 | 88.74 | 77.13 | 80.32 |
+| Phase margin of the reset loop, deg | S, schematic | 76.70 | 81.41 | 82.27 | 70.24 | 69.94 |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 75.31 | 80.07 | 80.85 | 69.03 | 68.48 |
+| Test-mode output step at R_j = 5.2 kOhm, mV | S, schematic | 5.464 | 5.403 | 5.332 | 5.537 | 5.489 |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 5.374 | 5.321 | 5.249 | 5.437 | 5.386 |
+| Supply power in imaging mode, mW | S, schematic | 0.8804 | n/a | n/a | n/a | n/a |
+|  | E, extracted core, OTA, feedback network, injector, current legs and bias block | 0.8805 | n/a | n/a | n/a | n/a |
 
 ### Model
 
@@ -206,45 +209,45 @@ The `model_check` bench of run E takes the model's parameters from block runs at
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | R_j taken from the block runs | kOhm | 4.266 | 4.061 | 4.410 | 4.114 | 4.450 |
-| Row capacitance | pF | 4.007 | 4.351 | 4.320 | 3.670 | 3.687 |
-| Mid-band gain | dB | 20.03 | 20.01 | 19.88 | 20.08 | 20.00 |
-| Bandwidth | MHz | 17.16 | 15.63 | 11.48 | 23.69 | 18.56 |
-| Input noise density, detector removed | nV/rtHz | 6.004 | 5.519 | 6.651 | 5.691 | 6.809 |
-| Selected detector's noise, at the input | nV/rtHz | 16.37 | 16.27 | 18.04 | 15.20 | 16.94 |
-| Gain at 1 MHz, model | dB | 19.99 | 19.97 | 19.83 | 20.05 | 19.97 |
-| Gain at 1 MHz, transistor transient | dB | 20.02 | 20.00 | 19.86 | 20.07 | 20.00 |
-| Gain error | dB | 0.02592 | 0.02674 | 0.02789 | 0.02679 | 0.02819 |
-| Phase of out against the inverted row, model | deg | -2.917 | -3.226 | -4.564 | -1.958 | -2.632 |
-| Phase of out against the inverted row, transistor transient | deg | -5.332 | -5.512 | -7.150 | -4.167 | -5.210 |
-| Output amplitude in phase with the injector, model | mV | 2.737 | 2.572 | 2.735 | 2.685 | 2.870 |
-| Output amplitude in phase with the injector, transistor transient | mV | 2.713 | 2.554 | 2.705 | 2.668 | 2.840 |
+| Row capacitance | pF | 4.031 | 4.377 | 4.346 | 3.694 | 3.714 |
+| Mid-band gain | dB | 20.04 | 20.02 | 19.88 | 20.09 | 20.01 |
+| Bandwidth | MHz | 14.37 | 13.33 | 9.941 | 19.41 | 15.28 |
+| Input noise density, detector removed | nV/rtHz | 6.170 | 5.670 | 6.844 | 5.847 | 7.001 |
+| Selected detector's noise, at the input | nV/rtHz | 16.37 | 16.27 | 18.03 | 15.20 | 16.93 |
+| Gain at 1 MHz, model | dB | 20.00 | 19.97 | 19.82 | 20.06 | 19.97 |
+| Gain at 1 MHz, transistor transient | dB | 20.02 | 20.00 | 19.84 | 20.08 | 19.99 |
+| Gain error | dB | 0.02575 | 0.02699 | 0.02841 | 0.02635 | 0.02800 |
+| Phase of out against the inverted row, model | deg | -3.561 | -3.852 | -5.326 | -2.486 | -3.288 |
+| Phase of out against the inverted row, transistor transient | deg | -6.001 | -6.164 | -7.938 | -4.769 | -5.919 |
+| Output amplitude in phase with the injector, model | mV | 2.732 | 2.567 | 2.724 | 2.685 | 2.863 |
+| Output amplitude in phase with the injector, transistor transient | mV | 2.708 | 2.548 | 2.691 | 2.665 | 2.831 |
 
 ## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network and injector), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network, injector, current legs and bias block), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
 
 | Row | Limit | Corner | Nominal | Samples | Mean | Sigma | Least | Greatest | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| pixel_spread | at most 5 % | ss_cold | n/a | 30 | 0.2361 | 0.05524 | 0.1306 | 0.3437 | pass (E) |
-| pixel_worst | at most 20 % | ss_cold | n/a | 30 | 0.4062 | 0.1083 | 0.1819 | 0.6340 | pass (E) |
-| rj_low | at least 2.8 kOhm | ss_cold | 4.061 | 30 | 4.036 | 0.01099 | 4.012 | 4.061 | pass (E) |
-| rj_high | at most 5.2 kOhm | ss_cold | 4.061 | 30 | 4.077 | 0.009384 | 4.062 | 4.106 | pass (E) |
-| array_spread | at most 5 % | ss_cold | n/a | 10 | 0.5683 | 0.2385 | 0.2907 | 1.112 | pass (E) |
-| array_worst | at most 20 % | ss_cold | n/a | 10 | 1.130 | 0.3928 | 0.6205 | 1.853 | pass (E) |
-| array_rj_low | at least 2.8 kOhm | ss_cold | n/a | 10 | 4.026 | 0.009361 | 4.013 | 4.042 | pass (E) |
-| array_rj_high | at most 5.2 kOhm | ss_cold | n/a | 10 | 4.094 | 0.01346 | 4.068 | 4.117 | pass (E) |
+| pixel_spread | at most 5 % | ss_cold | n/a | 30 | 0.2388 | 0.07383 | 0.1209 | 0.5071 | pass (E) |
+| pixel_worst | at most 20 % | ss_cold | n/a | 30 | 0.3944 | 0.1248 | 0.1392 | 0.7357 | pass (E) |
+| rj_low | at least 2.8 kOhm | ss_cold | 4.061 | 30 | 4.021 | 0.01083 | 4.000 | 4.040 | pass (E) |
+| rj_high | at most 5.2 kOhm | ss_cold | 4.061 | 30 | 4.093 | 0.01855 | 4.068 | 4.134 | pass (E) |
+| array_spread | at most 5 % | ss_cold | n/a | 10 | 0.7290 | 0.2278 | 0.3727 | 1.050 | pass (E) |
+| array_worst | at most 20 % | ss_cold | n/a | 10 | 1.406 | 0.3643 | 0.7849 | 1.862 | pass (E) |
+| array_rj_low | at least 2.8 kOhm | ss_cold | n/a | 10 | 4.015 | 0.01254 | 3.989 | 4.033 | pass (E) |
+| array_rj_high | at most 5.2 kOhm | ss_cold | n/a | 10 | 4.101 | 0.01696 | 4.089 | 4.145 | pass (E) |
 
 ## Test scan
 
-The whole slice runs a test scan with the controller in the loop (run E, extracted core, OTA, feedback network and injector, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
+The whole slice runs a test scan with the controller in the loop (run E, extracted core, OTA, feedback network, injector, current legs and bias block, controller in Icarus through d_cosim, kit buffers on its outputs). The table gives each pixel's 1 MHz output amplitude in mV peak, signed against the injector, and the pixels read correctly, of 8. A pixel passes between 1.4 and 4.1 mV.
 
 | Corner | pixel 0 | pixel 1 | pixel 2 | pixel 3 | pixel 4 | pixel 5 | pixel 6 | pixel 7 | Read correctly |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.72 | 2.71 | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | 2.72 | 8 |
-| ss_cold | 2.56 | 2.56 | 2.56 | 2.55 | 2.56 | 2.56 | 2.56 | 2.56 | 8 |
-| ss_hot | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 8 |
+| tt | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 2.71 | 8 |
+| ss_cold | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 2.55 | 8 |
+| ss_hot | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 2.69 | 8 |
 | ff_cold | 2.67 | 2.67 | 2.67 | 2.67 | 2.67 | 2.67 | 2.67 | 2.67 | 8 |
-| ff_hot | 2.84 | 2.84 | 2.84 | 2.84 | 2.84 | 2.84 | 2.84 | 2.84 | 8 |
+| ff_hot | 2.83 | 2.83 | 2.83 | 2.83 | 2.83 | 2.83 | 2.83 | 2.83 | 8 |
 
 ## Imaging mode
 
@@ -254,39 +257,39 @@ In imaging mode the terahertz signal is modelled as the bench model of the speci
 - The responsivity is the peak of the 1 MHz fundamental at out per watt of Pin, which is 2/pi of the square's step.
 - The NEP is the Pin whose fundamental at out, in rms, equals the output noise density at 1 MHz, without the detector's own noise (`noise_in`) and with it (`noise_total`).
 
-ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from run E (extracted core, OTA, feedback network and injector).
+ngspice has no periodic noise analysis, so the NEP is an estimate from .noise at the imaging-mode operating point, with the injector idle and reset open. The noise folded by the reset and select switching is not in it. The detector's own noise is part of every real measurement, so the NEP with the detector is the one that the imager will see. Every figure below is from run E (extracted core, OTA, feedback network, injector, current legs and bias block).
 
 | Figure | Value | Unit | Run |
 |---|---|---|---|
-| Responsivity at tt, eta = 1 | 152.7 | kV/W | E, noise bench |
-| Responsivity, lowest over the corners | 147.4 (ss_hot) | kV/W | E, noise bench |
-| NEP, detector removed, highest over the corners (estimate) | 0.628 (ss_hot) | pW/rtHz | E, noise bench |
-| NEP with the detector, highest over the corners (estimate) | 1.81 (ss_hot) | pW/rtHz | E, noise bench |
-| Power-up time, longest over the corners | 62.5 (tt) | us | P, powerup bench |
-| Supply power in imaging mode at tt | 0.8804 | mW | E, power bench |
+| Responsivity at tt, eta = 1 | 152.8 | kV/W | E, noise bench |
+| Responsivity, lowest over the corners | 147.1 (ss_hot) | kV/W | E, noise bench |
+| NEP, detector removed, highest over the corners (estimate) | 0.646 (ss_hot) | pW/rtHz | E, noise bench |
+| NEP with the detector, highest over the corners (estimate) | 1.82 (ss_hot) | pW/rtHz | E, noise bench |
+| Power-up time, longest over the corners | 64.6 (tt) | us | P, powerup bench |
+| Supply power in imaging mode at tt | 0.8805 | mW | E, power bench |
 | Core area | 68,120 | um2 | C, LVS |
 
 At each corner (noise bench, run E):
 
 | Corner | Transimpedance kOhm | Current responsivity A/W | n | Responsivity kV/W | NEP, detector removed, pW/rtHz | NEP with the detector, pW/rtHz |
 |---|---|---|---|---|---|---|
-| tt | 42.36 | 5.663 | 3.41 | 152.7 | 0.557 | 1.62 |
-| ss_cold | 40.18 | 5.804 | 3.66 | 148.5 | 0.525 | 1.64 |
-| ss_hot | 42.82 | 5.405 | 3.13 | 147.4 | 0.628 | 1.81 |
-| ff_cold | 41.19 | 5.906 | 3.60 | 154.9 | 0.524 | 1.49 |
-| ff_hot | 44.09 | 5.562 | 3.04 | 156.1 | 0.616 | 1.65 |
+| tt | 42.38 | 5.662 | 3.41 | 152.8 | 0.573 | 1.62 |
+| ss_cold | 40.18 | 5.804 | 3.66 | 148.5 | 0.540 | 1.64 |
+| ss_hot | 42.76 | 5.405 | 3.13 | 147.1 | 0.646 | 1.82 |
+| ff_cold | 41.24 | 5.906 | 3.60 | 155.0 | 0.539 | 1.50 |
+| ff_hot | 44.07 | 5.563 | 3.04 | 156.0 | 0.634 | 1.66 |
 
 ### Power-up
 
-From a 10 us ramp of the supply and the reference, with reset held, rst_n released at 12 us and start high until 128 clocks after that, the bias lines take the times below to come within 0.1 mV of their final values (run P, extracted core, OTA, feedback network and injector). The slowest of the three sets the power-up time, and a test scan or an image read before it has passed is not valid. The last column is the scan of the powerup_scan bench of the same run, requested right after start falls from the same ramp, in pixels read correctly of 8.
+From a 10 us ramp of the supply and the reference, with reset held, rst_n released at 12 us and start high until 128 clocks after that, the bias lines take the times below to come within 0.1 mV of their final values (run P, extracted core, OTA, feedback network, injector, current legs and bias block). The slowest of the three sets the power-up time, and a test scan or an image read before it has passed is not valid. The last column is the scan of the powerup_scan bench of the same run, requested right after start falls from the same ramp, in pixels read correctly of 8.
 
 | Corner | vcm settled, us | vbp settled, us | Amplifier's vcm settled, us | Power-up time, us | After rst_n's release, us | Scan from the ramp |
 |---|---|---|---|---|---|---|
-| tt | 32.2 | 46.9 | 62.5 | 62.5 | 50.5 | 8 |
-| ss_cold | 40.2 | 13.1 | 38.4 | 40.2 | 28.2 | 8 |
-| ss_hot | 38.4 | 13.4 | 37.3 | 38.4 | 26.4 | 8 |
-| ff_cold | 25.9 | 50.2 | 25.1 | 50.2 | 38.2 | 8 |
-| ff_hot | 26.0 | 50.0 | 27.2 | 50.0 | 38.0 | 8 |
+| tt | 32.3 | 51.9 | 64.6 | 64.6 | 52.6 | 8 |
+| ss_cold | 40.6 | 47.5 | 38.7 | 47.5 | 35.5 | 8 |
+| ss_hot | 38.7 | 45.9 | 37.5 | 45.9 | 33.9 | 8 |
+| ff_cold | 26.0 | 53.5 | 25.1 | 53.5 | 41.5 | 8 |
+| ff_hot | 26.0 | 52.7 | 27.2 | 52.7 | 40.7 | 8 |
 
 ## 4 by 8 array
 
@@ -303,30 +306,30 @@ The array holds four channels, each the slice's row and amplifier with its own v
 | inj0 to inj3 | each row's injector enable | signal | input | CMOS |
 | out0 to out3 | the four amplifier outputs | signal | output | as the slice's out, 1 pF load each |
 
-Each channel's figure at each corner, from run E (extracted core, OTA, feedback network and injector, the bias block and the legs as schematics). Every channel must meet the slice's limit.
+Each channel's figure at each corner, from run E (extracted core, OTA, feedback network, injector, current legs and bias block, the bias block and the legs as schematics). Every channel must meet the slice's limit.
 
 | Row | Limit | Corner | channel 0 | channel 1 | channel 2 | channel 3 | Result |
 |---|---|---|---|---|---|---|---|
-| array_noise_in | at most 8 nV/rtHz | tt | 6.009 | 6.009 | 6.009 | 6.009 | pass (E) |
-|  |  | ss_cold | 5.523 | 5.523 | 5.523 | 5.523 |  |
-|  |  | ss_hot | 6.656 | 6.656 | 6.656 | 6.656 |  |
-|  |  | ff_cold | 5.696 | 5.696 | 5.696 | 5.696 |  |
-|  |  | ff_hot | 6.814 | 6.814 | 6.814 | 6.814 |  |
+| array_noise_in | at most 8 nV/rtHz | tt | 6.175 | 6.175 | 6.175 | 6.175 | pass (E) |
+|  |  | ss_cold | 5.674 | 5.674 | 5.674 | 5.674 |  |
+|  |  | ss_hot | 6.849 | 6.849 | 6.849 | 6.849 |  |
+|  |  | ff_cold | 5.852 | 5.852 | 5.852 | 5.852 |  |
+|  |  | ff_hot | 7.006 | 7.006 | 7.006 | 7.006 |  |
 | array_gain | 19 to 21 dB | tt | 20.02 | 20.02 | 20.02 | 20.02 | pass (E) |
-|  |  | ss_cold | 19.99 | 19.99 | 19.99 | 19.99 |  |
-|  |  | ss_hot | 19.85 | 19.85 | 19.85 | 19.85 |  |
-|  |  | ff_cold | 20.07 | 20.07 | 20.07 | 20.07 |  |
-|  |  | ff_hot | 20.00 | 20.00 | 20.00 | 20.00 |  |
-| array_phase_margin | at least 55 deg | tt | 74.21 | 74.21 | 74.21 | 74.21 | pass (E) |
-|  |  | ss_cold | 79.10 | 79.10 | 79.10 | 79.10 |  |
-|  |  | ss_hot | 81.12 | 81.12 | 81.12 | 81.12 |  |
-|  |  | ff_cold | 66.83 | 66.83 | 66.83 | 66.83 |  |
-|  |  | ff_hot | 67.65 | 67.65 | 67.65 | 67.65 |  |
-| array_settling | at most 250 ns | tt | 137.6 | 137.6 | 137.7 | 137.6 | pass (E) |
-|  |  | ss_cold | 145.2 | 145.2 | 145.2 | 145.2 |  |
-|  |  | ss_hot | 159.3 | 159.3 | 159.3 | 159.3 |  |
-|  |  | ff_cold | 122.2 | 122.2 | 122.0 | 122.2 |  |
-|  |  | ff_hot | 133.7 | 133.7 | 133.7 | 133.8 |  |
+|  |  | ss_cold | 20.00 | 20.00 | 20.00 | 20.00 |  |
+|  |  | ss_hot | 19.84 | 19.84 | 19.84 | 19.84 |  |
+|  |  | ff_cold | 20.08 | 20.08 | 20.08 | 20.08 |  |
+|  |  | ff_hot | 19.99 | 19.99 | 19.99 | 19.99 |  |
+| array_phase_margin | at least 55 deg | tt | 75.32 | 75.32 | 75.32 | 75.32 | pass (E) |
+|  |  | ss_cold | 80.08 | 80.08 | 80.08 | 80.08 |  |
+|  |  | ss_hot | 80.88 | 80.88 | 80.88 | 80.88 |  |
+|  |  | ff_cold | 69.04 | 69.04 | 69.04 | 69.04 |  |
+|  |  | ff_hot | 68.49 | 68.49 | 68.49 | 68.49 |  |
+| array_settling | at most 250 ns | tt | 142.6 | 142.6 | 142.6 | 142.6 | pass (E) |
+|  |  | ss_cold | 150.3 | 150.3 | 150.3 | 150.3 |  |
+|  |  | ss_hot | 165.7 | 165.7 | 165.7 | 165.7 |  |
+|  |  | ff_cold | 126.4 | 126.4 | 126.4 | 126.4 |  |
+|  |  | ff_hot | 139.2 | 139.1 | 139.1 | 139.1 |  |
 
 The parallel test scan with the controller in the loop reads the pixels below, of 32, with each channel's eight amplitudes in mV peak, where run E holds it. The scan runs outside CI (`make array`), and its rows stand open in `signoff/pending` with their reasons. The array's mismatch rows are in the section Mismatch. The array draws 3.437 mW at tt in imaging mode (limit 4.0 mW, run E, array_power bench).
 
@@ -342,11 +345,11 @@ Crosstalk from row 0 into each other channel at 1 MHz, as the output of that cha
 
 | Corner | .ac, channel 1 | .ac, channel 2 | .ac, channel 3 | scan, channel 1 | scan, channel 2 | scan, channel 3 |
 |---|---|---|---|---|---|---|
-| tt | -86.7 | -86.7 | -86.7 | not run | not run | not run |
-| ss_cold | -84.6 | -84.6 | -84.6 | not run | not run | not run |
-| ss_hot | -83.8 | -83.8 | -83.8 | not run | not run | not run |
-| ff_cold | -86.5 | -86.5 | -86.5 | not run | not run | not run |
-| ff_hot | -85.4 | -85.4 | -85.4 | not run | not run | not run |
+| tt | -87.0 | -87.0 | -87.0 | not run | not run | not run |
+| ss_cold | -84.9 | -84.9 | -84.9 | not run | not run | not run |
+| ss_hot | -83.7 | -83.7 | -83.7 | not run | not run | not run |
+| ff_cold | -87.1 | -87.1 | -87.1 | not run | not run | not run |
+| ff_hot | -85.3 | -85.3 | -85.3 | not run | not run | not run |
 
 The transistor benches judge a noiseless read, because ngspice's devices are silent in a transient. On a chip each read carries the readout's and the detector's noise. The model's test scan with its noise on (`make repeatability`, seeds 1 to 8) gives the spread of the eight amplitudes of one scan below, sigma over mean, from the model and not from transistors.
 
@@ -357,14 +360,17 @@ The transistor benches judge a noiseless read, because ngspice's devices are sil
 
 ## Layout
 
-The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network and the injector are drawn, each by its own klayout.db script, and each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
+The core (row bus, eight pixels at a 170 um pitch and the mirror's output leg), the OTA, the feedback network, the injector, the current legs and the bias block are drawn, each by its own klayout.db script, and the channel places the first four and is extracted as one. Each is signed off on its own with DRC in the kit's deck, LVS by Magic and netgen, and one row over the five corners on its extracted netlist, with the other blocks as schematics. Every block fits a strip 170 um tall. Area is the LVS figure, the size is the bounding box of the signed-off GDS, and the wiring is the capacitance of Magic's extraction.
 
 | Block | Area um2 | Size um | DRC | LVS | Wiring fF | Row on the block alone, over the corners | Run (verdict) |
 |---|---|---|---|---|---|---|---|
-| core | 68,120 | 1310 by 52.00 | pass | pass | 457.4 | `rj` 4.061 to 4.451 | C (PASS) |
-| OTA | 24,729 | 153.0 by 161.6 | pass | pass | 792.3 | `phase_margin` 69.04 to 82.59 | A (PASS) |
-| feedback network | 27,051 | 213.0 by 127.0 | pass | pass | 464.5 | `gain` 19.84 to 20.07 | F (PASS) |
-| injector | 15,477 | 412.1 by 37.56 | pass | pass | 423.6 | `settling` 115.6 to 154.7 | I (PASS) |
+| core | 68,120 | 1310 by 52.00 | pass | pass | 555.9 | `rj` 4.061 to 4.451 | C (PASS) |
+| OTA | 24,729 | 153.0 by 161.6 | pass | pass | 793.6 | `phase_margin` 69.92 to 81.97 | A (PASS) |
+| feedback network | 27,051 | 213.0 by 127.0 | pass | pass | 465.2 | `gain` 19.84 to 20.07 | F (PASS) |
+| injector | 15,477 | 412.1 by 37.56 | pass | pass | 424.4 | `settling` 116.0 to 155.6 | I (PASS) |
+| current legs | 13,473 | 138.0 by 97.63 | pass | pass | 266.3 | `noise_in` 5.571 to 6.881 | L (PASS) |
+| bias block | 38,472 | 229.0 by 168.0 | pass | pass | 799.7 | `scan` 8.000 to 8.000 | B (PASS) |
+| channel | 298,496 | 1760 by 169.6 | pass | pass | 3084 | `gain` 19.84 to 20.09 | H (PASS) |
 
 ## Controller
 
@@ -388,19 +394,19 @@ The controller's figures come from the `logic` bench of run E (its self-checking
 
 ![gain_noise](plots/gain_noise.png)
 
-Gain from row to out against frequency at tt (gain bench, run E, extracted core, OTA, feedback network and injector), and the input noise referred to the row with and without the selected detector (noise bench, run E, extracted core, OTA, feedback network and injector). The marks at 1 MHz are the limit of `noise_in` and the stretch limit of `noise_total`.
+Gain from row to out against frequency at tt (gain bench, run E, extracted core, OTA, feedback network, injector, current legs and bias block), and the input noise referred to the row with and without the selected detector (noise bench, run E, extracted core, OTA, feedback network, injector, current legs and bias block). The marks at 1 MHz are the limit of `noise_in` and the stretch limit of `noise_total`.
 
 ![settling](plots/settling.png)
 
-The rising injector edge at tt with R_j brought to 5.2 kOhm (settling bench, run E, extracted core, OTA, feedback network and injector, rerun with tolerances ten times tighter). It settles to 1 % in 137.1 ns, against 137.3 ns in the bench's first run and the limit of 250 ns.
+The rising injector edge at tt with R_j brought to 5.2 kOhm (settling bench, run E, extracted core, OTA, feedback network, injector, current legs and bias block, rerun with tolerances ten times tighter). It settles to 1 % in 142.4 ns, against 142.5 ns in the bench's first run and the limit of 250 ns.
 
 ![scan](plots/scan.png)
 
-The test scan at tt: out and the controller's lines over the eight slots (scan bench, run E, extracted core, OTA, feedback network and injector, controller in Icarus through d_cosim). The view starts 1.5 us into the first slot's reset, because out has not been reset since power-up before then and sits well above vcm.
+The test scan at tt: out and the controller's lines over the eight slots (scan bench, run E, extracted core, OTA, feedback network, injector, current legs and bias block, controller in Icarus through d_cosim). The view starts 1.5 us into the first slot's reset, because out has not been reset since power-up before then and sits well above vcm.
 
 ![mismatch](plots/mismatch.png)
 
-Mismatch at ss_cold and 1.08 V over 30 samples (mismatch bench, run E, extracted core, OTA, feedback network and injector): each pixel's test-mode amplitude against its row's mean, and each sample's spread and largest deviation.
+Mismatch at ss_cold and 1.08 V over 30 samples (mismatch bench, run E, extracted core, OTA, feedback network, injector, current legs and bias block): each pixel's test-mode amplitude against its row's mean, and each sample's spread and largest deviation.
 
 ![core](plots/core.png)
 
