@@ -80,7 +80,7 @@ Each bench prints its figure once per channel, and every channel must meet the s
 
 The four channels print the same noise and phase margin, and agree within 0.00001 dB of gain and 0.01 ns of settling at every corner, because only their place on the column lines tells them apart. The settling deck's own check, ten times tighter, moved settle_ns by 0.07 to 0.43 ns.
 
-The parallel test scan (`make array`, `benches/array_scan.toml`) reads all 32 pixels correctly at every corner (2.570 to 2.863 mV), but its own check that the bias lines have settled stops the run at tt, ss_cold and ss_hot (`signoff sim benches/array_scan.toml array_scan`, the amplitudes read from those runs' waveforms by `scripts/scan_check.py`). After start falls, the switches' charge and the leakage drops across the filter resistors build up again, and the shared vcm moves 113.5 uV (tt) to 189.4 uV (ss_cold) over the scan against the bench's 100 uV. The ff corners pass. Both scan rows therefore stand in `signoff/pending` with the three attempts in the design notes, and the bench runs outside CI, where it would cost about 5 CPU-minutes a corner.
+The parallel test scan (`make array`, `benches/array_scan.toml`) ran on 840dbe6's netlists after its CI (`signoff sim benches/array_scan.toml array_scan`, five corners). It reads 32 of 32 and passes its own checks at tt (vcm moves 98.4 uV over the scan against the bench's 100 uV), ff_cold and ff_hot, but the check stops the run at ss_cold (vcm 181.4 uV, each channel's vcm_local 106.9 uV) and ss_hot (vcm 158.7 uV). Before the bias block was drawn tt failed too (113.5 uV). The shared vcm relaxes for several us after start falls (design notes, the array scan). Both scan rows stand in `signoff/pending`: the corner row with its three recorded attempts, and the typical row because the bench stays outside CI while CI is over its CPU budget.
 
 The mismatch benches read every pixel of a sample in one transient. The eight columns are selected in turn in slots of 2.8 us. R_j comes from a 100 nA step of the terahertz bench source during each reset, read before, during and after the step so that the row's drift after the select change cancels, and two injector periods are measured. The slice's bench did the same in eight transients of 6.6 us before. Against a 3.8 us slot with one more period the array's amplitudes agree within 0.01 %. Both benches run at reltol 1e-5 with a 5 ns maximum step. Against reltol 1e-6 and 2 ns on the same two samples at ss_cold (`signoff sim signoff/readout.toml array_mismatch --corner ss_cold --samples 2`, and the same for mismatch, each run once with each setting), every amplitude moved by 0 to 1.8 uV of about 2.55 mV, nearly the same in every pixel, R_j by up to 11.5 Ohm, the spread by up to 0.007 and the largest deviation by up to 0.035 percentage points, at 0.54 (array) and 0.60 (slice) of the CPU time. Without mismatch at ss_cold the slice's bench reads R_j 4.0555 to 4.0710 kOhm, the highest in slot 0, against 4.0608 kOhm from the core's `.ac` row bench, with the eight amplitudes within 0.005 % of each other. An array sample took about 4.6 CPU-minutes at ss_cold and a slice sample 0.7 before the bias block and the legs were drawn, so the array's ten samples run in CI. With every block drawn they take longer (section CPU time of CI).
 

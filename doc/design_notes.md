@@ -134,3 +134,4 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 - **start beside iref stopped the scan.** In the first drawn bias block the start line ran on Metal4 beside iref for 47 um (6.2 fF). When start fell, its edge on iref moved the vcm leg's current, and 0.6 us later vcm still stood 90 uV above its final value, so the scan's own check stopped the run at ff_cold and ff_hot (vcm moved 107.6 and 118.3 uV over the scan against 100). start now runs beside the vdd bus, with 0.59 fF to iref, and vcm moves 1.8 to 7.2 uV over the scan at the five corners (`signoff run signoff/bias.toml`).
 - **An antenna diode's well tie broke NBL.b in the injector.** The diode's tie sat under 1.5 um from the drive's, and the diode moved 1 um to the left.
 - **CI went over its CPU budget with every block drawn.** The clean-clone CI of 840dbe6 took 284.6 CPU-minutes against 200. Two array mismatch samples at ss_cold took 830 CPU-seconds as CI runs them, 858 with the fingers merged in the summed form and 596 with the bias block and the legs as schematics. The legs' extraction holds 171 capacitors and 11 floating nets for 9 devices, four times over in the array, and the bias block's 129 and 8, so the drawn blocks' wiring, not the m copies, makes the array's transients dearer. Not fixed yet: the floating pieces and the smallest couplings of those two extractions, and the array's mismatch and settling benches, are the places to win the time back.
+- **The layout scripts repeat their drawing helpers.** `stack`, `land` and `riser` stand in `layout/bias.py`, `layout/ota.py` and `layout/channel.py` in shapes of their own, where `layout/draw.py` should hold one of each. Not merged yet, because every drawn block would have to pass DRC and LVS again.
