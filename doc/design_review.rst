@@ -276,7 +276,7 @@ Findings 29, 34 and 35, and the supply drop of finding 33, were left for the 4 b
 Findings on the drawn amplifier path and the plan for every block drawn
 -----------------------------------------------------------------------
 
-Findings 36 to 45 came from the review of the drawn amplifier path and of the plan for drawing the bias block and the legs and assembling the channel. Rows 39, 41 and 42 wait for the drawn channel, which is not built yet (``signoff/pending``).
+Findings 36 to 45 came from the review of the drawn amplifier path and of the plan for drawing the bias block and the legs and assembling the channel. Finding 46, on the mismatch figures of merged netlists, came after every block was drawn. Rows 39, 41 and 42 wait for the drawn channel, which is not built yet (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,8 @@ Findings 36 to 45 came from the review of the drawn amplifier path and of the pl
      - medium
      - The bias block's row is the test scan requested right after start falls, the legs' row is noise_in, and the channel's is gain. The scan found the bias block's first layout wrong: its start line beside iref moved vcm by up to 118 uV over the scan (design notes).
      - ``signoff/bias.toml``, ``signoff/legs.toml``; ``signoff/channel.toml`` is open.
+   * - 46
+     - Merged fingers share one mismatch draw, so mismatch figures from merged netlists leave out the mismatch between fingers.
+     - low
+     - None in the circuit; the README and datasheet say these figures can read low.
+     - The mismatch rows, on merged netlists.

@@ -413,7 +413,7 @@ def mismatch_section(rows, extracted, schematic):
     note = "" if schematic.has("mismatch") else f" Run {schematic.tag} did not include the mismatch bench, so these rows have no schematic figures."
     return f"""## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} ({extracted.netlist}), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run {extracted.tag} ({extracted.netlist}), where every device has its own draw (the fingers of one device, merged into m copies, share one draw, so these figures can read low against the drawn layout). The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch.{note}
 
 {table(header, lines)}
 """

@@ -132,7 +132,7 @@ The slice's and the array's configurations list the six leaf blocks, each with i
 
 A load inside the channel's own schematic would fail the channel's LVS as an element that can't be drawn, so inm and vcm_local carry none. The channel's own gain row, on its whole extraction, reads 19.844 to 20.085 dB against 19.838 to 20.069 dB for the feedback network's row with the other blocks as schematics. Inside a row the extraction holds no capacitor between a select line and vbp, vbc or vcm, so the array keeps only the column foot's crossings (0.1 fF a line, 0.4 fF for rst).
 
-Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one instance, and joins resistor pieces drawn in series into one resistor (design notes). Fingers of equal width become m copies of one finger with the mean junction areas, and fingers of unequal width keep the summed form (summed width, finger count and areas). The m form matters because the kit's MOS model divides its outer-fringe capacitance by the finger count: written as one device with 40 fingers, the OTA's input read 428 fF at 1 MHz and tt, against 598 fF on Magic's own netlist and 598 fF as 40 copies (a scratch open-loop deck with inp held for AC, not kept). The OTA's schematic, one device with ng = 40, reads 530 fF for the same reason. The README's earlier 450 against 563 fF, put down to Magic leaving out an overlap estimate, was this effect. signoff takes the merged netlist through each cell's `extracted` key and checks it against the schematic. The kit draws a device's mismatch with a sigma of A/sqrt(W L m), so a merged device has the spread of its fingers together, but not the same draws.
+Magic writes every finger as its own transistor, and an ngspice run's cost follows the number of devices. `scripts/merge_fingers.py` merges the fingers of each extraction that share gate, bulk, both channel nets (in either order), model and length into one instance, and joins resistor pieces drawn in series into one resistor (design notes). Fingers of equal width become m copies of one finger with the mean junction areas, and fingers of unequal width keep the summed form (summed width, finger count and areas). The m form matters because the kit's MOS model divides its outer-fringe capacitance by the finger count: written as one device with 40 fingers, the OTA's input read 428 fF at 1 MHz and tt, against 598 fF on Magic's own netlist and 598 fF as 40 copies (a scratch open-loop deck with inp held for AC, not kept). The OTA's schematic, one device with ng = 40, reads 530 fF for the same reason. The README's earlier 450 against 563 fF, put down to Magic leaving out an overlap estimate, was this effect. signoff takes the merged netlist through each cell's `extracted` key and checks it against the schematic. A merged device takes one mismatch draw for all its copies, so the mismatch between the fingers of one device is left out, and mismatch figures from merged netlists can read a lower spread than the drawn layout.
 
 `make merge-check` runs noise, gain, settling and stability at tt and ss_hot on Magic's own netlists of all six drawn blocks (`benches/split.toml`) and on the merged ones (`make merge-check JOBS=5` on 840dbe6's layouts after its CI, five runs at a time):
 

@@ -224,7 +224,7 @@ The `model_check` bench of run E takes the model's parameters from block runs at
 
 ## Mismatch
 
-The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network, injector, current legs and bias block), where every device has its own draw. The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
+The mismatch rows hold at ss_cold (slow, 1.08 V, 0 C) over the fixed-seed samples of run E (extracted core, OTA, feedback network, injector, current legs and bias block), where every device has its own draw (the fingers of one device, merged into m copies, share one draw, so these figures can read low against the drawn layout). The spread is sigma over mean across the eight pixels of one sample for the slice's rows and across the 32 pixels of one sample for the array's, which is what a tester sees on one chip, and every sample must meet the limit. The nominal column is the R_j that the gain bench of the same run reads at the corner without mismatch. Run S did not include the mismatch bench, so these rows have no schematic figures.
 
 | Row | Limit | Corner | Nominal | Samples | Mean | Sigma | Least | Greatest | Result |
 |---|---|---|---|---|---|---|---|---|---|

@@ -66,7 +66,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 ## Drawn amplifier path
 
-- **Magic's split fingers cost twice the simulation time.** Every finger of an extraction is its own transistor, and a run's cost follows the number of MOS instances. `scripts/merge_fingers.py` merges fingers that share gate, bulk, both channel nets (in either order), model, length and the other parameters into one device with the summed width, finger count and junction areas, and keeps every capacitor. On the core the 146 fingers become 18 devices. At tt the noise, gain and settling benches read 6.0532 nV/rtHz, 20.039 dB and 134.80 ns on the merged core against 6.0525, 20.039 and 134.75 on the split one, in 2.0 against 3.9 CPU-minutes, and one mismatch sample at ss_cold takes 2.1 CPU-minutes against 4.5. Each finger of the split netlist drew its own mismatch, so the samples are not the same draws (spread 0.18 to 0.30 % merged, 0.23 to 0.47 % split, over three samples).
+- **Magic's split fingers cost twice the simulation time.** Every finger of an extraction is its own transistor, and a run's cost follows the number of MOS instances. `scripts/merge_fingers.py` merges fingers that share gate, bulk, both channel nets (in either order), model, length and the other parameters into one device with the summed width, finger count and junction areas, and keeps every capacitor. On the core the 146 fingers become 18 devices. At tt the noise, gain and settling benches read 6.0532 nV/rtHz, 20.039 dB and 134.80 ns on the merged core against 6.0525, 20.039 and 134.75 on the split one, in 2.0 against 3.9 CPU-minutes, and one mismatch sample at ss_cold takes 2.1 CPU-minutes against 4.5. Each finger of the split netlist draws its own mismatch, so the samples are not the same draws, and the split netlist also carries the mismatch between the fingers of one device, which the merged one leaves out (spread 0.18 to 0.30 % merged, 0.23 to 0.47 % split, over three samples).
 - **`signoff extract` would not run while a configuration named a merged netlist that did not exist yet.** The extraction for merging runs from `layout/extract.toml`, a configuration that lists the drawn blocks without an `extracted` key.
 - **The settling bench's own convergence check failed with the drawn feedback network** (settle_ns moved by 2.41 ns at tt with tolerances ten times tighter, against the 2 ns it allows). ngspice's default charge tolerance (1e-14 C) is coarse against the femtofarad nodes that the extraction puts on the reset path. The settling deck now sets chgtol = 1e-18 with its tighter reltol and vntol, a tighter tolerance, not a looser one. With it the settling bench read 137.2 ns at tt and moved 0.23 ns, and the schematic's figure moved by 0.01 ns. The mismatch deck was given the same option at first, which tripled the time of a sample (about 6 minutes) and left time points closer than `wrdata` prints, so the amplitude reader stopped on 23 of 30 samples. It keeps the default charge tolerance: sample 2 read the same eight amplitudes within 0.1 uV with and without the option, in 2.0 CPU-minutes against about 6.
 - **The capacitance at inm is 76 fF, not the 30 fF estimated.** The feedback network's extraction puts 43.5 fF on inm (26.8 fF to vss, 12.8 fF to row, 3.7 fF to out) and the OTA's 32.8 fF (16.2 fF to vss, 16.6 fF to its own tail, load and output nodes), read from `build/merged/feedback.spice` and `build/merged/ota.spice`. The areas are 24,729 um2 for the OTA (153 by 162 um), 27,051 um2 for the feedback network (213 by 127 um) and 15,477 um2 for the injector (412 by 38 um), from their sign-off runs.
