@@ -276,7 +276,7 @@ Findings 29, 34 and 35, and the supply drop of finding 33, were left for the 4 b
 Findings on the drawn amplifier path and the plan for every block drawn
 -----------------------------------------------------------------------
 
-Findings 36 to 45 came from the review of the drawn amplifier path and of the plan for drawing the bias block and the legs and assembling the channel. Finding 46, on the mismatch figures of merged netlists, came after every block was drawn. Rows 39, 41 and 42 wait for the drawn channel, which is not built yet (``signoff/pending``).
+Findings 36 to 45 came from the review of the drawn amplifier path and of the plan for drawing the bias block and the legs and assembling the channel. Finding 46, on the mismatch figures of merged netlists, came after every block was drawn. Rows 39, 41 and 42 were taken up with the drawn channel.
 
 .. list-table::
    :header-rows: 1
@@ -305,23 +305,23 @@ Findings 36 to 45 came from the review of the drawn amplifier path and of the pl
    * - 39
      - The wires between the drawn blocks are in no netlist.
      - low
-     - Open: the drawn channel, from whose extraction the estimated loads on row, inm, out, inj, rst and the bias lines come, is not built yet.
-     - ``signoff/pending`` (channel).
+     - ``scripts/wiring_loads.py`` gives what the drawn channel adds on each net, and those loads sit on the channel's ports in ``circuits/readout.spice`` and ``circuits/array.spice``. inm and vcm_local carry none, because a load inside the channel's schematic would fail its LVS.
+     - The slice's and the array's rows in ``signoff/readout.toml``; ``tests/test_wiring_loads.py``.
    * - 40
      - One contact at each end of the reset rhigh, so one void opens the reset path.
      - low
-     - The kit's PCell never draws two head contacts (rhigh, rppd and rsil draw one bar at any width from 0.48 um). The reset rhigh is 1.42 um wide, so its bar is as long as four contacts, in three pieces of 502.7 kOhm in all. This is one longer cut, not two, and is not the redundancy that the finding asks for. Two resistors in parallel, or a second row of contacts beyond each head as the legs have, would be.
+     - Open. The kit's PCell never draws two head contacts (rhigh, rppd and rsil draw one bar at any width from 0.48 um). A 1.42 um reset rhigh, whose bar is as long as four contacts, added 74 fF to the reset node and raised noise_in by about 0.5 nV/rtHz at tt, so the 0.5 um resistor with one bar at each end stays. Two resistors in parallel, or a second row of contacts beyond each head as the legs have, would give the redundancy.
      - DRC, LVS and the gain row of ``signoff/feedback.toml``.
    * - 41
      - Listing the drawn channel in the slice's configuration would hide the leaves that sixteen locked rows name.
      - high
-     - ``signoff/readout.toml`` keeps the six leaf blocks, all drawn now. The channel will be signed off alone in ``signoff/channel.toml``.
-     - The slice's rows in ``signoff/readout.toml``; the channel's own configuration is open.
+     - ``signoff/readout.toml`` keeps the six leaf blocks, all drawn now. The channel is signed off alone in ``signoff/channel.toml``.
+     - The slice's rows in ``signoff/readout.toml``; ``signoff/channel.toml``.
    * - 42
      - inj runs beside vbp, vcm and inm in the channel, and no row would see 1 fF of coupling.
      - high
-     - Open with the drawn channel: inj shielded by vss and a coupling check on the channel's extraction.
-     - ``signoff/pending`` (channel).
+     - inj runs in a vss tube in the drawn channel, and ``scripts/coupling_check.py`` finds no capacitor from inj or any select line to vbp, vbc, vcm or inm in the channel's extraction.
+     - ``make coupling`` in ``make layout`` and ``make test``, so in CI; ``tests/test_coupling_check.py``.
    * - 43
      - CI would run past its CPU budget with the array's benches.
      - medium
@@ -336,9 +336,9 @@ Findings 36 to 45 came from the review of the drawn amplifier path and of the pl
      - The rows first chosen for the new blocks did not depend on them.
      - medium
      - The bias block's row is the test scan requested right after start falls, the legs' row is noise_in, and the channel's is gain. The scan found the bias block's first layout wrong: its start line beside iref moved vcm by up to 118 uV over the scan (design notes).
-     - ``signoff/bias.toml``, ``signoff/legs.toml``; ``signoff/channel.toml`` is open.
+     - ``signoff/bias.toml``, ``signoff/legs.toml`` and ``signoff/channel.toml``.
    * - 46
      - Merged fingers share one mismatch draw, so mismatch figures from merged netlists leave out the mismatch between fingers.
      - low
-     - None in the circuit; the README and datasheet say these figures can read low.
-     - The mismatch rows, on merged netlists.
+     - None in the circuit; the README and datasheet say they read low.
+     - None: the mismatch rows run merged netlists only.

@@ -66,7 +66,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 
 ## Drawn amplifier path
 
-- **Magic's split fingers cost twice the simulation time.** Every finger of an extraction is its own transistor, and a run's cost follows the number of MOS instances. `scripts/merge_fingers.py` merges fingers that share gate, bulk, both channel nets (in either order), model, length and the other parameters into one device with the summed width, finger count and junction areas, and keeps every capacitor. On the core the 146 fingers become 18 devices. At tt the noise, gain and settling benches read 6.0532 nV/rtHz, 20.039 dB and 134.80 ns on the merged core against 6.0525, 20.039 and 134.75 on the split one, in 2.0 against 3.9 CPU-minutes, and one mismatch sample at ss_cold takes 2.1 CPU-minutes against 4.5. Each finger of the split netlist draws its own mismatch, so the samples are not the same draws, and the split netlist also carries the mismatch between the fingers of one device, which the merged one leaves out (spread 0.18 to 0.30 % merged, 0.23 to 0.47 % split, over three samples).
+- **Magic's split fingers cost twice the simulation time.** Every finger of an extraction is its own transistor, and a run's cost follows the number of MOS instances. `scripts/merge_fingers.py` merges fingers that share gate, bulk, both channel nets (in either order), model, length and the other parameters into one device with the summed width, finger count and junction areas (now m copies of one finger where the widths are equal, as the README says), and keeps every capacitor. On the core the 146 fingers become 18 devices. At tt the noise, gain and settling benches read 6.0532 nV/rtHz, 20.039 dB and 134.80 ns on the merged core against 6.0525, 20.039 and 134.75 on the split one, in 2.0 against 3.9 CPU-minutes, and one mismatch sample at ss_cold takes 2.1 CPU-minutes against 4.5. Each finger of the split netlist draws its own mismatch, so the samples are not the same draws, and the split netlist also carries the mismatch between the fingers of one device, which the merged one leaves out (spread 0.18 to 0.30 % merged, 0.23 to 0.47 % split, over three samples).
 - **`signoff extract` would not run while a configuration named a merged netlist that did not exist yet.** The extraction for merging runs from `layout/extract.toml`, a configuration that lists the drawn blocks without an `extracted` key.
 - **The settling bench's own convergence check failed with the drawn feedback network** (settle_ns moved by 2.41 ns at tt with tolerances ten times tighter, against the 2 ns it allows). ngspice's default charge tolerance (1e-14 C) is coarse against the femtofarad nodes that the extraction puts on the reset path. The settling deck now sets chgtol = 1e-18 with its tighter reltol and vntol, a tighter tolerance, not a looser one. With it the settling bench read 137.2 ns at tt and moved 0.23 ns, and the schematic's figure moved by 0.01 ns. The mismatch deck was given the same option at first, which tripled the time of a sample (about 6 minutes) and left time points closer than `wrdata` prints, so the amplitude reader stopped on 23 of 30 samples. It keeps the default charge tolerance: sample 2 read the same eight amplitudes within 0.1 uV with and without the option, in 2.0 CPU-minutes against about 6.
 - **The capacitance at inm is 76 fF, not the 30 fF estimated.** The feedback network's extraction puts 43.5 fF on inm (26.8 fF to vss, 12.8 fF to row, 3.7 fF to out) and the OTA's 32.8 fF (16.2 fF to vss, 16.6 fF to its own tail, load and output nodes), read from `build/merged/feedback.spice` and `build/merged/ota.spice`. The areas are 24,729 um2 for the OTA (153 by 162 um), 27,051 um2 for the feedback network (213 by 127 um) and 15,477 um2 for the injector (412 by 38 um), from their sign-off runs.
@@ -128,7 +128,7 @@ Failures met while designing, each with its cause and the fix. Figures in the ro
 ## Bias block, legs and antennas
 
 - **The kit's n+ antenna diode stalls ngspice.** With `dantenna` on rst, the feedback network's gain row gave no value at ss_hot and ff_hot ("timestep too small" at the internal node of the diode's series resistance, just after rst falls), and a bare `dantenna` on a line driven by a kit buffer stalls at every corner. Taking any one of tt, bv, ibv or rs out of the model's `darea` (700 ns transit time, 219 kOhm, soft breakdown) removes the stall; trap, reltol, gmin and rshunt do not. Every input that reaches only gates (sel0 to sel7 in the core, inj, rst, the OTA's start and the bias block's start) now has the kit's p+ diode, `dpantenna`, to vdd in a well of its own. Its model has a 1 ps transit time, and the scan and settling runs pass with it.
-- **The kit's resistor PCells never draw two head contacts.** rhigh, rppd and rsil draw one contact bar, w minus 0.14 um long, at any width from 0.48 um. The reset rhigh is now 1.42 um wide, so its bar is as long as four contacts, in three 170 um pieces (502.7 kOhm at tt). That added about 74 fF on the reset path: the gain fell by 0.013 to 0.019 dB and the reset loop's phase margin by 0.5 to 0.9 degrees. The legs' rppd heads have a second row of contacts on poly beyond each head. Its first draft failed CntB.b2 and Rppd.c, because it sat inside the PCell's EXTBlock, and it now sits 0.33 um outside it. The bias block's resistors are 1 um wide with the bar alone.
+- **The kit's resistor PCells never draw two head contacts.** rhigh, rppd and rsil draw one contact bar, w minus 0.14 um long, at any width from 0.48 um. A reset rhigh 1.42 um wide, whose bar is as long as four contacts, in three 170 um pieces (502.7 kOhm at tt), added about 74 fF on the reset path: the gain fell by 0.013 to 0.019 dB, the reset loop's phase margin by 0.5 to 0.9 degrees, and noise_in rose by about 0.5 nV/rtHz at tt (README, section Drawn blocks), so the 0.5 um resistor with one bar at each end was restored. The legs' rppd heads have a second row of contacts on poly beyond each head. Its first draft failed CntB.b2 and Rppd.c, because it sat inside the PCell's EXTBlock, and it now sits 0.33 um outside it. The bias block's resistors are 1 um wide with the bar alone.
 - **The bias block's first layout failed DRC and LVS.** A Via2 on the vss bus had no Metal2 under it (V2.c1), a riser that ran downward drew its Via3 outside its own Metal3 (V3.c1), which also left the vbc capacitor's top plate open (LVS), and two switch wires sat 0.23 um apart (M2.e). All three were fixed in `layout/bias.py`.
 - **The fast-start switches grew.** At 0.3 um the PCell draws one contact a side, so the bias block's two switches are 0.64 um wide. Their opening steps grew about threefold (vbp -80.8 uV and vbc -1.16 mV at ff_hot against -22.8 uV and -265 uV), and the scan still reads 8 of 8 with vdd minus vbp moving at most 266 uV.
 - **start beside iref stopped the scan.** In the first drawn bias block the start line ran on Metal4 beside iref for 47 um (6.2 fF). When start fell, its edge on iref moved the vcm leg's current, and 0.6 us later vcm still stood 90 uV above its final value, so the scan's own check stopped the run at ff_cold and ff_hot (vcm moved 107.6 and 118.3 uV over the scan against 100). start now runs beside the vdd bus, with 0.59 fF to iref, and vcm moves 1.8 to 7.2 uV over the scan at the five corners (`signoff run signoff/bias.toml`).
